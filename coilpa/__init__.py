@@ -1,0 +1,1 @@
+"""Measurement, budget and bench scripts of the coilpa power amplifier."""

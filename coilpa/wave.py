@@ -1,0 +1,53 @@
+"""Reading waveform tables that ngspice writes with wrdata."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class BadInput(ValueError):
+    """A waveform file or argument that can't be measured."""
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict from each requested name (and "time") to a float array.
+    A missing file, a missing column, a short or ragged row, text or NaN fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BadInput(f"{path}: fewer than two rows of data")
+    header = [name.lower() for name in lines[0]]
+    wanted = ["time"] + [name.lower() for name in names]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise BadInput(f"{path}: no column {', '.join(missing)} (has {' '.join(header)})")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise BadInput(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BadInput(f"{path}:{number}: not a number in {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BadInput(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    data = np.array(rows)
+    time = data[:, header.index("time")]
+    if np.any(np.diff(time) <= 0):
+        raise BadInput(f"{path}: time does not increase")
+    return {name: data[:, header.index(name)] for name in wanted}
+
+
+def uniform(time, values, start, stop, points):
+    """values resampled by linear interpolation on points equal steps in [start, stop)."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BadInput(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, values)
