@@ -1,0 +1,31 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+
+.PHONY: all top test unit signoff pending budget sweep clean
+
+all: top
+
+top:
+	$(SIGNOFF) sim signoff/coilpa.toml top --corner tt
+
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest tests -q
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+budget:
+	$(PYTHON) -m coilpa.budget budget/coilpa.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,176 @@
+"""Total efficiency over the termination rx, against the closed-form rx,opt.
+
+A command bench: signoff starts it from the project's root with SIGNOFF_HEADER (models at the corner),
+SIGNOFF_NETLIST (the leaf blocks), SIGNOFF_DIR and SIGNOFF_VDD set. Block runs of array_side give the switch
+on-resistance and the unit capacitance, which fix A, B and rx,opt by equations (4) and (10) of "Design
+optimization guidelines for a class of RF switched-capacitor power amplifiers", Section 3. The whole circuit
+then runs at full code for each rx, with L2 and Cm recomputed inside output_network, at most four runs at a
+time, each on one thread in its own folder.
+"""
+
+import cmath
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from coilpa import budget, measure
+from coilpa.top_post import COLUMNS, LOAD, PERIOD, PERIODS
+from coilpa.wave import BadInput, read_table
+
+FREQUENCY = 2.44e9
+CELLS = 32
+RL = 100.0
+Q = 10.0
+RX_POINTS = [8.0, 13.0, 18.0, 23.0, 28.0, 34.0, 41.0, 49.0]
+PARALLEL = 4
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# array_side inputs: idle is both low (pmos off, nmos on); both high turns the pmos on and the nmos off
+BLOCK_DECK = """array_side switch impedance
+.include {header}
+.include {netlist}
+vsup vdd 0 {{vdd}}
+vgp gp 0 {gate}
+vgn gn 0 {gate}
+xarray {gp_pins} {gn_pins} top vdd 0 array_side
+rbias top 0 1meg
+itest 0 top dc 0 ac 1
+.control
+ac lin 1 {frequency} {frequency}
+print real(v(top)) imag(v(top))
+.endc
+.end
+"""
+
+WHOLE_DECK = """coilpa at full code, rx = {rx} ohm
+.include {header}
+.include {netlist}
+.include {coilpa}
+vsup vdd_pkg 0 {{vdd}}
+rpkg vdd_pkg vdd_bond 0.2
+lpkg vdd_bond vdd 1n
+vlo lo_src 0 pulse(0 0.6 0 51.25p 51.25p 153.67p 409.836p)
+rlo lo_src lo_in 50
+ven en_on 0 {{vdd}}
+{enables}
+xpa lo_in {en_pins} rf_p rf_n vdd 0 coilpa rx={rx} cunit={cunit}
+rload rf_p rf_n 100
+.control
+option klu
+set wr_singlescale
+set wr_vecnames
+save v(rf_p) v(rf_n) i(vsup)
+tran 2p 12.29508n 9.016392n 2p
+wrdata wave.txt v(rf_p) v(rf_n) i(vsup)
+rusage tranpoints
+.endc
+.end
+"""
+
+
+def ngspice(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", text, re.M):
+        raise BadInput(f"ngspice failed in {folder}, see run.log")
+    return text
+
+
+def switch_impedance(folder, header, netlist, gate):
+    """Impedance a cell presents to the top node (r + 1/(j w C)), from the array's admittance."""
+    deck = BLOCK_DECK.format(header=header, netlist=netlist, gate=gate, frequency=FREQUENCY,
+                             gp_pins=" ".join(["gp"] * CELLS), gn_pins=" ".join(["gn"] * CELLS))
+    text = ngspice(folder, deck)
+    real = re.findall(r"^real\(v\(top\)\)\s*=\s*(\S+)", text, re.M)
+    imaginary = re.findall(r"^imag\(v\(top\)\)\s*=\s*(\S+)", text, re.M)
+    if len(real) != 1 or len(imaginary) != 1:
+        raise BadInput(f"{folder}/run.log: no impedance of the top node")
+    impedance = CELLS * complex(float(real[0]), float(imaginary[0]))
+    omega = 2 * math.pi * FREQUENCY
+    if impedance.imag >= 0:
+        raise BadInput(f"{folder}: the array does not look capacitive ({impedance:.4g} ohm a cell)")
+    return impedance.real, -1 / (omega * impedance.imag)
+
+
+def closed_form(r_on_n, r_on_p, capacitance):
+    """A, B and rx,opt of equations (4) and (10), for the mean on-resistance."""
+    omega = 2 * math.pi * FREQUENCY
+    g = 2 / (r_on_n + r_on_p)
+    l1 = budget.L1(CELLS, capacitance, omega)
+    r1 = budget.R1(l1, omega, Q)
+    a = budget.A(CELLS, capacitance, g, l1, r1)
+    b = budget.B(CELLS, g, l1, r1, omega)
+    return a, b, budget.rx_opt(RL, Q, a, b)
+
+
+def efficiency_at(folder, rx, cunit, header, netlist, vdd):
+    enables = "\n".join(f"ren{k} en_on en{k} 1k" for k in range(CELLS))
+    deck = WHOLE_DECK.format(rx=rx, cunit=cunit, header=header, netlist=netlist, coilpa=ROOT / "circuits" / "coilpa.spice",
+                             enables=enables, en_pins=" ".join(f"en{k}" for k in range(CELLS)))
+    text = ngspice(folder, deck)
+    table = read_table(folder / "wave.txt", COLUMNS)
+    time, current = table["time"], table["i(vsup)"]
+    output = table["v(rf_p)"] - table["v(rf_n)"]
+    measure.steady_state(time, output, current, PERIOD)
+    fundamental = measure.harmonics(time, output, PERIOD, PERIODS, count=1)[1]
+    supply = measure.supply_power(time, current, vdd, *measure.window(time, PERIOD, PERIODS))
+    points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
+    if not points:
+        raise BadInput(f"{folder}/run.log: no time-point count")
+    return measure.efficiency(abs(fundamental) ** 2 / (2 * LOAD), supply), int(points[-1])
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"rxsweep: environment incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        r_on_n, c_low = switch_impedance(folder / "nmos", header, netlist, 0)
+        r_on_p, c_high = switch_impedance(folder / "pmos", header, netlist, "{vdd}")
+        capacitance = (c_low + c_high) / 2
+        a, b, optimum = closed_form(r_on_n, r_on_p, capacitance)
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            runs = list(pool.map(lambda rx: efficiency_at(folder / f"rx{rx:g}", rx, capacitance, header, netlist, vdd),
+                                 RX_POINTS))
+        efficiencies = [run[0] for run in runs]
+        peak = measure.parabola_peak(RX_POINTS, efficiencies)
+    except (BadInput, measure.NotSteady) as error:
+        print(f"rxsweep: {error}", file=sys.stderr)
+        return 1
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in [("r_on_n_ohm", r_on_n), ("r_on_p_ohm", r_on_p), ("c_unit_ff", 1e15 * capacitance),
+                        ("a_ohm", a), ("b_ohm", b), ("rx_opt_ohm", optimum)]:
+        print(f"{name} = {value:.6g}")
+    for rx, value in zip(RX_POINTS, efficiencies):
+        print(f"efficiency_rx{rx:g}_pct = {value:.6g}")
+    print(f"rx_peak_ohm = {peak:.6g}")
+    print(f"peak_error_pct = {100 * abs(peak - optimum) / optimum:.6g}")
+    print(f"steps = {sum(run[1] for run in runs)}")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before circuit design against the specification, the locked limits and the half-circuit
+method of "Design optimization guidelines for a class of RF switched-capacitor power amplifiers" (Sections 2
+to 4). Each finding below is a case that was worked through and shown to fail, with the change made to the
+plan and the test or run that now covers it. Severity is serious where a binding row would be missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 1
+     - A 50% bottom-plate square wave gives HD3 near -22 dBc, worst at ff_cold with low capacitors, against
+       -25 dBc. Lowering rx makes it worse, L1 and L2 are fixed by equations (1) and (3), stronger switches
+       break the 90 mW row, and dead time cannot shape the edge because a floating plate follows its top node.
+     - serious
+     - Reduced-duty drive. Each side's plates are high for about 0.36 T, set by the loop delay of the phase
+       generator, and each NMOS is keyed to the fall of its own side's phase. The first-order HD3 is then
+       near -30 dBc.
+     - top bench, hd3_full at every corner. Budget script HD3 at ff_cold with low capacitors. Crossing runs
+       are not made yet (pending).
+   * - 2
+     - The power budget left out the phase lines with their drivers (about 10 mW rather than 6) and the
+       switch-node parasitics (2.5 to 4 mW), which puts supply power at tt at 89 to 94 mW against 90 mW.
+     - serious
+     - Every term is carried in the budget table and the budget script. The phase lines are kept short in
+       the floorplan.
+     - top bench, supply_power_full at tt. Budget script prints each term.
+   * - 3
+     - Standard-Vt switches whose on-resistance rises 1.7 to 1.8 times at ss_hot need 190 to 210 ohm at tt
+       for 20% efficiency there, which costs 96 to 107 mW at tt. No switch size meets both rows.
+     - serious
+     - The two rows are judged together in the budget script. The switch target is an on-resistance ratio
+       of at most 1.4 from tt to ss_hot, with low-Vt switches as the first lever, and rx is set by the
+       90 mW row.
+     - top bench, efficiency_full at ss_hot with supply_power_full at tt. Budget script at both corners.
+   * - 4
+     - With 50% drive the total-efficiency peak over rx lies about 40% below rx,opt. More fixed power moves
+       it only to -31% at 39 mW, and costs efficiency.
+     - serious
+     - Reduced-duty drive, which brings the first-order peak to about 11% below rx,opt. The sweep reaches
+       49 ohm and fails when the peak is at the end of its range.
+     - rxsweep bench (rx_peak), with the parabola test in tests/test_measure.py.
+   * - 5
+     - A 45 to 55% duty criterion on the phase lines can't hold, because non-overlapping phases have a duty
+       of 0.5 - t_nov/T, near 40% at the slow corners.
+     - serious
+     - The duty criterion applies to the LO buffer output. The phase lines need only toggle.
+     - startup bench at every corner.
+   * - 6
+     - The NAND path has an even number of inversions and the NOR path an odd one, so the two gate edges
+       differ by about one stage (64 to 180 ps over the corners). A 15 to 40 ps dead-time window is then out
+       of reach, and at ff_cold both switches conduct.
+     - serious
+     - Dead time is made in the final drivers by break-before-make edges, each edge budgeted at 0 to 20 ps
+       at ff_cold and ss_cold with mismatch.
+     - unit-cell bench (dead time at both edges, crowbar charge) at every corner. The circuit fault aimed at
+       it is pending.
+   * - 7
+     - A taper of 4 passes 170 ps pulses poorly at ss_cold, where FO4 edges are about 135 ps (20-80%), so
+       pulses arrive as runts.
+     - serious
+     - A taper of about 2.5 chosen from ss_cold delays. A 0.32 T pulse must reach the switch gates with
+       edges under 60 ps.
+     - unit-cell bench at ss_cold (pulse width), top bench at ss_cold.
+   * - 8
+     - The 1 nH, 0.2 ohm package with undamped decoupling rings near 160 MHz with a damping ratio near 0.1.
+       Over the FFT window of a 20-period run the supply current is 28% low to 12% high.
+     - serious
+     - Damped on-chip decoupling (100 pF bare, 400 pF behind 2 ohm, damping ratio 0.56 at 263 MHz), runs of
+       30 periods, and the top bench rejects a run whose last two 4-period windows differ by more than 1% in
+       supply current or 0.05 dB in output.
+     - top bench steady-state check, tests/test_measure.py and tests/test_top_post.py.
+   * - 9
+     - CI time does not add up. 28 whole-circuit runs take about 84 CPU minutes, a serial sweep can take 25 to
+       37 minutes, and the 1.5 us start-up run had no budget.
+     - serious
+     - Sweep points run at most four at a time, the start-up run is 1.2 us with its own budget, and each bench
+       prints its time points and CPU time.
+     - CPU time of each bench and the CI wall time in the README.
+   * - 10
+     - An enable that changes in the middle of a pulse turns the PMOS on while the idle NMOS is still on,
+       giving 90 to 180 ps of crowbar current and a runt step.
+     - moderate
+     - Each cell latches its enable while its own phase is low.
+     - The latch and the code-step transient are pending.
+   * - 11
+     - The MIM corners were taken as plus and minus 11.5%, but both the area and the edge terms move, which
+       gives +14% and -13% for a 100 fF unit.
+     - moderate
+     - The budget script takes both kit terms at each cap corner.
+     - tests/test_budget.py, budget script at the cap corners.
+   * - 12
+     - Efficiency at code 16 is about 12% in the first-order model, against the 15% stretch row.
+     - moderate
+     - The expected miss is stated in the budget.
+     - top bench prints efficiency_half_pct against the stretch row.
