@@ -1,0 +1,153 @@
+"""Dead times, pulse width and crowbar charge of one unit cell, from the cell testbench.
+
+The testbench writes cell.txt into its run folder, a wrdata table with the columns time,
+ph (phase line at the cell), gp and gn (PMOS and NMOS switch gates), vdd_cell (supply at
+the cell), i_pmos (PMOS switch current from vdd into the plate) and i_nmos (NMOS switch
+current from the plate to vss).
+
+Every gate level is taken at half of vdd_cell at the same instant. Each measured period
+starts a quarter period before ph rises, so that a gate edge a little ahead of its phase
+line still falls inside it. The last PERIODS whole periods of the run are measured, and
+the run must be long enough to settle first.
+
+| Figure | Definition in each period |
+|---|---|
+| dead_rise_ps | gp falls (PMOS on) minus gn falls (NMOS off) |
+| dead_fall_ps | gn rises (NMOS on) minus gp rises (PMOS off) |
+| pulse_width_t | time gp spends low, over the LO period |
+| crowbar_fc | integral of the smaller of the two switch currents while both flow towards vss |
+| gate_edge_ps | slowest 10-90% edge of gp and gn |
+
+The dead times and the pulse width are printed twice, smallest then largest over the
+measured periods, because their limits bound both ends. The crowbar charge and the gate
+edge are printed once, as the largest. Gate crossings at half supply do not show a short
+overlap of the two switches near their thresholds, which crowbar_fc measures directly.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from coilpa.wave import BadInput, read_table
+
+PERIOD = 409.836e-12
+PERIODS = 4
+SETTLE_PERIODS = 8
+LEAD = 0.25
+
+TRANSIENT_COLUMNS = ["ph", "gp", "gn", "vdd_cell", "i_pmos", "i_nmos"]
+
+
+def crossings(time, values, level, rising):
+    """Times where values crosses level (a scalar or one level a sample) in one direction."""
+    offset = values - level
+    if rising:
+        index = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
+    else:
+        index = np.nonzero((offset[:-1] > 0) & (offset[1:] <= 0))[0]
+    before, after = offset[index], offset[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def first_after(times, start, stop, what):
+    """The first of times inside [start, stop)."""
+    inside = times[(times >= start) & (times < stop)]
+    if len(inside) == 0:
+        raise BadInput(f"no {what} between {start * 1e9:.4f} and {stop * 1e9:.4f} ns")
+    return inside[0]
+
+
+def edge_time(time, values, supply, start, stop, rising):
+    """10-90% time of the first edge of values that starts inside [start, stop)."""
+    low, high = crossings(time, values, 0.1 * supply, rising), crossings(time, values, 0.9 * supply, rising)
+    if rising:
+        begin = first_after(low, start, stop, "rising 10% crossing")
+        return first_after(high, begin, begin + PERIOD, "rising 90% crossing") - begin
+    begin = first_after(high, start, stop, "falling 90% crossing")
+    return first_after(low, begin, begin + PERIOD, "falling 10% crossing") - begin
+
+
+def measure(wave, periods=PERIODS):
+    """Per-period figures of the last periods whole LO periods, as a dict of arrays."""
+    time = wave["time"]
+    if time[-1] - time[0] < (SETTLE_PERIODS + periods) * PERIOD * 0.999:
+        raise BadInput(
+            f"run covers {(time[-1] - time[0]) / PERIOD:.1f} periods, "
+            f"needs {SETTLE_PERIODS + periods} to settle and measure"
+        )
+    supply = wave["vdd_cell"]
+    if np.min(supply) < 1.0:
+        raise BadInput(f"supply at the cell drops to {np.min(supply):.3f} V")
+
+    starts = crossings(time, wave["ph"], supply / 2, rising=True)
+    starts = starts[(starts - LEAD * PERIOD >= time[0]) & (starts + PERIOD <= time[-1])]
+    if len(starts) < periods:
+        raise BadInput(f"{len(starts)} whole periods in the run, needs {periods}")
+    starts = starts[-periods:]
+    if starts[0] < time[0] + (SETTLE_PERIODS - 1) * PERIOD:
+        raise BadInput(f"measured periods start at {starts[0] * 1e9:.3f} ns, before the cell settles")
+    if np.any(np.abs(np.diff(starts) - PERIOD) > 0.05 * PERIOD):
+        raise BadInput("phase edges are not one LO period apart")
+
+    gp, gn = wave["gp"], wave["gn"]
+    nmos_off = crossings(time, gn, supply / 2, rising=False)
+    nmos_on = crossings(time, gn, supply / 2, rising=True)
+    pmos_on = crossings(time, gp, supply / 2, rising=False)
+    pmos_off = crossings(time, gp, supply / 2, rising=True)
+    shared = np.minimum(np.clip(wave["i_pmos"], 0, None), np.clip(wave["i_nmos"], 0, None))
+
+    result = {name: [] for name in ["dead_rise", "dead_fall", "pulse_width", "crowbar", "gate_edge"]}
+    for start in starts:
+        begin = start - LEAD * PERIOD
+        stop = begin + PERIOD
+        off = first_after(nmos_off, begin, stop, "NMOS turn-off")
+        on = first_after(pmos_on, begin, stop, "PMOS turn-on")
+        release = first_after(pmos_off, on, on + PERIOD, "PMOS turn-off")
+        close = first_after(nmos_on, off, off + PERIOD, "NMOS turn-on")
+        result["dead_rise"].append(on - off)
+        result["dead_fall"].append(close - release)
+
+        result["pulse_width"].append((release - on) / PERIOD)
+
+        window = (time >= begin) & (time <= stop)
+        result["crowbar"].append(np.trapezoid(shared[window], time[window]))
+
+        edges = [edge_time(time, gate, supply, begin, stop, rising) for gate in (gp, gn) for rising in (False, True)]
+        result["gate_edge"].append(max(edges))
+    return {name: np.array(values) for name, values in result.items()}
+
+
+def figures(folder, periods=PERIODS):
+    """Printed lines of the cell testbench figures for one run folder."""
+    wave = read_table(Path(folder) / "cell.txt", TRANSIENT_COLUMNS)
+    per_period = measure(wave, periods)
+
+    lines = []
+    for name, key, scale in [("dead_rise_ps", "dead_rise", 1e12), ("dead_fall_ps", "dead_fall", 1e12), ("pulse_width_t", "pulse_width", 1)]:
+        values = per_period[key] * scale
+        lines.append(f"{name} = {np.min(values):.4g}")
+        lines.append(f"{name} = {np.max(values):.4g}")
+    lines.append(f"crowbar_fc = {np.max(per_period['crowbar']) * 1e15:.4g}")
+    lines.append(f"gate_edge_ps = {np.max(per_period['gate_edge']) * 1e12:.4g}")
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("cellmeas: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        lines = figures(folder)
+    except BadInput as error:
+        print(f"cellmeas: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
