@@ -1,0 +1,117 @@
+"""Start-up time of the LO buffer and phase generator from the table that benches/startup.sp writes.
+
+Runs in the bench's folder (SIGNOFF_DIR) after the deck, or on a folder given as the first argument.
+Prints startup_ns, or nothing under that name and a non-zero exit when the run is missing, garbled or
+never settles.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from coilpa.wave import BadInput, read_table
+
+PERIOD = 1 / 2.44e9
+LINES = ["v(ph_a)", "v(ph_a_n)", "v(ph_b)", "v(ph_b_n)"]
+COLUMNS = ["v(vdd)", "v(clk)"] + LINES
+TABLE = "startup.txt"
+
+
+class NeverSettles(Exception):
+    """The outputs never reach their steady state and stay there to the end of the run."""
+
+
+def crossings(time, values, level, rising):
+    """Times at which values crosses level (an array, one per sample) upwards or downwards, interpolated."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    before = values[index] - level[index]
+    after = values[index + 1] - level[index + 1]
+    share = before / (before - after)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def toggles(edges, start, stop, period):
+    """Whether a line has edges of one direction at the full LO rate around the cycle from start to stop.
+
+    At least one edge must lie within a quarter period of the cycle, and the edges within 1.25 periods of
+    it must follow each other within 1.5 periods. The margins keep an edge that coincides with a clk edge
+    from being counted in the wrong cycle.
+    """
+    near = edges[(edges >= start - 1.25 * period) & (edges < stop + 1.25 * period)]
+    inside = np.any((edges >= start - period / 4) & (edges < stop + period / 4))
+    return bool(inside and len(near) >= 2 and np.max(np.diff(near)) <= 1.5 * period)
+
+
+def cycle_checks(time, vdd, clk, lines, period=PERIOD):
+    """Start time, end time and pass flag of every clk cycle, from one rising edge of clk to the next.
+
+    A cycle passes when all of these hold:
+    - it lasts 0.9 to 1.1 LO periods and holds exactly one falling edge of clk;
+    - clk is rail to rail: within the cycle it falls to 10% of the on-chip supply or lower and rises to
+      90% of it or higher, the supply being v(vdd) averaged over the cycle;
+    - the high time of clk is 45% to 55% of the cycle;
+    - each phase line toggles, rising and falling once a period around the cycle (see toggles).
+    Edges are taken where a signal crosses half the local on-chip supply.
+    """
+    half = vdd / 2
+    rises = crossings(time, clk, half, True)
+    falls = crossings(time, clk, half, False)
+    line_edges = [edges for line in lines for edges in (crossings(time, line, half, True),
+                                                        crossings(time, line, half, False))]
+    passes = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = (time >= start) & (time <= stop)
+        cycle_falls = falls[(falls > start) & (falls < stop)]
+        ok = 0.9 * period <= stop - start <= 1.1 * period and len(cycle_falls) == 1
+        ok = ok and np.count_nonzero(inside) >= 2
+        if ok:
+            supply = vdd[inside].mean()
+            ok = clk[inside].min() <= 0.1 * supply and clk[inside].max() >= 0.9 * supply
+            duty = (cycle_falls[0] - start) / (stop - start)
+            ok = ok and 0.45 <= duty <= 0.55
+        ok = ok and all(toggles(edges, start, stop, period) for edges in line_edges)
+        passes.append(bool(ok))
+    return rises[:-1], rises[1:], np.array(passes, dtype=bool)
+
+
+def startup_time(time, vdd, clk, lines, period=PERIOD, settled_cycles=20):
+    """Time in seconds from t = 0 (start of the supply ramp) to the first cycle of the passing stretch
+    that lasts to the end of the run (see cycle_checks for what passes).
+
+    The run must end with at least settled_cycles passing cycles, the last of them ending within two
+    periods of the end of the run, or NeverSettles is raised.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2 or time[-1] - time[0] < (settled_cycles + 2) * period:
+        raise BadInput(f"run of {(time[-1] - time[0]) * 1e9 if len(time) else 0:.3g} ns is shorter than "
+                       f"{settled_cycles + 2} LO periods")
+    starts, stops, passes = cycle_checks(time, np.asarray(vdd), np.asarray(clk), [np.asarray(line) for line in lines],
+                                  period)
+    if len(starts) == 0 or time[-1] - stops[-1] > 2 * period:
+        raise NeverSettles("clk stops toggling before the end of the run")
+    failing = np.nonzero(~passes)[0]
+    first = failing[-1] + 1 if len(failing) else 0
+    if len(passes) - first < settled_cycles:
+        raise NeverSettles(f"only {len(passes) - first} passing cycles at the end of the run, "
+                           f"{settled_cycles} needed")
+    return starts[first]
+
+
+def main(argv):
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        table = read_table(folder / TABLE, COLUMNS)
+        seconds = startup_time(table["time"], table["v(vdd)"], table["v(clk)"], [table[name] for name in LINES])
+    except (BadInput, NeverSettles) as error:
+        print(f"startup: run rejected: {error}", file=sys.stderr)
+        return 1
+    print(f"startup_ns = {seconds * 1e9:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
