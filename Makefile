@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all top test unit signoff pending budget sweep clean
+.PHONY: all top test unit signoff pending budget results clean
 
 all: top
 
@@ -29,3 +29,6 @@ budget:
 
 clean:
 	rm -rf build
+
+results:
+	$(PYTHON) -m coilpa.results

@@ -24,11 +24,9 @@ Cwire_ph_a_n ph_a_n 0 200f
 Cwire_ph_b ph_b 0 200f
 Cwire_ph_b_n ph_b_n 0 200f
 
-* gating inputs of the other cells, about 4.0 fF on ph and 3.2 fF on ph_n each
-Cgates_ph_a ph_a 0 124f
-Cgates_ph_a_n ph_a_n 0 99f
-Cgates_ph_b ph_b 0 128f
-Cgates_ph_b_n ph_b_n 0 102f
+* gating inputs of the other cells, about 5.4 fF each on ph_n and none on ph
+Cgates_ph_a_n ph_a_n 0 167f
+Cgates_ph_b_n ph_b_n 0 173f
 
 * enabled cell 0
 ven en_src 0 {vdd}

@@ -1,19 +1,14 @@
 * gp low turns the pmos switch on, gn low turns the nmos switch off.
-* the nmos gate is nor(gn_pre, gp_pre), so the nmos turns off on the earlier rise of
-* the two and on again only after both have fallen. gp and gn are then switched by the
-* same gp_pre edge, and the dead time is set by the ratio of the two final stages.
 
 .subckt array_side_unit gp_pre gn_pre top vdd vss
 
-* pmos gate driver
-XMPP gp gp_pre vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78   ; turns the switch off fast
-XMNP gp gp_pre vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98   ; slower than the nmos turn-off
+* pmos switch gate driver
+XMPD gp gp_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; taper about 5 from the switch gate
+XMND gp gp_pre vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18   ; slower than XMNG, so the pmos turns on last
 
-* nmos gate driver, nor(gn_pre, gp_pre)
-XMPGB gn_mid gn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPGA gn gp_pre gn_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; stack rises behind gp
-XMNGA gn gp_pre vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78   ; falls ahead of gp
-XMNGB gn gn_pre vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* nmos switch gate driver
+XMPG gn gn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; weak, turns the nmos on after the pmos is off
+XMNG gn gn_pre vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; turns the nmos off ahead of the pmos
 
 * switches, r_on about 340 and 160 ohm at tt
 * low-vt nmos, standard pmos: the low-vt pmos needs l=0.35 and is weaker and worse over corners

@@ -101,3 +101,15 @@ plan and the test or run that now covers it. Severity is serious where a binding
      - moderate
      - The expected miss is stated in the budget.
      - top bench prints efficiency_half_pct against the stretch row.
+
+Changes after the review
+------------------------
+
+The cell gating was changed once block runs existed. The architecture named NAND(ph, en) for the PMOS path and
+NOR(ph_n, en_b) for the NMOS path, with one more inversion on one path than the other (finding 6). Both pre
+signals now come from NOR(ph_n, en_b) gates, one stage from ph_n, and break-before-make is set by the skew of
+those two gates and of the final drivers, which compare like devices at each edge. The change removes the
+parity offset of finding 6 at its source and halved the driver and gating energy of a cell (196 fJ to 108 fJ a
+cycle at tt, schematic, unit-cell scratch runs with ideal phases). The ph line then loads nothing in the cells
+until the enable latch, which opens while ph is low, is built. The unit-cell bench covers the change at every
+corner. It has not had an independent review.
