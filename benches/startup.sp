@@ -18,15 +18,13 @@ rlo lo_src lo_in 50
 xbuffer lo_in clk clk_b vdd 0 lo_buffer
 xphase clk clk_b ph_a ph_a_n ph_b ph_b_n vdd 0 phase_gen
 
-* phase lines: wire and the 32 cell_gating inputs of each line
+* phase lines: wire on all four, and the 32 cell_gating inputs (5.4 ff each) on ph_a_n and ph_b_n
 cwire_a ph_a 0 0.2p
-cgate_a ph_a 0 0.1p
 cwire_a_n ph_a_n 0 0.2p
-cgate_a_n ph_a_n 0 0.1p
+cgate_a_n ph_a_n 0 0.17p
 cwire_b ph_b 0 0.2p
-cgate_b ph_b 0 0.1p
 cwire_b_n ph_b_n 0 0.2p
-cgate_b_n ph_b_n 0 0.1p
+cgate_b_n ph_b_n 0 0.17p
 
 .control
 set wr_singlescale

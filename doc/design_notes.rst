@@ -62,6 +62,25 @@ Dead time at the threshold voltages
    0 to 20 ps window needed gate edges near 25 ps at ss_cold. The bench reads dead time at half-supply crossings,
    and the crowbar charge measures any overlap of the two switches directly.
 
+Lean gating lost swing at ss_cold
+   In the second pass of the cell, gp_pre reached only 1.08 V of 1.62 V at ss_cold and the switch gates never
+   crossed half supply, because the gating NOR's series enable PMOS (2 um) and ph_n PMOS (1.2 um) were too weak
+   for a 0.36 T pulse. The two NORs of a cell now share one 8 um enable pull-up, whose gate is static.
+
+Pulse narrowed to 0.27 T
+   A 1.2 um pull-down against a 2.4 um pull-up in the PMOS-gate driver made the gate fall much slower than it
+   rose. The driver was rebalanced to 2.0 / 1.3 um, and the NOR pull-down sets the other edge.
+
+Dead time spread over corners
+   The falling-edge dead time spread by about 18 ps over the corners (21 to 24 ps at ss_hot, below zero at
+   ff_cold), because the gn_pre delay came from a minimum-width pull-down racing a wider device. Like devices of
+   similar width (0.55 and 0.8 um) now set both paths, with the skew from load and the final drivers, and the
+   spread is about 7 ps.
+
+Switch-gate edges slower than planned
+   The lean drivers have a taper near 5, and the slowest switch-gate edge is 116 ps at tt and 159 ps at ss_cold
+   against the 60 ps aimed at. Energy was kept instead: 108 fJ a cycle for each enabled cell at tt against 196 fJ.
+
 Output network and budget
 -------------------------
 
@@ -92,3 +111,35 @@ Whole-circuit run time
    not finished its first code after five CPU minutes. Three periods took 66 s with SPARSE and 37 s with KLU at
    a 1 ps step, and ten periods took 76 s with KLU at a 2 ps step. The benches now use KLU and a 2 ps maximum
    step.
+
+Phase generator could not be shortened (runs/02-phase-generator.md)
+   Shortening the tt phase by weakening the stretch stage, or by an RC-dominated loop, or by a second driver
+   topology, lost the phases at ss_hot and ss_cold. The loop of the NAND pair and its delay stage is about
+   60 ps at ss_hot with almost no RC, so the 57 ps gap leaves too short a pulse for the line drivers there. The
+   first cut stays, with phases of 0.46 to 0.52 T at tt, and hd3_full stays unmet.
+
+Removing the unused ph line loads moved the step below its limit
+   Once the cells took both pre signals from ph_n, the ph lines loaded nothing. Taking their 0.2 pF wire loads
+   out of the whole circuit lowered the supply power at tt from 90.1 to 85.5 mW, but the cross-coupled pair in
+   the line drivers then moved the ph_n edges, and the code step fell from 5.21 to 4.98 dB, below the 5 dB
+   of function_typical (scratch 20-period runs at tt). The loads stay until the phase generator is redone.
+
+Code step short of 6 dB
+   The step from code 16 to 32 is 5.2 to 5.3 dB at tt where the half-circuit gives 6.02 dB. The supply ripple
+   is 2 to 4 mV and an ideal supply moves the step by only 0.04 dB, so droop is not the cause. Halving the NMOS
+   switch (on-resistance near the PMOS's) moved the step only to 5.36 dB and cost 2.3 dB of output. The cause is
+   still open; the slow switch-gate edges (116 ps at tt) are the next suspect.
+
+Termination lowered to 20 ohm
+   With the leaner cells, the whole circuit at rx = 22 ohm drew 90.1 mW at tt, 0.1 mW over the limit. At 21 ohm
+   it drew 89.8 mW and at 20 ohm 89.4 mW, with efficiency 19.1% and 19.0% against 19.3% (scratch 20-period runs
+   at tt). The design termination is now 20 ohm.
+
+Width-control loop too slow to settle (runs/03-phase-width-loop.md)
+   A charge pump on each ph_n line that trims the NAND pair's pull-down held the phases within 0.33 to 0.39 T
+   at every corner, and HD3 at tt met -25 dBc. The loop had not settled after the 30 periods of the whole-circuit
+   bench (0.136 dB between the last two windows), efficiency fell to 15.6% and the step to 5.09 dB, and the loop
+   is feedback that the specification's start-up paragraph takes to be absent. The first-cut generator stays.
+   Along the way, a two-inverter delay in the loop swallowed the pulse (the loop took about 150 ps), a pump of
+   about 20 uA was swamped by charge shared from its switch nodes (0.22 T at ss_hot), and the foot device had
+   to grow to 64 um before ss_hot reached 0.34 T.

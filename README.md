@@ -18,7 +18,70 @@ optimization guidelines for a class of RF switched-capacitor power amplifiers" (
 ```
 
 <!-- results begin -->
+## Results
+
+From the last whole `signoff run signoff/coilpa.toml` (verdict FAIL), written by `python3 -m coilpa.results`. Every figure is from the schematic: transistors with junction areas and estimated wire loads, with no extracted layout yet. A blank cell is a run that gave no figure (see signoff/pending), and a dash a corner that the row does not name.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| function_typical | ≥ 5 and ≤ 7 | dB | 5.299 | – | – | – |
+| function | ≥ 5 and ≤ 7 | dB | 5.299 |  |  | 5.501 |
+| pout_full | ≥ 8 | dBm | 12.36 |  |  | 14.25 |
+| hd3_full | ≤ -25 | dBc | -21.83 |  |  | -20.18 |
+| efficiency_full | ≥ 20 | % | 19.63 |  |  | 23.39 |
+| supply_power_full | ≤ 90 | mW | 87.77 | – | – | – |
+| rx_peak | ≤ 30 | % | 43.9 | – | – | – |
+| startup | ≤ 1000 | ns | 162 | 200.9 | 203.9 | 139.9 |
+| pout_stretch (stretch) | ≥ 10 | dBm | 12.36 |  |  | 14.25 |
+| efficiency_half_stretch (stretch) | ≥ 15 | % | 9.744 |  |  | 11.53 |
+| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps | 11.62 to 12.69 |  |  | 9.461 to 9.522 |
+| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps | 5.602 to 6.544 |  |  | 1.479 to 1.561 |
+| cell_pulse_width | ≥ 0.32 and ≤ 0.4 | T | 0.3817 to 0.45 |  |  | 0.4825 to 0.4951 |
+
+CPU seconds of each bench run in that sign-off run:
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cell | 42 | 53 | 56 | 67 |
+| rxsweep | 1186 |  |  |  |
+| startup | 159 | 124 | 148 | 166 |
+| top | 369 | 358 | 357 | 395 |
 <!-- results end -->
+
+## Design values
+
+| Quantity | Value | Source |
+|---|---|---|
+| Cells per side, unit capacitor | N = 32, C = 100 fF (cap_mim_m3_1, 6.92 um square) | design; the array's effective unit capacitance is 98.9 fF at tt |
+| Switch on-resistance at tt | NMOS 149 ohm (nfet_01v8_lvt 4.8/0.15), PMOS 317 ohm (pfet_01v8 10/0.15), mean 233 ohm | schematic, array_side at 2.44 GHz with the switches held on (block decks of the rxsweep bench), tt |
+| Mean on-resistance at ss_hot | 320 ohm, 1.37 times tt | the same block decks at ss_hot |
+| Shunt coil | L1 = 1.33 nH, Q = 10 | equation (1) for 32 x 100 fF |
+| A, B, rx,opt at tt | 46.4, 12.6, 50.5 ohm | equations (4) and (10) from the block runs above (budget script) |
+| Termination | rx = 20 ohm, so Cm = 1.60 pF and L2 = 1.60 nH | chosen for the 90 mW row (doc/design_notes.rst) |
+| Phase width | 0.46 to 0.52 T at tt, against the 0.36 T aimed at | schematic, steady-state scratch runs of the LO buffer and phase generator (runs/02-phase-generator.md) |
+| Driver and gating energy | 108 fJ a cycle for each enabled cell at tt | schematic, unit-cell scratch runs with ideal phases |
+| Transistors | 15 a cell, 62 in the LO buffer and phase generator, 1,022 in all | circuits/ |
+
+`make budget` prints the budget of these values (budget/coilpa.toml) by the half-circuit of "Design optimization
+guidelines for a class of RF switched-capacitor power amplifiers", Section 3, at each corner and at codes 32 and
+16, with every term of the supply power.
+
+## Benches
+
+Every bench drives the LO as a 600 mV peak-to-peak trapezoid with 41 ps edges from 50 ohm, feeds the supply
+through 0.2 ohm and 1 nH, loads rf_p and rf_n with 100 ohm, and sets enables as static levels through 1 kohm.
+The whole-circuit runs use KLU and a 2 ps maximum step.
+
+| Bench | Kind | What it runs | Figures |
+|---|---|---|---|
+| top | deck with an FFT post script | the whole circuit at code 32, then code 16, 30 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct |
+| rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then the whole circuit at 8 rx values from 8 to 49 ohm, four at a time, one thread each; a parabola through the highest point and its neighbours | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
+| startup | deck with a post script | LO buffer and phase generator with loaded phase lines from a 200 ns supply ramp, 1.2 us | startup_ns |
+| cell | deck with a post script | one enabled cell with its gating, the LO buffer, the phase generator and the tank, 12 periods | dead_rise_ps, dead_fall_ps, pulse_width_t, crowbar_fc |
+
+The cell rows (cell_dead_time_rise, cell_dead_time_fall, cell_pulse_width) are the project's own, with the
+limits of the architecture. Dead times are read at half-supply crossings of the switch gates, and the crowbar
+charge is the integral of the smaller of the two switch currents.
 
 ## Commands
 
