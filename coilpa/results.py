@@ -89,7 +89,8 @@ def table(folder):
                 cells.append(f"{min(values):.4g} to {max(values):.4g}")
         label = f"{name} (stretch)" if stretch else name
         lines.append(f"| {label} | {bound} | {unit} | " + " | ".join(cells) + " |")
-    lines += ["", "CPU seconds of each bench run in that sign-off run:", "",
+    lines += ["", "CPU seconds of each bench run in that sign-off run (the top bench runs two whole-circuit "
+              "transients, so one 30-period transient takes about half its figure):", "",
               "| Bench | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for bench, by_corner in cpu_seconds(folder).items():
         lines.append(f"| {bench} | " + " | ".join(f"{by_corner[c]:.0f}" if c in by_corner else "" for c in CORNERS) + " |")

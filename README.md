@@ -20,7 +20,7 @@ optimization guidelines for a class of RF switched-capacitor power amplifiers" (
 <!-- results begin -->
 ## Results
 
-From the last whole `signoff run signoff/coilpa.toml` (verdict FAIL), written by `python3 -m coilpa.results`. Every figure is from the schematic: transistors with junction areas and estimated wire loads, with no extracted layout yet. A blank cell is a run that gave no figure (see signoff/pending), and a dash a corner that the row does not name.
+From the last whole `signoff run signoff/coilpa.toml` (verdict OPEN), written by `python3 -m coilpa.results`. Every figure is from the schematic: transistors with junction areas and estimated wire loads, with no extracted layout yet. A blank cell is a run that gave no figure (see signoff/pending), and a dash a corner that the row does not name.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -38,15 +38,20 @@ From the last whole `signoff run signoff/coilpa.toml` (verdict FAIL), written by
 | cell_dead_time_fall | ≥ 0 and ≤ 20 | ps | 5.602 to 6.544 |  |  | 1.479 to 1.561 |
 | cell_pulse_width | ≥ 0.32 and ≤ 0.4 | T | 0.3817 to 0.45 |  |  | 0.4825 to 0.4951 |
 
-CPU seconds of each bench run in that sign-off run:
+CPU seconds of each bench run in that sign-off run (the top bench runs two whole-circuit transients, so one 30-period transient takes about half its figure):
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| cell | 42 | 53 | 56 | 67 |
-| rxsweep | 1186 |  |  |  |
-| startup | 159 | 124 | 148 | 166 |
-| top | 369 | 358 | 357 | 395 |
+| cell | 84 | 65 | 65 | 63 |
+| rxsweep | 1363 |  |  |  |
+| startup | 195 | 147 | 191 | 197 |
+| top | 429 | 430 | 426 | 441 |
 <!-- results end -->
+
+That sign-off run is the one `.ci/run` made on a clean clone, which took 7 min 57 s of wall time on 8 cores
+(58.6 CPU minutes) with the unit tests. Run side by side, the benches share the cores with the four runs that
+the rx sweep starts, so a whole-circuit transient (1,022 transistors, about 6,500 time points) took 210 to 220
+CPU seconds against the plan's 180, and the start-up runs up to 197 s against 180.
 
 ## Design values
 
@@ -56,7 +61,7 @@ CPU seconds of each bench run in that sign-off run:
 | Switch on-resistance at tt | NMOS 149 ohm (nfet_01v8_lvt 4.8/0.15), PMOS 317 ohm (pfet_01v8 10/0.15), mean 233 ohm | schematic, array_side at 2.44 GHz with the switches held on (block decks of the rxsweep bench), tt |
 | Mean on-resistance at ss_hot | 320 ohm, 1.37 times tt | the same block decks at ss_hot |
 | Shunt coil | L1 = 1.33 nH, Q = 10 | equation (1) for 32 x 100 fF |
-| A, B, rx,opt at tt | 46.4, 12.6, 50.5 ohm | equations (4) and (10) from the block runs above (budget script) |
+| A, B, rx,opt at tt | 47.1, 11.5, 50.9 ohm | equations (4) and (10) from the block runs above, rxsweep bench of the whole sign-off run |
 | Termination | rx = 20 ohm, so Cm = 1.60 pF and L2 = 1.60 nH | chosen for the 90 mW row (doc/design_notes.rst) |
 | Phase width | 0.46 to 0.52 T at tt, against the 0.36 T aimed at | schematic, steady-state scratch runs of the LO buffer and phase generator (runs/02-phase-generator.md) |
 | Driver and gating energy | 108 fJ a cycle for each enabled cell at tt | schematic, unit-cell scratch runs with ideal phases |
