@@ -47,11 +47,12 @@ rload rf_p rf_n 100
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ph_a) v(xarr.xcell0.gp) v(xarr.xcell0.gn) v(vdd) @m.xarr.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarr.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(ph_a_n) v(xarr.xcell0.gp) v(xarr.xcell0.gn) v(vdd) @m.xarr.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarr.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * 12 lo periods, the last 4 measured
 tran 1p 4.918032n 0 0.5p
-let ph = v(ph_a)
+* the cell's pulse is the low time of ph_a_n, written as its complement
+let ph = v(vdd) - v(ph_a_n)
 let gp = v(xarr.xcell0.gp)
 let gn = v(xarr.xcell0.gn)
 let vdd_cell = v(vdd)

@@ -81,6 +81,12 @@ Switch-gate edges slower than planned
    The lean drivers have a taper near 5, and the slowest switch-gate edge is 116 ps at tt and 159 ps at ss_cold
    against the 60 ps aimed at. Energy was kept instead: 108 fJ a cycle for each enabled cell at tt against 196 fJ.
 
+Unit-cell bench timed against the wrong phase line
+   After the gating moved to ph_n, the unit-cell bench still took its periods from ph_a, which the cells no
+   longer use. It now takes them from the complement of ph_a_n. At ss_hot and ss_cold ph_a_n still stays high
+   through the 12 periods of the bench, because the first-cut phase generator does not start there within the
+   run, so those corners give no figure.
+
 Output network and budget
 -------------------------
 
