@@ -42,16 +42,16 @@ CPU seconds of each bench run in that sign-off run (the top bench runs two whole
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| cell | 84 | 65 | 65 | 63 |
-| rxsweep | 1363 |  |  |  |
-| startup | 195 | 147 | 191 | 197 |
-| top | 429 | 430 | 426 | 441 |
+| cell | 81 | 90 | 78 | 77 |
+| rxsweep | 1386 |  |  |  |
+| startup | 199 | 160 | 176 | 207 |
+| top | 453 | 445 | 436 | 470 |
 <!-- results end -->
 
-That sign-off run is the one `.ci/run` made on a clean clone, which took 7 min 57 s of wall time on 8 cores
-(58.6 CPU minutes) with the unit tests. Run side by side, the benches share the cores with the four runs that
-the rx sweep starts, so a whole-circuit transient (1,022 transistors, about 6,500 time points) took 210 to 220
-CPU seconds against the plan's 180, and the start-up runs up to 197 s against 180.
+That sign-off run is the one `.ci/run` made on a clean clone, which took 8 min 16 s of wall time on 8 cores
+(60.0 CPU minutes) with the unit tests. Run side by side, the benches share the cores with the four runs that
+the rx sweep starts, so a whole-circuit transient (1,022 transistors, about 6,500 time points) took 220 to 235
+CPU seconds against the plan's 180, and the start-up runs up to 207 s against 180.
 
 ## Design values
 

@@ -9,8 +9,9 @@ generator stays (runs/02-phase-generator.md, runs/03-phase-width-loop.md).
 
 ## Run
 
-`signoff run signoff/coilpa.toml`, whole, schematic, every corner. The top bench took 369, 358, 357 and 395 CPU
-seconds at tt, ss_hot, ss_cold and ff_cold, and the rx sweep 1,186 CPU seconds.
+`signoff run signoff/coilpa.toml`, whole, schematic, every corner, as made by `.ci/run` on a clean clone. The
+top bench took 453, 445, 436 and 470 CPU seconds at tt, ss_hot, ss_cold and ff_cold, and the rx sweep 1,386
+CPU seconds. The two whole runs made of this design gave the same figures.
 
 ## Figures (schematic)
 
