@@ -8,7 +8,6 @@ then runs at full code for each rx, with L2 and Cm recomputed inside output_netw
 time, each on one thread in its own folder.
 """
 
-import cmath
 import math
 import os
 import re
@@ -19,8 +18,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from coilpa import budget, measure
-from coilpa.top_post import COLUMNS, LOAD, PERIOD, PERIODS
-from coilpa.wave import BadInput, read_table
+from coilpa.top_post import code_figures
+from coilpa.wave import BadInput
 
 FREQUENCY = 2.44e9
 CELLS = 32
@@ -125,16 +124,11 @@ def efficiency_at(folder, rx, cunit, header, netlist, vdd):
     deck = WHOLE_DECK.format(rx=rx, cunit=cunit, header=header, netlist=netlist, coilpa=ROOT / "circuits" / "coilpa.spice",
                              enables=enables, en_pins=" ".join(f"en{k}" for k in range(CELLS)))
     text = ngspice(folder, deck)
-    table = read_table(folder / "wave.txt", COLUMNS)
-    time, current = table["time"], table["i(vsup)"]
-    output = table["v(rf_p)"] - table["v(rf_n)"]
-    measure.steady_state(time, output, current, PERIOD)
-    fundamental = measure.harmonics(time, output, PERIOD, PERIODS, count=1)[1]
-    supply = measure.supply_power(time, current, vdd, *measure.window(time, PERIOD, PERIODS))
+    efficiency = code_figures(folder / "wave.txt", vdd)["efficiency_pct"]
     points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
     if not points:
         raise BadInput(f"{folder}/run.log: no time-point count")
-    return measure.efficiency(abs(fundamental) ** 2 / (2 * LOAD), supply), int(points[-1])
+    return efficiency, int(points[-1])
 
 
 def main():
