@@ -53,11 +53,12 @@ rload rf_p rf_n 100
 option klu
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) i(vsup)
+save v(rf_p) v(rf_n) i(vsup) i(v.xpa.vmon_lo) i(v.xpa.vmon_phase) i(v.xpa.vmon_gate) i(v.xpa.vmon_array_p) i(v.xpa.vmon_array_n)
 
 * 30 periods, the last 8 kept
 tran 2p 12.29508n 9.016392n 2p
 wrdata code32.txt v(rf_p) v(rf_n) i(vsup)
+wrdata blocks32.txt i(v.xpa.vmon_lo) i(v.xpa.vmon_phase) i(v.xpa.vmon_gate) i(v.xpa.vmon_array_p) i(v.xpa.vmon_array_n)
 rusage tranpoints
 rusage time
 

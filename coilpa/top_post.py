@@ -16,6 +16,12 @@ PERIOD = 1 / 2.44e9
 PERIODS = 8
 LOAD = 100.0
 COLUMNS = ["v(rf_p)", "v(rf_n)", "i(vsup)"]
+BLOCKS = {
+    "lo_mw": ["i(v.xpa.vmon_lo)"],
+    "phase_mw": ["i(v.xpa.vmon_phase)"],
+    "gate_mw": ["i(v.xpa.vmon_gate)"],
+    "array_mw": ["i(v.xpa.vmon_array_p)", "i(v.xpa.vmon_array_n)"],
+}
 
 
 def code_figures(path, vdd):
@@ -35,6 +41,19 @@ def code_figures(path, vdd):
         "supply_mw": 1e3 * supply,
         "efficiency_pct": measure.efficiency(watts, supply),
     }
+
+
+def block_powers(path, vdd):
+    """Supply power of each block (mW) over the FFT window, from the zero-volt monitors in its supply branch.
+
+    A monitor's current flows from the supply into the block, so a block that draws power reads positive.
+    """
+    names = [name for columns in BLOCKS.values() for name in columns]
+    table = read_table(path, names)
+    time = table["time"]
+    start, stop = measure.window(time, PERIOD, PERIODS)
+    return {figure: 1e3 * vdd * sum(measure.mean(time, table[name], start, stop) for name in columns)
+            for figure, columns in BLOCKS.items()}
 
 
 def run_cost(log):
@@ -57,6 +76,7 @@ def main():
     try:
         full = code_figures(folder / "code32.txt", vdd)
         half = code_figures(folder / "code16.txt", vdd)
+        blocks = block_powers(folder / "blocks32.txt", vdd)
         steps, seconds = run_cost(folder / "run.log")
     except (BadInput, measure.NotSteady) as error:
         print(f"top: run rejected: {error}", file=sys.stderr)
@@ -71,6 +91,7 @@ def main():
         "hd3_half_dbc": half["hd3_dbc"],
         "supply_half_mw": half["supply_mw"],
         "efficiency_half_pct": half["efficiency_pct"],
+        **blocks,
         "steps": steps,
         "cpu_s": seconds,
     }

@@ -51,3 +51,18 @@ def uniform(time, values, start, stop, points):
         raise BadInput(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
     grid = start + (stop - start) * np.arange(points) / points
     return grid, np.interp(grid, time, values)
+
+
+def crossings(time, values, level, rising):
+    """Times at which values crosses level (a scalar or one level a sample) upwards or downwards, interpolated.
+
+    A sample exactly on the level counts as below it, so rising and falling crossings alternate, and a
+    waveform that touches the level and turns back does not cross it.
+    """
+    level = np.broadcast_to(np.asarray(level, dtype=float), np.shape(values))
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    before = values[index] - level[index]
+    after = values[index + 1] - level[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)

@@ -19,6 +19,14 @@ def write_run(path, amplitude, current, hd3=0.0, settle=0.0):
     np.savetxt(path, rows, header="time v(rf_p) v(rf_n) i(vsup)", comments="")
 
 
+def write_blocks(folder, lo=0.001, phase=0.002, gate=0.003, array_p=0.010, array_n=0.020):
+    time = np.linspace(22 * PERIOD, 30 * PERIOD, 3645)
+    ripple = 0.004 * np.sin(2 * np.pi * time / PERIOD)
+    rows = np.column_stack([time] + [value + ripple for value in (lo, phase, gate, array_p, array_n)])
+    header = "time i(v.xpa.vmon_lo) i(v.xpa.vmon_phase) i(v.xpa.vmon_gate) i(v.xpa.vmon_array_p) i(v.xpa.vmon_array_n)"
+    np.savetxt(folder / "blocks32.txt", rows, header=header, comments="")
+
+
 def run_post(folder, vdd="1.8"):
     env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": vdd, "PATH": "/usr/bin:/bin"}
     result = subprocess.run([sys.executable, "-m", "coilpa.top_post"], cwd=ROOT, env=env,
@@ -31,6 +39,7 @@ def run_post(folder, vdd="1.8"):
 
 
 def write_log(folder):
+    write_blocks(folder)
     (folder / "run.log").write_text("Transient timepoints = 15000\nTotal analysis time (seconds) = 80.5\n"
                                     "Transient timepoints = 31000\nTotal analysis time (seconds) = 170.25\n")
 
@@ -91,3 +100,26 @@ def test_missing_supply_voltage_fails(tmp_path):
     write_log(tmp_path)
     code, figures, _ = run_post(tmp_path, vdd="")
     assert code != 0 and figures == {}
+
+
+def test_block_powers_take_each_monitor(tmp_path):
+    write_run(tmp_path / "code32.txt", 2.0, 0.05)
+    write_run(tmp_path / "code16.txt", 1.0, 0.03)
+    write_log(tmp_path)
+    write_blocks(tmp_path, lo=0.002, phase=0.001, gate=0.004, array_p=0.020, array_n=0.010)
+    code, figures, _ = run_post(tmp_path)
+    assert code == 0
+    assert figures["lo_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert figures["phase_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["gate_mw"] == pytest.approx(7.2, rel=1e-3)
+    assert figures["array_mw"] == pytest.approx(54.0, rel=1e-3)
+
+
+def test_missing_block_monitors_fail(tmp_path):
+    write_run(tmp_path / "code32.txt", 2.0, 0.05)
+    write_run(tmp_path / "code16.txt", 1.0, 0.03)
+    write_log(tmp_path)
+    (tmp_path / "blocks32.txt").unlink()
+    code, figures, message = run_post(tmp_path)
+    assert code != 0 and figures == {}
+    assert "blocks32.txt" in message
