@@ -1,4 +1,4 @@
-.subckt output_network top_p top_n rf_p rf_n vss rx=22 cunit=100f
+.subckt output_network top_p top_n rf_p rf_n vss rx=36 cunit=64f
 
 * carrier, array and load
 * numparam has no pi, so it is written out
@@ -16,32 +16,40 @@
 
 * match of rload/2 to rx
 .param c_match = {sqrt(2*rload/rx - 4)/(omega*rload)}
-.param l_series = {rx*rload*c_match/2}
-.param r_series = {omega*l_series/quality}
+.param l_match = {rx*rload*c_match/2}
 
-* Cm as four equal kit MIM squares, sized at the tt density of 2 fF/um^2
-* with 0.15 um added to each side, so they move with the cap corners.
-.param c_match_unit = {c_match/4}
-.param c_match_side = {sqrt(c_match_unit/2e-15) - 0.15}
+* third-harmonic trap
+* L2 is 8/9 of the match value and C3 tunes it to 3 f0, so the branch keeps
+* the reactance of L2 alone at f0 and blocks the third harmonic.
+.param l_series = {8*l_match/9}
+.param r_series = {omega*l_series/quality}
+.param c_trap = {1/(9*omega*omega*l_series)}
+
+* Cm as four equal kit MIM squares and C3 as one, sized at the tt density of
+* 2 fF/um^2 with 0.15 um added to each side, so they move with the cap corners.
+.param c_match_side = {sqrt(c_match/4/2e-15) - 0.15}
+.param c_trap_side = {sqrt(c_trap/2e-15) - 0.15}
 
 * positive side
 Lshunt_p top_p shunt_p {l_shunt}  $ tunes 32 unit capacitors at 2.44 GHz
 Rshunt_p shunt_p vss {r_shunt}    $ Q = 10 at the carrier
-Lseries_p top_p series_p {l_series}  $ L2 for the design rx
+Lseries_p top_p series_p {l_series}  $ 8/9 of the match value
 Rseries_p series_p rf_p {r_series}   $ Q = 10 at the carrier
-XCM1_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 13.4 um square at rx = 22
-XCM2_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 13.4 um square at rx = 22
-XCM3_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 13.4 um square at rx = 22
-XCM4_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 13.4 um square at rx = 22
+XC3_p top_p rf_p sky130_fd_pr__cap_mim_m3_1 w={c_trap_side} l={c_trap_side}  $ 13.3 um square at rx = 36
+XCM1_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 9.9 um square at rx = 36
+XCM2_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 9.9 um square at rx = 36
+XCM3_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 9.9 um square at rx = 36
+XCM4_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 9.9 um square at rx = 36
 
 * negative side
 Lshunt_n top_n shunt_n {l_shunt}  $ tunes 32 unit capacitors at 2.44 GHz
 Rshunt_n shunt_n vss {r_shunt}    $ Q = 10 at the carrier
-Lseries_n top_n series_n {l_series}  $ L2 for the design rx
+Lseries_n top_n series_n {l_series}  $ 8/9 of the match value
 Rseries_n series_n rf_n {r_series}   $ Q = 10 at the carrier
-XCM1_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 13.4 um square at rx = 22
-XCM2_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 13.4 um square at rx = 22
-XCM3_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 13.4 um square at rx = 22
-XCM4_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 13.4 um square at rx = 22
+XC3_n top_n rf_n sky130_fd_pr__cap_mim_m3_1 w={c_trap_side} l={c_trap_side}  $ 13.3 um square at rx = 36
+XCM1_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 9.9 um square at rx = 36
+XCM2_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 9.9 um square at rx = 36
+XCM3_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 9.9 um square at rx = 36
+XCM4_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 9.9 um square at rx = 36
 
 .ends output_network

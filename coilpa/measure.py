@@ -109,11 +109,7 @@ def steady_state(time, output, current, period, window=4, current_tolerance=0.01
     return current_change, output_change
 
 
-def parabola_peak(x, y):
-    """Abscissa of the vertex of the parabola through the highest point of y(x) and its two neighbours.
-
-    For a single peak these are the three highest points. A peak at either end of the range fails.
-    """
+def _sorted_points(x, y):
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
     if x.shape != y.shape or x.ndim != 1 or len(x) < 3:
         raise BadInput("a peak needs at least three points of x and y of equal length")
@@ -123,6 +119,15 @@ def parabola_peak(x, y):
     x, y = x[order], y[order]
     if np.any(np.diff(x) <= 0):
         raise BadInput("x values repeat")
+    return x, y
+
+
+def parabola_peak(x, y):
+    """Abscissa of the vertex of the parabola through the highest point of y(x) and its two neighbours.
+
+    For a single peak these are the three highest points. A peak at either end of the range fails.
+    """
+    x, y = _sorted_points(x, y)
     top = int(np.argmax(y))
     if top == 0 or top == len(x) - 1:
         raise BadInput(f"the highest point is at the end of the range (x = {x[top]:g})")
@@ -131,3 +136,15 @@ def parabola_peak(x, y):
     if a >= 0:
         raise BadInput("the three highest points do not bend down")
     return float(-b / (2 * a))
+
+
+def peak_or_end(x, y):
+    """Peak of y(x) as (abscissa, False), or (end, True) when the highest point is the first or the last.
+
+    The end stands in for a peak that lies beyond the range, so any distance taken from it is a bound.
+    """
+    x, y = _sorted_points(x, y)
+    top = int(np.argmax(y))
+    if top == 0 or top == len(x) - 1:
+        return float(x[top]), True
+    return parabola_peak(x, y), False

@@ -4,8 +4,9 @@ A command bench: signoff starts it from the project's root with SIGNOFF_HEADER (
 SIGNOFF_NETLIST (the leaf blocks), SIGNOFF_DIR and SIGNOFF_VDD set. Block runs of array_side give the switch
 on-resistance and the unit capacitance, which fix A, B and rx,opt by equations (4) and (10) of "Design
 optimization guidelines for a class of RF switched-capacitor power amplifiers", Section 3. The whole circuit
-then runs at full code for each rx, with L2 and Cm recomputed inside output_network, at most four runs at a
-time, each on one thread in its own folder.
+then runs at full code for each rx, with L2, C3 and Cm recomputed inside output_network, at most four runs at a
+time, each on one thread in its own folder, from the deck benches/rxsweep.sp. Where the efficiency is
+highest at an end of the rx range, the error of that end is printed as a bound.
 """
 
 import math
@@ -29,11 +30,14 @@ RX_POINTS = [8.0, 13.0, 18.0, 23.0, 28.0, 34.0, 41.0, 49.0]
 PARALLEL = 4
 ROOT = Path(__file__).resolve().parent.parent
 
+DECK = ROOT / "benches" / "rxsweep.sp"
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 # array_side inputs: idle is both low (pmos off, nmos on); both high turns the pmos on and the nmos off
@@ -53,35 +57,10 @@ print real(v(top)) imag(v(top))
 .end
 """
 
-WHOLE_DECK = """coilpa at full code, rx = {rx} ohm
-.include {header}
-.include {netlist}
-.include {coilpa}
-vsup vdd_pkg 0 {{vdd}}
-rpkg vdd_pkg vdd_bond 0.2
-lpkg vdd_bond vdd 1n
-vlo lo_src 0 pulse(0 0.6 0 51.25p 51.25p 153.67p 409.836p)
-rlo lo_src lo_in 50
-ven en_on 0 {{vdd}}
-{enables}
-xpa lo_in {en_pins} rf_p rf_n vdd 0 coilpa rx={rx} cunit={cunit}
-rload rf_p rf_n 100
-.control
-option klu
-set wr_singlescale
-set wr_vecnames
-save v(rf_p) v(rf_n) i(vsup)
-tran 2p 12.29508n 9.016392n 2p
-wrdata wave.txt v(rf_p) v(rf_n) i(vsup)
-rusage tranpoints
-.endc
-.end
-"""
-
 
 def ngspice(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -96,15 +75,22 @@ def switch_impedance(folder, header, netlist, gate):
     """Impedance a cell presents to the top node (r + 1/(j w C)), from the array's admittance."""
     deck = BLOCK_DECK.format(header=header, netlist=netlist, gate=gate, frequency=FREQUENCY,
                              gp_pins=" ".join(["gp"] * CELLS), gn_pins=" ".join(["gn"] * CELLS))
-    text = ngspice(folder, deck)
+    return cell_impedance(ngspice(folder, deck), f"{folder}/run.log")
+
+
+def cell_impedance(text, where):
+    """Series r (ohm) and C (F) of one cell, from the log of the array's AC run with its cells in parallel."""
     real = re.findall(r"^real\(v\(top\)\)\s*=\s*(\S+)", text, re.M)
     imaginary = re.findall(r"^imag\(v\(top\)\)\s*=\s*(\S+)", text, re.M)
     if len(real) != 1 or len(imaginary) != 1:
-        raise BadInput(f"{folder}/run.log: no impedance of the top node")
-    impedance = CELLS * complex(float(real[0]), float(imaginary[0]))
+        raise BadInput(f"{where}: no impedance of the top node")
+    try:
+        impedance = CELLS * complex(float(real[0]), float(imaginary[0]))
+    except ValueError:
+        raise BadInput(f"{where}: unreadable impedance {real[0]} {imaginary[0]}") from None
     omega = 2 * math.pi * FREQUENCY
-    if impedance.imag >= 0:
-        raise BadInput(f"{folder}: the array does not look capacitive ({impedance:.4g} ohm a cell)")
+    if not (impedance.real > 0 and impedance.imag < 0):
+        raise BadInput(f"{where}: the array does not look like a resistor and capacitor ({impedance:.4g} ohm a cell)")
     return impedance.real, -1 / (omega * impedance.imag)
 
 
@@ -119,16 +105,27 @@ def closed_form(r_on_n, r_on_p, capacitance):
     return a, b, budget.rx_opt(RL, Q, a, b)
 
 
+def whole_deck(rx, cunit, header, netlist):
+    """The bench deck with the corner's models, the cells and this point's rx and cunit after its title."""
+    title, _, body = DECK.read_text().partition("\n")
+    return "\n".join([title, f".include {header}", f".include {netlist}", f".param rx={rx:g} cunit={cunit:.6g}", body])
+
+
 def efficiency_at(folder, rx, cunit, header, netlist, vdd):
-    enables = "\n".join(f"ren{k} en_on en{k} 1k" for k in range(CELLS))
-    deck = WHOLE_DECK.format(rx=rx, cunit=cunit, header=header, netlist=netlist, coilpa=ROOT / "circuits" / "coilpa.spice",
-                             enables=enables, en_pins=" ".join(f"en{k}" for k in range(CELLS)))
-    text = ngspice(folder, deck)
+    text = ngspice(folder, whole_deck(rx, cunit, header, netlist))
     efficiency = code_figures(folder / "wave.txt", vdd)["efficiency_pct"]
     points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
     if not points:
         raise BadInput(f"{folder}/run.log: no time-point count")
     return efficiency, int(points[-1])
+
+
+def peak_error(points, efficiencies, optimum):
+    """Peak rx, its distance from rx,opt in percent, and whether the peak is an end of the range (a bound)."""
+    if not optimum > 0:
+        raise BadInput(f"rx,opt of {optimum:g} ohm")
+    peak, at_end = measure.peak_or_end(points, efficiencies)
+    return peak, 100 * abs(peak - optimum) / optimum, at_end
 
 
 def main():
@@ -149,7 +146,7 @@ def main():
             runs = list(pool.map(lambda rx: efficiency_at(folder / f"rx{rx:g}", rx, capacitance, header, netlist, vdd),
                                  RX_POINTS))
         efficiencies = [run[0] for run in runs]
-        peak = measure.parabola_peak(RX_POINTS, efficiencies)
+        peak, error_pct, at_end = peak_error(RX_POINTS, efficiencies, optimum)
     except (BadInput, measure.NotSteady) as error:
         print(f"rxsweep: {error}", file=sys.stderr)
         return 1
@@ -160,7 +157,10 @@ def main():
     for rx, value in zip(RX_POINTS, efficiencies):
         print(f"efficiency_rx{rx:g}_pct = {value:.6g}")
     print(f"rx_peak_ohm = {peak:.6g}")
-    print(f"peak_error_pct = {100 * abs(peak - optimum) / optimum:.6g}")
+    print(f"peak_error_pct = {error_pct:.6g}")
+    if at_end:
+        print(f"rxsweep: the efficiency peak is at the end of the range (rx = {peak:g} ohm), so peak_error_pct "
+              "is a bound taken at that end", file=sys.stderr)
     print(f"steps = {sum(run[1] for run in runs)}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     return 0

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FIRST_CUT = CASES / "budget_first_cut.toml"
 PAPER = CASES / "budget_paper.toml"
+TRAP = CASES / "budget_trap.toml"
 
 
 def run(path):
@@ -226,7 +227,7 @@ def test_mim_corners_move_a_unit_by_kit_terms():
 
 
 def test_corner_keeps_coils_and_moves_capacitors():
-    design, corners = budget.read_input(FIRST_CUT)
+    design, _, corners = budget.read_input(FIRST_CUT)
     typical = budget.corner_network(design, corners["tt"])
     fast = budget.corner_network(design, corners["ff_cold"])
     assert fast.L1 == typical.L1 and fast.L2 == typical.L2 and fast.R2 == typical.R2
@@ -238,7 +239,7 @@ def test_corner_keeps_coils_and_moves_capacitors():
 # supply table
 
 def test_fixed_supply_terms():
-    design, corners = budget.read_input(FIRST_CUT)
+    design, _, corners = budget.read_input(FIRST_CUT)
     corner = dict(corners["tt"], idle_energy=10e-15)
     full = budget.code_budget(design, corner, 32)
     half = budget.code_budget(design, corner, 16)
@@ -254,7 +255,7 @@ def test_fixed_supply_terms():
 
 
 def test_first_cut_budget_at_tt():
-    design, corners = budget.read_input(FIRST_CUT)
+    design, _, corners = budget.read_input(FIRST_CUT)
     full = budget.code_budget(design, corners["tt"], 32)
     half = budget.code_budget(design, corners["tt"], 16)
     assert budget.dbm(full["pout"]) == pytest.approx(13.3, abs=0.1)
@@ -268,7 +269,7 @@ def test_first_cut_budget_at_tt():
 
 
 def test_budget_hd3_is_third_over_first():
-    design, corners = budget.read_input(FIRST_CUT)
+    design, _, corners = budget.read_input(FIRST_CUT)
     network = budget.corner_network(design, corners["ff_cold"])
     side = budget.solve(network, 32, 1.98, 0.36, count=3)
     full = budget.code_budget(design, corners["ff_cold"], 32)
@@ -283,6 +284,153 @@ def test_first_cut_command_line():
         assert f"corner {name}:" in result.stdout
     assert "L1 = 1.3296 nH" in result.stdout
     assert "step from code 16 to code 32 = 6.02 dB" in result.stdout
+
+
+# trap
+
+def trapped(r_on=200.0, rx=36.0, C=64e-15):
+    network = tuned(r_on=r_on, rx=rx, C=C)
+    network.L2, network.R2, network.C3 = budget.trap(network.L2, network.omega, 10.0)
+    return network
+
+
+def test_trap_blocks_the_third_harmonic():
+    network = trapped()
+    third = budget.branch_impedance(3 * network.omega, network.L2, network.R2, network.C3)
+    reactance = 3 * network.omega * network.L2
+    # the coil's Q at 3 f0 is three times its Q of 10 at f0
+    assert abs(third) == pytest.approx(30 * reactance, rel=0.01)
+    assert abs(third) == pytest.approx(reactance * reactance / network.R2, rel=0.01)
+    plain = budget.branch_impedance(3 * network.omega, network.L2, network.R2)
+    assert abs(third) > 25 * abs(plain)
+
+
+def test_trap_keeps_equation_3_reactance_at_the_carrier():
+    match = budget.Cm(36.0, 100, 2 * math.pi * 2.44e9)
+    full = budget.L2(36.0, 100, match)
+    network = trapped()
+    assert network.L2 == pytest.approx(8 / 9 * full, rel=1e-12, abs=0)
+    carrier = budget.branch_impedance(network.omega, network.L2, network.R2, network.C3)
+    assert carrier.imag == pytest.approx(network.omega * full, rel=0.01)
+    assert network.series_quality() == pytest.approx(8.89, abs=0.02)
+    assert tuned(rx=36.0).series_quality() == pytest.approx(10.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("n", [32, 16, 3])
+@pytest.mark.parametrize("d", [0.42, 0.5])
+def test_power_balance_with_trap(n, d):
+    network = trapped()
+    side = budget.solve(network, n, 1.8, d)
+    lost = side["load"] + side["r_on"] + side["R1"] + side["R2"]
+    assert np.allclose(side["source"], lost, rtol=1e-9, atol=1e-18)
+
+
+def test_trap_lowers_hd3_of_the_square_wave():
+    plain = budget.solve(tuned(r_on=200.0, rx=36.0, C=64e-15), 32, 1.8, 0.5, count=3)
+    trapped_side = budget.solve(trapped(), 32, 1.8, 0.5, count=3)
+    hd3 = [10 * math.log10(side["load"][2] / side["load"][0]) for side in (plain, trapped_side)]
+    assert hd3[1] < hd3[0] - 20
+    assert trapped_side["load"][0] == pytest.approx(plain["load"][0], rel=0.05)
+
+
+def test_trap_capacitor_moves_with_the_mim_corner():
+    design, drive, corners = budget.read_input(TRAP)
+    typical = budget.corner_network(design, corners["tt"], 150.0)
+    slow = budget.corner_network(design, corners["ss_hot"], 150.0)
+    assert slow.L2 == typical.L2
+    assert slow.C3 == pytest.approx(budget.mim_at_corner(typical.C3, "high"), rel=1e-12, abs=0)
+    assert slow.C3 > 1.1 * typical.C3
+
+
+# large-signal switches
+
+def quadratic_switch(r0=150.0, a=3e4, top=1.6, points=4001):
+    drop = np.linspace(0, top, points)
+    current = (-r0 + np.sqrt(r0**2 + 4 * a * drop)) / (2 * a)
+    return budget.Switch(drop, current)
+
+
+def test_large_signal_resistance_of_a_known_curve():
+    # for v = r0 i + a i^2 a half sine of peak p sees r0 + a p 8 / (3 pi)
+    switch = quadratic_switch()
+    for peak in (0.5e-3, 2e-3):
+        assert switch.large_signal(peak) == pytest.approx(150 + 3e4 * peak * 8 / (3 * math.pi), rel=1e-3)
+    assert switch.small_signal() == pytest.approx(150, rel=0.01)
+    linear = budget.Switch(np.array([0.0, 0.5, 1.0]), np.array([0.0, 2e-3, 4e-3]))
+    assert linear.large_signal(3e-3) == pytest.approx(250, rel=1e-9)
+
+
+def test_large_signal_resistance_scales_with_width():
+    switch = quadratic_switch()
+    assert switch.large_signal(2e-3, scale=2) == pytest.approx(switch.large_signal(1e-3) / 2, rel=1e-9)
+    assert switch.small_signal(scale=2) == pytest.approx(switch.small_signal() / 2, rel=1e-12)
+
+
+def test_switch_beyond_its_table_fails():
+    with pytest.raises(budget.Saturated):
+        quadratic_switch(top=0.2).large_signal(5e-3)
+
+
+def test_peak_current_of_the_tank():
+    network = trapped()
+    peak_p, peak_n = budget.peak_currents(network, 32, 1.8, 0.5, 116e-12)
+    assert peak_p == pytest.approx(peak_n, rel=1e-3)
+    k, source = budget.pulse_harmonics(1.8, 0.5, 1)
+    fundamental = abs(budget._currents(network, 32, source, k)["active"][0])
+    assert peak_p == pytest.approx(fundamental, rel=0.1)
+    low_p, low_n = budget.peak_currents(network, 32, 0.9, 0.5, 116e-12)
+    assert (low_p, low_n) == pytest.approx((peak_p / 2, peak_n / 2), rel=1e-9)
+
+
+def test_switch_state_is_a_fixed_point():
+    design, drive, corners = budget.read_input(TRAP)
+    network, state = budget.switch_state(design, corners["tt"], 32, drive)
+    switch = corners["tt"]["pmos"]
+    assert state["r_on_p"] == pytest.approx(switch.large_signal(state["peak_p"]), rel=1e-3)
+    assert network.r_on == pytest.approx((state["r_on_p"] + state["r_on_n"]) / 2, rel=1e-12)
+    assert state["r_on_p"] > state["small_p"]
+    peak_p, _ = budget.peak_currents(network, 32, 1.8, 0.5, drive["edge"])
+    assert peak_p == pytest.approx(state["peak_p"], rel=1e-3)
+
+
+# drive and the joint rows
+
+def test_drive_energy_scales_with_width_and_edge():
+    design, drive, corners = budget.read_input(TRAP)
+    tt = corners["tt"]
+    energy, loss = budget.drive_terms(tt, drive, budget.Sizing(scale=1.0, edge=116e-12))
+    assert energy == pytest.approx(108.5e-15 * 23.3 / 14.8, rel=1e-12)
+    assert loss == pytest.approx(0.6, rel=1e-12)
+    doubled, _ = budget.drive_terms(tt, drive, budget.Sizing(scale=2.0, edge=116e-12))
+    assert doubled == pytest.approx(2 * energy, rel=1e-12)
+    fast, loss = budget.drive_terms(tt, drive, budget.Sizing(scale=1.0, edge=58e-12))
+    assert fast == pytest.approx(energy * 2**0.6, rel=1e-12)
+    assert loss == pytest.approx(0.3, rel=1e-12)
+    assert budget.drive_terms(tt, None, budget.Sizing(scale=2.0)) == (108.5e-15, 0.0)
+
+
+def test_worse_margin_in_both_orders():
+    assert budget.worse_margin(81e-3, 0.30) == pytest.approx(0.1, rel=1e-9)
+    assert budget.worse_margin(45e-3, 0.22) == pytest.approx(0.1, rel=1e-9)
+    assert budget.worse_margin(99e-3, 0.30) < 0
+    assert budget.worse_margin(45e-3, 0.18) < 0
+
+
+def test_efficiency_peak_fraction():
+    design, drive, corners = budget.read_input(TRAP)
+    analysis = budget.peak_analysis(design, corners["tt"], drive)
+    assert analysis["fraction"] == pytest.approx(math.sqrt(analysis["p"] / (1 + analysis["p"])), rel=1e-12)
+    assert analysis["rx_opt"] > 50
+    assert analysis["at_end"] and analysis["bench_end"]
+    assert analysis["bench_error"] == pytest.approx(abs(49 - analysis["rx_opt"]) / analysis["rx_opt"], rel=1e-12)
+
+
+def test_trap_case_command_line():
+    result = run(TRAP)
+    assert result.returncode == 0, result.stderr
+    for text in ("with trap", "corner tt:", "corner ss_hot:", "rx_peak met", "rx_peak not required", "choice: PMOS"):
+        assert text in result.stdout
+    assert "series branch at 3 f0 = 1797 ohm (30 times 3 wc L2)" in result.stdout
 
 
 # bad input
@@ -303,6 +451,12 @@ def test_first_cut_command_line():
         ("garbled", "not valid TOML"),
         ("no_corner", "no [corner.NAME] table"),
         ("empty", "missing table [design]"),
+        ("trap_type", "design.trap: expected true or false"),
+        ("switch_falling", "corner.tt.nmos_current: must start at 0 and rise"),
+        ("switch_length", "corner.tt.pmos_current: 33 values against 34 of switch_drop"),
+        ("both_switches", "give either r_on_n and r_on_p or the switch table"),
+        ("drive_missing", "drive: missing key edge"),
+        ("table_missing", "unknown key pmos_currents"),
     ],
 )
 def test_bad_input_fails(name, message):

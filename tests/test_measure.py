@@ -134,6 +134,25 @@ def test_parabola_peak_at_the_end_fails():
         measure.parabola_peak(x, -(x - 2.0) ** 2)
 
 
+def test_peak_or_end_gives_the_end_of_a_steady_rise_or_fall():
+    x = np.array([8.0, 13.0, 18.0, 23.0, 28.0, 34.0, 41.0, 49.0])
+    assert measure.peak_or_end(x, 0.5 * x) == (49.0, True)
+    assert measure.peak_or_end(x[::-1], 0.5 * x[::-1]) == (49.0, True)
+    assert measure.peak_or_end(x, -0.5 * x) == (8.0, True)
+    assert measure.peak_or_end(x[::-1], -0.5 * x[::-1]) == (8.0, True)
+
+
+def test_peak_or_end_takes_the_parabola_inside_the_range():
+    x = np.array([8.0, 13.0, 18.0, 23.0, 28.0, 34.0, 41.0, 49.0])
+    peak, at_end = measure.peak_or_end(x, 30.0 - 0.02 * (x - 24.5) ** 2)
+    assert peak == pytest.approx(24.5, abs=1e-9)
+    assert not at_end
+    with pytest.raises(BadInput):
+        measure.peak_or_end(x[:2], x[:2])
+    with pytest.raises(BadInput):
+        measure.peak_or_end(x, np.append(x[:-1], np.nan))
+
+
 def test_parabola_peak_garbled_input_fails():
     with pytest.raises(BadInput):
         measure.parabola_peak([1.0, 2.0], [1.0, 2.0])
