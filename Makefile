@@ -1,14 +1,14 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all top test unit signoff pending budget results clean
+.PHONY: all top test unit signoff pending budget results clean layout
 
 all: top
 
-top:
+top: layout
 	$(SIGNOFF) sim signoff/coilpa.toml top --corner tt
 
-test: unit signoff pending
+test: layout unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest tests -q
@@ -26,6 +26,9 @@ pending:
 
 budget:
 	$(PYTHON) -m coilpa.budget budget/coilpa.toml
+
+layout:
+	$(PYTHON) layout/array_side.py
 
 clean:
 	rm -rf build

@@ -99,6 +99,20 @@ Budget tests that could not fail
    tolerance of 1e-12 even with a relative one. A planted slip (Cm not moving with the cap corner) went through.
    Those comparisons now set abs=0.
 
+Budget optimistic without the gate-edge loss
+   With large-signal switches alone, the budget was 0.65 dB and 2.6 points optimistic against the measured first
+   cut (13.01 dBm and 22.3% against 12.36 dBm and 19.63% at tt). The loss of slow switch-gate edges now applies
+   in proportion to the edge time, and the budget gives 12.41 dBm, 19.4% and 89.8 mW for the first cut.
+
+Budget run time from a threaded matrix product
+   The peak-current waveform, computed with a numpy matrix product, ran on every core and took 12.8 CPU minutes.
+   An element-wise sum over precomputed phases runs on one core in about 11 s.
+
+First-cut PMOS past its table
+   With the first cut's 10 um PMOS, the peak current at rx of 34 ohm and above exceeds what the switch carries
+   at a 1.6 V drop (1.82 mA at tt). Such points are left out of the rx analysis, and saturated points are
+   skipped in the budget's search.
+
 Harmonic convergence test at full code
    The test that the harmonic sum converges passed after 20 harmonics, because with every cell active the top
    node follows the pulse and little current flows at high harmonics. The slow tail appears only with idle cells

@@ -1,0 +1,2 @@
+[corner.tt]
+cunit = "64 fF"

@@ -1,0 +1,47 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("array_side_layout", ROOT / "layout" / "array_side.py")
+layout = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(layout)
+
+
+def test_every_place_used_once():
+    places = layout.placement()
+    assert len(places) == layout.CELLS
+    assert sorted(places) == sorted((column, row) for column in range(layout.COLUMNS) for row in (1, -1))
+
+
+def test_groups_of_four_centred():
+    centre = layout.COLUMNS * layout.PITCH / 2
+    places = layout.placement()
+    for start in range(0, layout.CELLS, 4):
+        points = [layout.cap_centre(*place) for place in places[start:start + 4]]
+        assert sum(x for x, _ in points) / 4 == pytest.approx(centre)
+        assert sum(y for _, y in points) / 4 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_prefix_centroids_within_one_pitch():
+    offsets = layout.prefix_offsets()
+    assert len(offsets) == layout.CELLS
+    assert max(offsets) < 1.0
+    assert offsets[-1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_layout_written(tmp_path):
+    path = tmp_path / "array_side.gds"
+    layout.main(["array_side.py", str(path)])
+    drawn = layout.db.Layout()
+    drawn.read(str(path))
+    top = drawn.top_cell()
+    assert top.name == "array_side"
+    texts = set()
+    for index in drawn.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                texts.add(shape.text_string)
+    ports = {f"gp_pre{k}" for k in range(32)} | {f"gn_pre{k}" for k in range(32)} | {"top", "vdd", "vss"}
+    assert texts == ports
