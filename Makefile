@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all top test unit signoff pending budget results clean layout
+.PHONY: all top test unit signoff pending budget results clean layout switch-tables
 
 all: top
 
@@ -35,3 +35,6 @@ clean:
 
 results:
 	$(PYTHON) -m coilpa.results
+
+switch-tables:
+	$(PYTHON) -m coilpa.switch_tables
