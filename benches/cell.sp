@@ -1,4 +1,4 @@
-coilpa unit cell: one enabled cell with its real drivers, phase lines and tank
+coilpa unit cell: cell 0 of the positive side with its real gating, register, drivers and tank, at full code
 
 * package and bond wire
 vsup vdd_pkg 0 {vdd}
@@ -18,46 +18,168 @@ rlo lo_src lo_in 50
 xlo lo_in clk clk_b vdd 0 lo_buffer
 xphase clk clk_b ph_a ph_a_n ph_b ph_b_n vdd 0 phase_gen
 
-* phase lines, wire along 32 cells
-Cwire_ph_a ph_a 0 200f
-Cwire_ph_a_n ph_a_n 0 200f
-Cwire_ph_b ph_b 0 200f
-Cwire_ph_b_n ph_b_n 0 200f
+* phase-line wire as in the whole circuit
+Cwire_ph_a ph_a 0 5f
+Cwire_ph_a_n ph_a_n 0 50f
+Cwire_ph_b ph_b 0 5f
+Cwire_ph_b_n ph_b_n 0 50f
 
-* gating inputs of the other cells, about 5.4 fF each on ph_n and none on ph
-Cgates_ph_a_n ph_a_n 0 167f
-Cgates_ph_b_n ph_b_n 0 173f
-
-* enabled cell 0
+* every enable static and high
 ven en_src 0 {vdd}
-ren en_src en 1k
-xgate ph_a ph_a_n en gp_pre0 gn_pre0 vdd 0 cell_gating
 
-* positive side, cells 1 to 31 idle with both driver inputs low
-xarr gp_pre0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 gn_pre0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 top_p vdd 0 array_side
+* positive side, cell 0 is the one measured
+ren_p0 en_src en_p0 1k
+ren_p1 en_src en_p1 1k
+ren_p2 en_src en_p2 1k
+ren_p3 en_src en_p3 1k
+ren_p4 en_src en_p4 1k
+ren_p5 en_src en_p5 1k
+ren_p6 en_src en_p6 1k
+ren_p7 en_src en_p7 1k
+ren_p8 en_src en_p8 1k
+ren_p9 en_src en_p9 1k
+ren_p10 en_src en_p10 1k
+ren_p11 en_src en_p11 1k
+ren_p12 en_src en_p12 1k
+ren_p13 en_src en_p13 1k
+ren_p14 en_src en_p14 1k
+ren_p15 en_src en_p15 1k
+ren_p16 en_src en_p16 1k
+ren_p17 en_src en_p17 1k
+ren_p18 en_src en_p18 1k
+ren_p19 en_src en_p19 1k
+ren_p20 en_src en_p20 1k
+ren_p21 en_src en_p21 1k
+ren_p22 en_src en_p22 1k
+ren_p23 en_src en_p23 1k
+ren_p24 en_src en_p24 1k
+ren_p25 en_src en_p25 1k
+ren_p26 en_src en_p26 1k
+ren_p27 en_src en_p27 1k
+ren_p28 en_src en_p28 1k
+ren_p29 en_src en_p29 1k
+ren_p30 en_src en_p30 1k
+ren_p31 en_src en_p31 1k
+xgate_p0 ph_a ph_a_n en_p0 gp_p0 gn_p0 vdd 0 cell_gating
+xgate_p1 ph_a ph_a_n en_p1 gp_p1 gn_p1 vdd 0 cell_gating
+xgate_p2 ph_a ph_a_n en_p2 gp_p2 gn_p2 vdd 0 cell_gating
+xgate_p3 ph_a ph_a_n en_p3 gp_p3 gn_p3 vdd 0 cell_gating
+xgate_p4 ph_a ph_a_n en_p4 gp_p4 gn_p4 vdd 0 cell_gating
+xgate_p5 ph_a ph_a_n en_p5 gp_p5 gn_p5 vdd 0 cell_gating
+xgate_p6 ph_a ph_a_n en_p6 gp_p6 gn_p6 vdd 0 cell_gating
+xgate_p7 ph_a ph_a_n en_p7 gp_p7 gn_p7 vdd 0 cell_gating
+xgate_p8 ph_a ph_a_n en_p8 gp_p8 gn_p8 vdd 0 cell_gating
+xgate_p9 ph_a ph_a_n en_p9 gp_p9 gn_p9 vdd 0 cell_gating
+xgate_p10 ph_a ph_a_n en_p10 gp_p10 gn_p10 vdd 0 cell_gating
+xgate_p11 ph_a ph_a_n en_p11 gp_p11 gn_p11 vdd 0 cell_gating
+xgate_p12 ph_a ph_a_n en_p12 gp_p12 gn_p12 vdd 0 cell_gating
+xgate_p13 ph_a ph_a_n en_p13 gp_p13 gn_p13 vdd 0 cell_gating
+xgate_p14 ph_a ph_a_n en_p14 gp_p14 gn_p14 vdd 0 cell_gating
+xgate_p15 ph_a ph_a_n en_p15 gp_p15 gn_p15 vdd 0 cell_gating
+xgate_p16 ph_a ph_a_n en_p16 gp_p16 gn_p16 vdd 0 cell_gating
+xgate_p17 ph_a ph_a_n en_p17 gp_p17 gn_p17 vdd 0 cell_gating
+xgate_p18 ph_a ph_a_n en_p18 gp_p18 gn_p18 vdd 0 cell_gating
+xgate_p19 ph_a ph_a_n en_p19 gp_p19 gn_p19 vdd 0 cell_gating
+xgate_p20 ph_a ph_a_n en_p20 gp_p20 gn_p20 vdd 0 cell_gating
+xgate_p21 ph_a ph_a_n en_p21 gp_p21 gn_p21 vdd 0 cell_gating
+xgate_p22 ph_a ph_a_n en_p22 gp_p22 gn_p22 vdd 0 cell_gating
+xgate_p23 ph_a ph_a_n en_p23 gp_p23 gn_p23 vdd 0 cell_gating
+xgate_p24 ph_a ph_a_n en_p24 gp_p24 gn_p24 vdd 0 cell_gating
+xgate_p25 ph_a ph_a_n en_p25 gp_p25 gn_p25 vdd 0 cell_gating
+xgate_p26 ph_a ph_a_n en_p26 gp_p26 gn_p26 vdd 0 cell_gating
+xgate_p27 ph_a ph_a_n en_p27 gp_p27 gn_p27 vdd 0 cell_gating
+xgate_p28 ph_a ph_a_n en_p28 gp_p28 gn_p28 vdd 0 cell_gating
+xgate_p29 ph_a ph_a_n en_p29 gp_p29 gn_p29 vdd 0 cell_gating
+xgate_p30 ph_a ph_a_n en_p30 gp_p30 gn_p30 vdd 0 cell_gating
+xgate_p31 ph_a ph_a_n en_p31 gp_p31 gn_p31 vdd 0 cell_gating
+xarray_p gp_p0 gp_p1 gp_p2 gp_p3 gp_p4 gp_p5 gp_p6 gp_p7 gp_p8 gp_p9 gp_p10 gp_p11 gp_p12 gp_p13 gp_p14 gp_p15 gp_p16 gp_p17 gp_p18 gp_p19 gp_p20 gp_p21 gp_p22 gp_p23 gp_p24 gp_p25 gp_p26 gp_p27 gp_p28 gp_p29 gp_p30 gp_p31 gn_p0 gn_p1 gn_p2 gn_p3 gn_p4 gn_p5 gn_p6 gn_p7 gn_p8 gn_p9 gn_p10 gn_p11 gn_p12 gn_p13 gn_p14 gn_p15 gn_p16 gn_p17 gn_p18 gn_p19 gn_p20 gn_p21 gn_p22 gn_p23 gn_p24 gn_p25 gn_p26 gn_p27 gn_p28 gn_p29 gn_p30 gn_p31 top_p vdd 0 array_side
 
-* negative side, every cell idle, so its plates sit at vss: 32 units and the bus wire
-xside_n top_n 0 sky130_fd_pr__cap_mim_m3_1 w=39.85 l=39.85
-Cwire_top_n top_n 0 50f
+* negative side
+ren_n0 en_src en_n0 1k
+ren_n1 en_src en_n1 1k
+ren_n2 en_src en_n2 1k
+ren_n3 en_src en_n3 1k
+ren_n4 en_src en_n4 1k
+ren_n5 en_src en_n5 1k
+ren_n6 en_src en_n6 1k
+ren_n7 en_src en_n7 1k
+ren_n8 en_src en_n8 1k
+ren_n9 en_src en_n9 1k
+ren_n10 en_src en_n10 1k
+ren_n11 en_src en_n11 1k
+ren_n12 en_src en_n12 1k
+ren_n13 en_src en_n13 1k
+ren_n14 en_src en_n14 1k
+ren_n15 en_src en_n15 1k
+ren_n16 en_src en_n16 1k
+ren_n17 en_src en_n17 1k
+ren_n18 en_src en_n18 1k
+ren_n19 en_src en_n19 1k
+ren_n20 en_src en_n20 1k
+ren_n21 en_src en_n21 1k
+ren_n22 en_src en_n22 1k
+ren_n23 en_src en_n23 1k
+ren_n24 en_src en_n24 1k
+ren_n25 en_src en_n25 1k
+ren_n26 en_src en_n26 1k
+ren_n27 en_src en_n27 1k
+ren_n28 en_src en_n28 1k
+ren_n29 en_src en_n29 1k
+ren_n30 en_src en_n30 1k
+ren_n31 en_src en_n31 1k
+xgate_n0 ph_b ph_b_n en_n0 gp_n0 gn_n0 vdd 0 cell_gating
+xgate_n1 ph_b ph_b_n en_n1 gp_n1 gn_n1 vdd 0 cell_gating
+xgate_n2 ph_b ph_b_n en_n2 gp_n2 gn_n2 vdd 0 cell_gating
+xgate_n3 ph_b ph_b_n en_n3 gp_n3 gn_n3 vdd 0 cell_gating
+xgate_n4 ph_b ph_b_n en_n4 gp_n4 gn_n4 vdd 0 cell_gating
+xgate_n5 ph_b ph_b_n en_n5 gp_n5 gn_n5 vdd 0 cell_gating
+xgate_n6 ph_b ph_b_n en_n6 gp_n6 gn_n6 vdd 0 cell_gating
+xgate_n7 ph_b ph_b_n en_n7 gp_n7 gn_n7 vdd 0 cell_gating
+xgate_n8 ph_b ph_b_n en_n8 gp_n8 gn_n8 vdd 0 cell_gating
+xgate_n9 ph_b ph_b_n en_n9 gp_n9 gn_n9 vdd 0 cell_gating
+xgate_n10 ph_b ph_b_n en_n10 gp_n10 gn_n10 vdd 0 cell_gating
+xgate_n11 ph_b ph_b_n en_n11 gp_n11 gn_n11 vdd 0 cell_gating
+xgate_n12 ph_b ph_b_n en_n12 gp_n12 gn_n12 vdd 0 cell_gating
+xgate_n13 ph_b ph_b_n en_n13 gp_n13 gn_n13 vdd 0 cell_gating
+xgate_n14 ph_b ph_b_n en_n14 gp_n14 gn_n14 vdd 0 cell_gating
+xgate_n15 ph_b ph_b_n en_n15 gp_n15 gn_n15 vdd 0 cell_gating
+xgate_n16 ph_b ph_b_n en_n16 gp_n16 gn_n16 vdd 0 cell_gating
+xgate_n17 ph_b ph_b_n en_n17 gp_n17 gn_n17 vdd 0 cell_gating
+xgate_n18 ph_b ph_b_n en_n18 gp_n18 gn_n18 vdd 0 cell_gating
+xgate_n19 ph_b ph_b_n en_n19 gp_n19 gn_n19 vdd 0 cell_gating
+xgate_n20 ph_b ph_b_n en_n20 gp_n20 gn_n20 vdd 0 cell_gating
+xgate_n21 ph_b ph_b_n en_n21 gp_n21 gn_n21 vdd 0 cell_gating
+xgate_n22 ph_b ph_b_n en_n22 gp_n22 gn_n22 vdd 0 cell_gating
+xgate_n23 ph_b ph_b_n en_n23 gp_n23 gn_n23 vdd 0 cell_gating
+xgate_n24 ph_b ph_b_n en_n24 gp_n24 gn_n24 vdd 0 cell_gating
+xgate_n25 ph_b ph_b_n en_n25 gp_n25 gn_n25 vdd 0 cell_gating
+xgate_n26 ph_b ph_b_n en_n26 gp_n26 gn_n26 vdd 0 cell_gating
+xgate_n27 ph_b ph_b_n en_n27 gp_n27 gn_n27 vdd 0 cell_gating
+xgate_n28 ph_b ph_b_n en_n28 gp_n28 gn_n28 vdd 0 cell_gating
+xgate_n29 ph_b ph_b_n en_n29 gp_n29 gn_n29 vdd 0 cell_gating
+xgate_n30 ph_b ph_b_n en_n30 gp_n30 gn_n30 vdd 0 cell_gating
+xgate_n31 ph_b ph_b_n en_n31 gp_n31 gn_n31 vdd 0 cell_gating
+xarray_n gp_n0 gp_n1 gp_n2 gp_n3 gp_n4 gp_n5 gp_n6 gp_n7 gp_n8 gp_n9 gp_n10 gp_n11 gp_n12 gp_n13 gp_n14 gp_n15 gp_n16 gp_n17 gp_n18 gp_n19 gp_n20 gp_n21 gp_n22 gp_n23 gp_n24 gp_n25 gp_n26 gp_n27 gp_n28 gp_n29 gp_n30 gp_n31 gn_n0 gn_n1 gn_n2 gn_n3 gn_n4 gn_n5 gn_n6 gn_n7 gn_n8 gn_n9 gn_n10 gn_n11 gn_n12 gn_n13 gn_n14 gn_n15 gn_n16 gn_n17 gn_n18 gn_n19 gn_n20 gn_n21 gn_n22 gn_n23 gn_n24 gn_n25 gn_n26 gn_n27 gn_n28 gn_n29 gn_n30 gn_n31 top_n vdd 0 array_side
 
 * tank, match and load
-xout top_p top_n rf_p rf_n 0 output_network rx=22 cunit=100f
+xout top_p top_n rf_p rf_n 0 output_network rx=36 cunit=64f
 rload rf_p rf_n 100
 
 .control
+option klu
 set wr_singlescale
 set wr_vecnames
-save v(ph_a_n) v(xarr.xcell0.gp) v(xarr.xcell0.gn) v(vdd) @m.xarr.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarr.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(ph_a_n) v(xarray_p.xcell0.gp) v(xarray_p.xcell0.gn) v(vdd) @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
-* 12 lo periods, the last 4 measured
-tran 1p 4.918032n 0 0.5p
+* 16 lo periods, the last 4 measured
+tran 1p 6.557376n 0 1p
 * the cell's pulse is the low time of ph_a_n, written as its complement
 let ph = v(vdd) - v(ph_a_n)
-let gp = v(xarr.xcell0.gp)
-let gn = v(xarr.xcell0.gn)
+let gp = v(xarray_p.xcell0.gp)
+let gn = v(xarray_p.xcell0.gn)
 let vdd_cell = v(vdd)
-let i_pmos = @m.xarr.xcell0.xmps.msky130_fd_pr__pfet_01v8[id]
-let i_nmos = @m.xarr.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_pmos = @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id]
+let i_nmos = @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata cell.txt ph gp gn vdd_cell i_pmos i_nmos
 let steps = length(time)
 echo "steps = $&steps"

@@ -3,21 +3,25 @@
 .subckt array_side_unit gp_pre gn_pre top vdd vss
 
 * pmos switch gate driver
-XMPD gp gp_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; taper about 5 from the switch gate
-XMND gp gp_pre vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18   ; slower than XMNG, so the pmos turns on last
+XMPD gp gp_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58   ; fast turn-off, so the pmos is off before the nmos turns on
+XMND gp gp_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pmos turn-on edge, also sets the rising dead time
 
 * nmos switch gate driver
-XMPG gn gn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; weak, turns the nmos on after the pmos is off
-XMNG gn gn_pre vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; turns the nmos off ahead of the pmos
+XMPG gn gn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58    ; nmos turn-on, against the miller charge of the falling plate
+XMNG gn gn_pre vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; turns the nmos off ahead of the pmos
 
-* switches, r_on about 340 and 160 ohm at tt
-* low-vt nmos, standard pmos: the low-vt pmos needs l=0.35 and is weaker and worse over corners
-XMPS plate gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMNS plate gn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
+* switches
+* at tt and full code the pmos peaks at 2.1 mA and the nmos at 1.6 mA, and their large-signal
+* on-resistance (integral of v*i over integral of i^2) is 366 and 343 ohm. That figure includes the
+* plate transitions, so it is about twice the small-signal value.
+XMPS plate gp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74        ; four 4.5 um fingers
+XMNS plate gn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=0.15 nf=2 ad=0.7685 as=1.537 pd=5.88 ps=11.76   ; low vt, two 2.65 um fingers (1.65 um fingers fail the model check)
 
-* unit capacitor
-XCU top plate sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92   ; 100 fF
-Cwire_plate plate vss 5f   ; bottom-plate parasitic and strap
+* unit capacitor, 64 fF at 2 fF/um^2 with 0.15 um added to each side
+XCU top plate sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51
+
+* plate strap from the switch drains up to metal 3, about 20 um at 0.15 fF/um
+Cwire_plate plate vss 3f
 
 .ends array_side_unit
 
@@ -57,6 +61,7 @@ xcell29 gp_pre29 gn_pre29 top vdd vss array_side_unit
 xcell30 gp_pre30 gn_pre30 top vdd vss array_side_unit
 xcell31 gp_pre31 gn_pre31 top vdd vss array_side_unit
 
-Cwire_top top vss 50f   ; top-plate bus over the 32 cells
+* top-plate bus, 384 um of wide metal 4 over the 32 cells (12 um pitch) at about 0.2 fF/um
+Cwire_top top vss 80f
 
 .ends array_side

@@ -1,27 +1,36 @@
 * gp_pre and gn_pre are both high during the pulse of an enabled cell and low
-* otherwise, so an idle cell holds gp_pre and gn_pre low.
+* otherwise, so an idle cell holds gp_pre and gn_pre low. The pulse is the low
+* time of ph_n, and ph is left unconnected.
 
 .subckt cell_gating ph ph_n en gp_pre gn_pre vdd vss
 
-* enable inverter
-XMPE en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static
-XMNE en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static
+* enable register
+* a true single-phase clock flop on ph_n rising, the end of the cell's own pulse.
+* Its three inverting stages give en_b directly. en_b changes only while ph_n is
+* high, where it cannot reach the nor outputs, and holds on its own gate charge
+* while ph_n is low (at most 0.56 T).
+XMR1 r1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum
+XMR2 x ph_n r1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, light clock load
+XMR3 x en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum
+XMR4 y ph_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; precharge, a whole pulse to do it
+XMR5 y x r2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86      ; stack discharges y well ahead of en_b
+XMR6 r2 ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR7 en_b y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; en_b carries the 8 um pull-up gate
+XMR8 en_b y r3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; pull-down stack as wide as XMR7
+XMR9 r3 ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * two nor(ph_n, en_b) gates sharing the enable pull-up
-* ph alone is left unused: both pre signals are one stage from ph_n, which keeps
-* the chain at two inversions and leaves the ph line with no gating load.
 XMPEN nor_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; static, wide so the stack is set by the ph_n device
 
-* pmos path, balanced so the pulse keeps the width of ph_n
-XMPP gp_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78   ; sets the pmos turn-on edge
-XMNP gp_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18   ; sets the pmos turn-off edge
-XMNPE gp_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static
+* pmos path
+XMPP gp_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98   ; drives the 11 um gp driver
+XMNP gp_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18        ; three times XMNN, so gp_pre falls ahead of gn_pre
+XMNPE gp_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; static
 
 * nmos path, rises ahead of gp_pre and falls behind it
-* break-before-make comes from this skew and the skew of the final drivers; both
-* paths use like devices at each edge, so the dead time tracks over corners.
-XMPN gn_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38   ; lighter load than gp_pre, so it leads
-XMNN gn_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68   ; narrower than XMNP, so gn_pre falls behind gp_pre
-XMNNE gn_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static
+* break-before-make comes from this skew and the skew of the final drivers.
+XMPN gn_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98     ; 4 um load against 11 um, so gn_pre leads
+XMNN gn_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78         ; narrower than XMNP, so gn_pre falls behind gp_pre
+XMNNE gn_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; static
 
 .ends cell_gating

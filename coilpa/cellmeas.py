@@ -1,11 +1,12 @@
-"""Dead times, pulse width and crowbar charge of one unit cell, from the cell testbench.
+"""Dead times, phase width, line swing and crowbar charge of one unit cell, from the cell testbench.
 
 The testbench writes cell.txt into its run folder, a wrdata table with the columns time,
-ph (phase line at the cell), gp and gn (PMOS and NMOS switch gates), vdd_cell (supply at
-the cell), i_pmos (PMOS switch current from vdd into the plate) and i_nmos (NMOS switch
-current from the plate to vss).
+ph (vdd_cell minus the ph_n line at the cell, so high during the cell's pulse), gp and gn
+(PMOS and NMOS switch gates), vdd_cell (supply at the cell), i_pmos (PMOS switch current
+from vdd into the plate) and i_nmos (NMOS switch current from the plate to vss). The
+analysis time comes from the run's own log, run.log.
 
-Every gate level is taken at half of vdd_cell at the same instant. Each measured period
+Every level is taken at half of vdd_cell at the same instant. Each measured period
 starts a quarter period before ph rises, so that a gate edge a little ahead of its phase
 line still falls inside it. The last PERIODS whole periods of the run are measured, and
 the run must be long enough to settle first.
@@ -14,17 +15,21 @@ the run must be long enough to settle first.
 |---|---|
 | dead_rise_ps | gp falls (PMOS on) minus gn falls (NMOS off) |
 | dead_fall_ps | gn rises (NMOS on) minus gp rises (PMOS off) |
-| pulse_width_t | time gp spends low, over the LO period |
+| phase_width_t | time ph_n spends low, over the LO period |
+| line_swing | highest minus lowest ph_n, over the mean of vdd_cell |
 | crowbar_fc | integral of the smaller of the two switch currents while both flow towards vss |
 | gate_edge_ps | slowest 10-90% edge of gp and gn |
+| cpu_s | analysis CPU seconds of the run (once) |
 
-The dead times and the pulse width are printed twice, smallest then largest over the
-measured periods, because their limits bound both ends. The crowbar charge and the gate
-edge are printed once, as the largest. Gate crossings at half supply do not show a short
-overlap of the two switches near their thresholds, which crowbar_fc measures directly.
+The dead times and the phase width are printed twice, smallest then largest over the
+measured periods, because their limits bound both ends. The line swing is printed as the
+smallest, and the crowbar charge and the gate edge as the largest. Gate crossings at half
+supply do not show a short overlap of the two switches near their thresholds, which
+crowbar_fc measures directly.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -34,7 +39,7 @@ from coilpa.wave import BadInput, read_table
 
 PERIOD = 409.836e-12
 PERIODS = 4
-SETTLE_PERIODS = 8
+SETTLE_PERIODS = 12
 LEAD = 0.25
 
 TRANSIENT_COLUMNS = ["ph", "gp", "gn", "vdd_cell", "i_pmos", "i_nmos"]
@@ -98,7 +103,9 @@ def measure(wave, periods=PERIODS):
     pmos_off = crossings(time, gp, supply / 2, rising=True)
     shared = np.minimum(np.clip(wave["i_pmos"], 0, None), np.clip(wave["i_nmos"], 0, None))
 
-    result = {name: [] for name in ["dead_rise", "dead_fall", "pulse_width", "crowbar", "gate_edge"]}
+    phase_off = crossings(time, wave["ph"], supply / 2, rising=False)
+
+    result = {name: [] for name in ["dead_rise", "dead_fall", "phase_width", "line_swing", "crowbar", "gate_edge"]}
     for start in starts:
         begin = start - LEAD * PERIOD
         stop = begin + PERIOD
@@ -109,9 +116,11 @@ def measure(wave, periods=PERIODS):
         result["dead_rise"].append(on - off)
         result["dead_fall"].append(close - release)
 
-        result["pulse_width"].append((release - on) / PERIOD)
+        result["phase_width"].append((first_after(phase_off, start, start + PERIOD, "end of phase") - start) / PERIOD)
 
         window = (time >= begin) & (time <= stop)
+        line = supply[window] - wave["ph"][window]
+        result["line_swing"].append((np.max(line) - np.min(line)) / np.mean(supply[window]))
         result["crowbar"].append(np.trapezoid(shared[window], time[window]))
 
         edges = [edge_time(time, gate, supply, begin, stop, rising) for gate in (gp, gn) for rising in (False, True)]
@@ -119,18 +128,35 @@ def measure(wave, periods=PERIODS):
     return {name: np.array(values) for name, values in result.items()}
 
 
+def analysis_seconds(log):
+    """Analysis CPU seconds that ngspice's rusage printed in a run log."""
+    log = Path(log)
+    if not log.is_file():
+        raise BadInput(f"{log}: no such file")
+    found = re.findall(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", log.read_text(errors="replace"), re.M)
+    if len(found) != 1:
+        raise BadInput(f"{log}: expected one analysis time, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BadInput(f"{log}: analysis time {found[0]} is not a number") from None
+
+
 def figures(folder, periods=PERIODS):
     """Printed lines of the cell testbench figures for one run folder."""
     wave = read_table(Path(folder) / "cell.txt", TRANSIENT_COLUMNS)
     per_period = measure(wave, periods)
+    seconds = analysis_seconds(Path(folder) / "run.log")
 
     lines = []
-    for name, key, scale in [("dead_rise_ps", "dead_rise", 1e12), ("dead_fall_ps", "dead_fall", 1e12), ("pulse_width_t", "pulse_width", 1)]:
+    for name, key, scale in [("dead_rise_ps", "dead_rise", 1e12), ("dead_fall_ps", "dead_fall", 1e12), ("phase_width_t", "phase_width", 1)]:
         values = per_period[key] * scale
         lines.append(f"{name} = {np.min(values):.4g}")
         lines.append(f"{name} = {np.max(values):.4g}")
+    lines.append(f"line_swing = {np.min(per_period['line_swing']):.4g}")
     lines.append(f"crowbar_fc = {np.max(per_period['crowbar']) * 1e15:.4g}")
     lines.append(f"gate_edge_ps = {np.max(per_period['gate_edge']) * 1e12:.4g}")
+    lines.append(f"cpu_s = {seconds:.4g}")
     return lines
 
 

@@ -19,10 +19,11 @@ def ramp_pulse(time, low_at, high_at, edge, period=PERIOD):
     return rise - fall
 
 
-def waveform(nmos_off=80e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=245e-12, edge=30e-12, periods=12, overlap_current=0.0):
+def waveform(nmos_off=80e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=245e-12, edge=30e-12, periods=16, overlap_current=0.0,
+             phase=0.36, swing=1.0):
     """A cell with ph rising at 30 ps, gates at exact half-supply crossings and optional crowbar."""
     time = np.arange(0, periods * PERIOD, STEP)
-    ph = VDD * ramp_pulse(time, 30e-12, 30e-12 + 0.36 * PERIOD, 40e-12)
+    ph = VDD * (0.5 + swing * (ramp_pulse(time, 30e-12, 30e-12 + phase * PERIOD, 40e-12) - 0.5))
     gp = VDD * (1 - ramp_pulse(time, pmos_on, pmos_off, edge))
     gn = VDD * (1 - ramp_pulse(time, nmos_off, nmos_on, edge))
     pmos = ramp_pulse(time, pmos_on, pmos_off, 1e-12) * 1e-3
@@ -39,12 +40,25 @@ def waveform(nmos_off=80e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=245e-12,
     }
 
 
-def write(folder, wave, columns=None):
+def write(folder, wave, columns=None, log="steps = 9965\nTotal analysis time (seconds) = 20.746\n"):
     columns = columns or ["time"] + cellmeas.TRANSIENT_COLUMNS
     lines = [" ".join(columns)]
     for row in zip(*(wave[name] for name in columns)):
         lines.append(" ".join(f"{value:.10e}" for value in row))
     (folder / "cell.txt").write_text("\n".join(lines) + "\n")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+def splice(wave, other, names, late_first):
+    """wave with other's columns names in either the last two or the two before them of four measured periods."""
+    time = wave["time"]
+    last = time >= time[-1] - 2 * PERIOD
+    early = (time >= time[-1] - 4 * PERIOD) & ~last
+    chosen = last if late_first else early
+    for name in names:
+        wave[name] = np.where(chosen, other[name], wave[name])
+    return wave
 
 
 def figures(folder):
@@ -60,9 +74,11 @@ def test_dead_times_and_width(tmp_path):
     values = figures(tmp_path)
     assert values["dead_rise_ps"] == pytest.approx([10.0, 10.0], abs=0.05)
     assert values["dead_fall_ps"] == pytest.approx([15.0, 15.0], abs=0.05)
-    assert values["pulse_width_t"] == pytest.approx([140e-12 / PERIOD] * 2, abs=1e-4)
+    assert values["phase_width_t"] == pytest.approx([0.36, 0.36], abs=1e-4)
+    assert values["line_swing"] == pytest.approx([1.0], abs=1e-3)
     assert values["crowbar_fc"] == pytest.approx([0.0], abs=1e-3)
     assert values["gate_edge_ps"] == pytest.approx([24.0], abs=0.1)
+    assert values["cpu_s"] == pytest.approx([20.75], abs=0.01)
 
 
 def test_overlap_is_negative(tmp_path):
@@ -81,19 +97,55 @@ def test_crowbar_charge(tmp_path):
 
 @pytest.mark.parametrize("late_first", [True, False])
 def test_worst_periods_in_either_order(tmp_path, late_first):
-    wave = waveform()
-    shifted = waveform(pmos_on=95e-12, pmos_off=240e-12)
-    time = wave["time"]
-    last = time >= time[-1] - 2 * PERIOD
-    early = (time >= time[-1] - 4 * PERIOD) & ~last
-    chosen = last if late_first else early
-    for name in ["gp", "i_pmos", "i_nmos"]:
-        wave[name] = np.where(chosen, shifted[name], wave[name])
+    wave = splice(waveform(), waveform(pmos_on=95e-12, pmos_off=240e-12), ["gp", "i_pmos", "i_nmos"], late_first)
     write(tmp_path, wave)
     values = figures(tmp_path)
     assert values["dead_rise_ps"] == pytest.approx([10.0, 15.0], abs=0.05)
     assert values["dead_fall_ps"] == pytest.approx([5.0, 15.0], abs=0.05)
-    assert values["pulse_width_t"] == pytest.approx([140e-12 / PERIOD, 145e-12 / PERIOD], abs=1e-4)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_worst_crowbar_in_either_order(tmp_path, late_first):
+    # 10 ps of 1 mA overlap at each edge (20 fC) against 5 ps at each edge (10 fC)
+    wide = waveform(nmos_off=100e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=220e-12, overlap_current=1.0)
+    narrow = waveform(nmos_off=95e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=225e-12, overlap_current=1.0)
+    wave = splice(narrow, wide, ["gp", "gn", "i_pmos", "i_nmos"], late_first)
+    write(tmp_path, wave)
+    assert figures(tmp_path)["crowbar_fc"] == pytest.approx([20.0], rel=0.02)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_slowest_gate_edge_in_either_order(tmp_path, late_first):
+    # 10-90% of a linear edge is 0.8 of its 0-100% time
+    wave = splice(waveform(edge=30e-12), waveform(edge=60e-12), ["gn"], late_first)
+    write(tmp_path, wave)
+    assert figures(tmp_path)["gate_edge_ps"] == pytest.approx([48.0], abs=0.2)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_phase_width_in_either_order(tmp_path, late_first):
+    wave = splice(waveform(phase=0.45), waveform(phase=0.5), ["ph"], late_first)
+    write(tmp_path, wave)
+    assert figures(tmp_path)["phase_width_t"] == pytest.approx([0.45, 0.5], abs=1e-4)
+
+
+def test_short_line_swing(tmp_path):
+    write(tmp_path, waveform(swing=0.8))
+    values = figures(tmp_path)
+    assert values["line_swing"] == pytest.approx([0.8], abs=1e-3)
+    assert values["phase_width_t"] == pytest.approx([0.36, 0.36], abs=1e-4)
+
+
+def test_missing_run_log(tmp_path):
+    write(tmp_path, waveform(), log=None)
+    with pytest.raises(BadInput, match="run.log"):
+        cellmeas.figures(tmp_path)
+
+
+def test_garbled_run_log(tmp_path):
+    write(tmp_path, waveform(), log="Total analysis time (seconds) = fast\n")
+    with pytest.raises(BadInput, match="not a number"):
+        cellmeas.figures(tmp_path)
 
 
 def test_main_prints_figures(tmp_path, capsys):
@@ -101,7 +153,7 @@ def test_main_prints_figures(tmp_path, capsys):
     assert cellmeas.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "dead_rise_ps = 10" in out
-    assert out.count("pulse_width_t = ") == 2
+    assert out.count("phase_width_t = ") == 2
 
 
 def test_main_fails_without_figures(tmp_path, capsys):

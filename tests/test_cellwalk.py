@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from coilpa import cellwalk
+from coilpa.wave import BadInput
+
+PERIOD = cellwalk.PERIOD
+VDD = 1.8
+STEP = 1e-12
+LOG = "Total analysis time (seconds) = 412.5\n"
+
+
+def trapezoid(time, start, width, edge=20e-12):
+    """Unit pulse whose half-height crossings are start and start + width."""
+    rise = np.clip((time - start) / edge + 0.5, 0, 1)
+    fall = np.clip((time - start - width) / edge + 0.5, 0, 1)
+    return rise - fall
+
+
+def waveform(periods=40, width=0.5, short=None, runt=None, overlap=None):
+    """Plate pulses of width T in every period; short = (period, width), runt = (period, height),
+    overlap = {period: charge in fC} of both switches conducting 1 mA together."""
+    time = np.arange(0, periods * PERIOD, STEP)
+    plate = np.zeros_like(time)
+    i_pmos = np.zeros_like(time)
+    i_nmos = np.zeros_like(time)
+    for number in range(periods):
+        start = number * PERIOD + 50e-12
+        if runt and number == runt[0]:
+            plate += runt[1] * VDD * trapezoid(time, start, 60e-12)
+            continue
+        length = short[1] if short and number == short[0] else width
+        plate += VDD * trapezoid(time, start, length * PERIOD)
+        if overlap and number in overlap:
+            both = (time >= start) & (time < start + overlap[number] * 1e-12)
+            i_pmos[both] = 1e-3
+            i_nmos[both] = 1e-3
+    ph = VDD * trapezoid(np.mod(time, PERIOD), 0.0, 0.5 * PERIOD)
+    return {"time": time, "ph": ph, "plate": plate, "vdd_cell": np.full_like(time, VDD), "i_pmos": i_pmos, "i_nmos": i_nmos}
+
+
+def write(folder, wave, columns=None, log=LOG):
+    columns = columns or ["time"] + cellwalk.COLUMNS
+    lines = [" ".join(columns)]
+    for row in zip(*(wave[name] for name in columns)):
+        lines.append(" ".join(f"{value:.10e}" for value in row))
+    (folder / "walk.txt").write_text("\n".join(lines) + "\n")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+def figures(folder):
+    return {name: float(value) for name, value in (line.split(" = ") for line in cellwalk.figures(folder))}
+
+
+def test_even_pulses(tmp_path):
+    write(tmp_path, waveform(width=0.47))
+    values = figures(tmp_path)
+    assert values["shortest_pulse_t"] == pytest.approx(0.47, abs=1e-3)
+    assert values["crowbar_fc"] == pytest.approx(0.0, abs=1e-6)
+    assert values["pulses"] == 30
+    assert values["cpu_s"] == pytest.approx(412.5)
+
+
+@pytest.mark.parametrize("period", [10, 30])
+def test_one_short_pulse(tmp_path, period):
+    write(tmp_path, waveform(short=(period, 0.2)))
+    assert figures(tmp_path)["shortest_pulse_t"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_runt_counts_as_zero(tmp_path):
+    write(tmp_path, waveform(runt=(20, 0.35)))
+    assert figures(tmp_path)["shortest_pulse_t"] == 0.0
+
+
+def test_small_ripple_is_no_runt(tmp_path):
+    write(tmp_path, waveform(runt=(20, 0.1)))
+    assert figures(tmp_path)["shortest_pulse_t"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_pulses_before_settling_are_left_out(tmp_path):
+    write(tmp_path, waveform(short=(2, 0.2)))
+    assert figures(tmp_path)["shortest_pulse_t"] == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("overlap", [{12: 3.0, 30: 7.0}, {12: 7.0, 30: 3.0}])
+def test_worst_crowbar_in_either_order(tmp_path, overlap):
+    write(tmp_path, waveform(overlap=overlap))
+    assert figures(tmp_path)["crowbar_fc"] == pytest.approx(7.0, rel=0.02)
+
+
+def test_too_short_run(tmp_path):
+    write(tmp_path, waveform(periods=20))
+    with pytest.raises(BadInput, match="too short"):
+        cellwalk.figures(tmp_path)
+
+
+def test_plate_that_never_switches(tmp_path):
+    wave = waveform()
+    wave["plate"] = np.zeros_like(wave["time"])
+    write(tmp_path, wave)
+    with pytest.raises(BadInput, match="plate pulses"):
+        cellwalk.figures(tmp_path)
+
+
+def test_missing_column(tmp_path):
+    write(tmp_path, waveform(), columns=["time", "ph", "plate", "vdd_cell", "i_pmos"])
+    with pytest.raises(BadInput, match="i_nmos"):
+        cellwalk.figures(tmp_path)
+
+
+def test_missing_run_log(tmp_path):
+    write(tmp_path, waveform(), log=None)
+    with pytest.raises(BadInput, match="run.log"):
+        cellwalk.figures(tmp_path)
+
+
+def test_main_fails_without_figures(tmp_path, capsys):
+    assert cellwalk.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no such file" in captured.err
