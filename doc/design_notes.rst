@@ -46,9 +46,11 @@ Cell gating and switch array
 
 Plain inverter final stages overlapped
    With plain inverters as final stages, the PMOS path has one stage more, and the falling plate edge overlapped
-   by 41 ps at tt. A NOR2 interlock in each array cell now switches both gates from the same gp_pre edge.
+   by 41 ps at tt. A NOR2 interlock in each array cell then switched both gates from the same gp_pre edge.
+   Superseded: the interlock left the array cell when both pre signals moved to NOR(ph_n, en_b) gates, and
+   break-before-make is now set by the skew of those gates and of the final drivers.
 
-Interlock and gating pull-ups too weak
+Interlock and gating pull-ups too weak (superseded with the interlock)
    A 1.2 um series pull-up in the interlock left the NMOS gate short of vdd, and a 0.84 um one in the gating NOR
    left gn_pre a runt at ss_cold. They became 4 um and 1.3 um. At 2.0 um gn_pre rose before gp_pre and the
    ss_hot rising-edge dead time reached 29 ps.
@@ -86,6 +88,49 @@ Unit-cell bench timed against the wrong phase line
    longer use. It now takes them from the complement of ph_a_n. At ss_hot and ss_cold ph_a_n still stays high
    through the 12 periods of the bench, because the first-cut phase generator does not start there within the
    run, so those corners give no figure.
+
+Subcircuit multiplier did not reach the kit devices
+   A gating instance with m=31, meant to load a phase line like 31 cells, drove like one cell. The kit's device
+   subcircuits take their own mult, and ngspice does not pass an instance's m into them (an instance with m=4
+   gave the current of m=1). The cell bench places every gating cell as its own instance, and the start-up
+   bench lumps the other 31 by bias into kit devices of the summed widths.
+
+Low-Vt NMOS fingers below 2 um
+   A low-Vt NMOS switch of 1.65 or 1.8 um fingers aborted with "Pclm is not positive" (one of the model's
+   bins). Fingers of 2.0 to 2.65 um pass at tt, ss and ff, so the 5.3 um switch has two 2.65 um fingers.
+
+Code step short from the phase generator
+   With the first-cut phase generator the step from code 16 to 32 was 5.0 dB at tt, with phases of 0.31 to
+   0.41 T. With clean 0.51 T lines the same array gave 5.92 dB.
+
+Compression at ss_hot
+   The active switches act as 430 to 630 ohm in the large-signal sense (with the plate transitions), against
+   about 210 ohm for an idle NMOS, so code 16 is strong against code 32 and the step was 5.73 dB at ss_hot in
+   block runs with clean lines. Faster PMOS-gate edges moved it to 5.86 dB at one sizing.
+
+Larger gate drivers moved the dead times the wrong way
+   A 7/4.5 um PMOS-gate driver loaded the gating NOR and delayed gp_pre, so the rising dead time at ss_cold grew
+   from 23 to 30 ps and the falling one at ff_cold went below zero.
+
+Falling dead time overshot at ss_hot
+   NOR pull-downs of 0.5 um (NMOS path) and 2.2 um (PMOS path) gave 39.8 ps at ss_hot and 12.6 ps at ff_cold.
+   0.6 and 1.8 um, with a 1.7 um pull-up on the NMOS path, give 18.0 and 2.7 ps.
+
+Cell bench too short for the new phase generator
+   At tt the new phase grows from 0.20 to 0.45 T over the first 12 periods, so the cell bench runs 16 periods
+   and measures the last 4, and the enable walk starts at 10 periods.
+
+Layout of array_side
+--------------------
+
+Contacts at the end of a metal 1 strap
+   A 4.5 um PMOS finger gave 64 met1.4 errors, because the mcon column spanned the whole diffusion and its last
+   contact came within 0.005 um of the strap's end. The column now stops 0.1 um inside each end of the
+   diffusion.
+
+End units short of top-plate coupling
+   With the metal 4 sheet ending at the outer capm edges, the end units had 5.01 fF from top to plate against
+   5.31 fF for the inner ones. The sheet now runs half a pitch past the end columns (5.29 against 5.31 fF).
 
 Output network and budget
 -------------------------
