@@ -1,111 +1,129 @@
-"""Rewrites the results table of README.md from the last whole `signoff run signoff/coilpa.toml`.
+"""Rewrites the results table of README.md from the last whole `signoff run` of each configuration.
 
-Usage: python3 -m coilpa.results [RUN_FOLDER]   (default build/signoff/coilpa)
+Usage: python3 -m coilpa.results [BUILD_FOLDER]   (default build/signoff)
 """
 
+import csv
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CONFIGURATIONS = {"coilpa": ["signoff/coilpa.limits.toml", "signoff/coilpa.toml"],
+                  "array_side": ["signoff/array_side.toml"]}
+NETLIST = {"schematic": "S", "extracted": "E", "configured": "S"}
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
 
-def printed(folder, bench, corner):
-    """{figure: [values]} that one run of a bench printed, from its deck, post script or command log."""
-    found = {}
-    for name in ["run.log", "post.log", "command.log"]:
-        log = folder / "spec" / bench / corner / name
-        if log.is_file():
-            for figure, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(errors="replace"), re.M):
-                try:
-                    found.setdefault(figure, []).append(float(value))
-                except ValueError:
-                    pass
-    return found
-
-
-def rows():
-    """(name, bench, figure, limit, unit, stretch) of every row, locked and own, in file order."""
-    import tomllib
-
+def rows(files):
+    """(name, limit, unit, stretch, corners) of every row of a configuration, in file order."""
     found = []
-    for name in ["signoff/coilpa.limits.toml", "signoff/coilpa.toml"]:
+    for name in files:
         data = tomllib.loads((ROOT / name).read_text())
+        corners = [corner["name"] for corner in data.get("corner", [])] or CORNERS
         for row in data.get("spec", []):
             bound = []
             if "min" in row:
                 bound.append(f"≥ {row['min']:g}")
             if "max" in row:
                 bound.append(f"≤ {row['max']:g}")
-            bench, figure = row["figure"].split(".", 1)
-            found.append((row["name"], bench, figure, " and ".join(bound), row.get("unit", ""),
-                          row.get("stretch", False), row.get("corners", CORNERS)))
+            found.append((row["name"], " and ".join(bound), row.get("unit", ""), row.get("stretch", False),
+                          row.get("corners", corners)))
     return found
+
+
+def values(folder):
+    """{row: {corner: [(value, netlist)]}} from the run's values.csv."""
+    found = {}
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        return found
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            try:
+                value = float(record["value"])
+            except ValueError:
+                continue
+            found.setdefault(record["row"], {}).setdefault(corner, []).append((value, record["netlist"]))
+    return found
+
+
+def cell(entries):
+    numbers = [value for value, _ in entries]
+    marks = "".join(sorted({NETLIST.get(netlist, "?") for _, netlist in entries}))
+    text = f"{numbers[0]:.4g}" if min(numbers) == max(numbers) else f"{min(numbers):.4g} to {max(numbers):.4g}"
+    return f"{text} {marks}"
 
 
 def cpu_seconds(folder):
-    """{bench: {corner: CPU seconds}} from each run's printed cpu_s or ngspice's analysis time."""
+    """{bench: {corner: CPU seconds}} of each run folder, summed over mismatch samples.
+
+    A run's figure is the cpu_s that its post script or command printed, else ngspice's analysis time.
+    """
     found = {}
-    for log in sorted((folder / "spec").glob("*/*/*.log")):
-        bench, corner = log.parent.parent.name, log.parent.name
-        text = log.read_text(errors="replace")
-        printed = re.findall(r"^cpu_s\s*=\s*(\S+)", text, re.M)
-        analysis = re.findall(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", text, re.M)
-        if printed or analysis:
-            found.setdefault(bench, {})[corner] = float((printed or analysis)[-1])
+    for run in sorted(path for path in (folder / "spec").glob("*/*") if path.is_dir()):
+        bench, corner = run.parent.name, run.name.split("_sample_")[0]
+        seconds = None
+        for name in ("post.log", "command.log", "run.log"):
+            log = run / name
+            if seconds is None and log.is_file():
+                text = log.read_text(errors="replace")
+                printed = re.findall(r"^cpu_s\s*=\s*(\S+)", text, re.M)
+                analysis = re.findall(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", text, re.M)
+                if printed or analysis:
+                    seconds = float((printed or analysis)[-1])
+        if seconds is not None:
+            by_corner = found.setdefault(bench, {})
+            by_corner[corner] = by_corner.get(corner, 0.0) + seconds
     return found
 
 
-def table(folder):
-    report = json.loads((folder / "report.json").read_text()) if (folder / "report.json").is_file() else {}
-    verdict = report.get("verdict", "unknown")
-    lines = [
-        "## Results",
-        "",
-        f"From the last whole `signoff run signoff/coilpa.toml` (verdict {verdict}), written by "
-        "`python3 -m coilpa.results`. Every figure is from the schematic: transistors with junction areas and "
-        "estimated wire loads, with no extracted layout yet. A blank cell is a run that gave no figure (see "
-        "signoff/pending), and a dash a corner that the row does not name.",
-        "",
-        "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
-        "|---|---|---|" + "---|" * len(CORNERS),
-    ]
-    for name, bench, figure, bound, unit, stretch, corners in rows():
-        if not (folder / "spec" / bench).is_dir():
-            continue
-        cells = []
-        for corner in CORNERS:
-            values = printed(folder, bench, corner).get(figure)
-            if corner not in corners:
-                cells.append("–")
-            elif not values:
-                cells.append("")
-            elif min(values) == max(values):
-                cells.append(f"{values[0]:.4g}")
-            else:
-                cells.append(f"{min(values):.4g} to {max(values):.4g}")
-        label = f"{name} (stretch)" if stretch else name
-        lines.append(f"| {label} | {bound} | {unit} | " + " | ".join(cells) + " |")
-    lines += ["", "CPU seconds of each bench run in that sign-off run (the top bench runs two whole-circuit "
-              "transients, so one 30-period transient takes about half its figure):", "",
+def table(build):
+    lines = ["## Results", "",
+             "Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. S marks "
+             "a figure simulated on the schematic, E one on the extracted layout of array_side. A blank cell is a "
+             "run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range "
+             "the spread over mismatch samples or periods.", ""]
+    for configuration, files in CONFIGURATIONS.items():
+        folder = build / configuration
+        report = json.loads((folder / "report.json").read_text()) if (folder / "report.json").is_file() else {}
+        lines += [f"`signoff run signoff/{configuration}.toml`, verdict {report.get('verdict', 'unknown')}:", "",
+                  "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
+                  "|---|---|---|" + "---|" * len(CORNERS)]
+        found = values(folder)
+        for name, bound, unit, stretch, corners in rows(files):
+            cells = []
+            for corner in CORNERS:
+                if corner not in corners:
+                    cells.append("–")
+                elif corner in found.get(name, {}):
+                    cells.append(cell(found[name][corner]))
+                else:
+                    cells.append("")
+            label = f"{name} (stretch)" if stretch else name
+            lines.append(f"| {label} | {bound} | {unit} | " + " | ".join(cells) + " |")
+        lines.append("")
+    lines += ["CPU seconds of each bench in the coilpa run, summed over its mismatch samples (the top bench runs two "
+              "whole-circuit transients):", "",
               "| Bench | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for bench, by_corner in cpu_seconds(folder).items():
+    for bench, by_corner in cpu_seconds(build / "coilpa").items():
         lines.append(f"| {bench} | " + " | ".join(f"{by_corner[c]:.0f}" if c in by_corner else "" for c in CORNERS) + " |")
     return "\n".join(lines)
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "coilpa"
+    build = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff"
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         raise SystemExit("results: README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table(folder) + "\n" + END + tail)
+    readme.write_text(head + BEGIN + "\n" + table(build) + "\n" + END + tail)
     return 0
 
 
