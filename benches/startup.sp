@@ -15,23 +15,41 @@ xrdamp dec_mid 0 sky130_fd_pr__res_generic_po w=48.2 l=2
 vlo lo_src 0 pulse(0 0.6 0 51.25p 51.25p 153.67p 409.836p)
 rlo lo_src lo_in 50
 
-xbuffer lo_in clk clk_b vdd 0 lo_buffer
-xphase clk clk_b ph_a ph_a_n ph_b ph_b_n vdd 0 phase_gen
+* lo path on its own supply branch
+vmon_lo vdd vdd_lo 0
+xbuffer lo_in clk clk_b vdd_lo 0 lo_buffer
+xphase clk clk_b ph_a ph_a_n ph_b ph_b_n vdd_lo 0 phase_gen
 
-* phase lines: wire on all four, and the 32 cell_gating inputs (5.4 ff each) on ph_a_n and ph_b_n
-cwire_a ph_a 0 0.2p
-cwire_a_n ph_a_n 0 0.2p
-cgate_a_n ph_a_n 0 0.17p
-cwire_b ph_b 0 0.2p
-cwire_b_n ph_b_n 0 0.2p
-cgate_b_n ph_b_n 0 0.17p
+* phase-line wire
+cwire_a ph_a 0 5f
+cwire_a_n ph_a_n 0 50f
+cwire_b ph_b 0 5f
+cwire_b_n ph_b_n 0 50f
+
+* gating inputs of each side, idle
+* one cell_gating a line is simulated whole, and the other 31 are lumped by bias into one device of each
+* kind at 31 times the width that ph_n drives in a cell: the register clock pmos with source and drain at
+* vdd (xmr2, xmr4), the nor pmos (xmpp, xmpn) and every nmos (xmr6, xmr9, xmnp, xmnn) with theirs at
+* ground. m on a subcircuit call does not reach the kit's devices, and 32 whole cells a line took about
+* twenty times the CPU time. The lump must follow any change to the devices that cell_gating has on ph_n.
+ren_a en_a 0 1k
+ren_b en_b 0 1k
+xgate_a ph_a ph_a_n en_a gp_a gn_a vdd 0 cell_gating
+xgate_b ph_b ph_b_n en_b gp_b gn_b vdd 0 cell_gating
+xidle_clock_a vdd ph_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
+xidle_nor_a 0 ph_a_n 0 vdd sky130_fd_pr__pfet_01v8 w=151.9 l=0.15 ad=44.051 as=44.051 pd=304.38 ps=304.38
+xidle_n_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=120.28 l=0.15 ad=34.8812 as=34.8812 pd=241.14 ps=241.14
+xidle_clock_b vdd ph_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
+xidle_nor_b 0 ph_b_n 0 vdd sky130_fd_pr__pfet_01v8 w=151.9 l=0.15 ad=44.051 as=44.051 pd=304.38 ps=304.38
+xidle_n_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=120.28 l=0.15 ad=34.8812 as=34.8812 pd=241.14 ps=241.14
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk) v(ph_a) v(ph_a_n) v(ph_b) v(ph_b_n) i(vsup)
+save v(vdd) v(clk) v(ph_a) v(ph_a_n) v(ph_b) v(ph_b_n) i(vsup) i(vmon_lo)
 
-* a 15 ps maximum step keeps the 1.2 us run inside its CPU budget
+* a 15 ps maximum step and the klu solver keep the 1.2 us run inside its CPU budget
+option klu
 tran 20p 1.2u 0 15p
 let steps = length(time)
 echo "steps = $&steps"
@@ -41,6 +59,12 @@ rusage time
 meas tran supply_avg avg i(vsup) from=1.1u to=1.2u
 let supply_ma = -1000 * supply_avg
 echo "supply_ma = $&supply_ma"
+
+* lo buffer, phase generator and the four lines
+meas tran lo_path_avg avg i(vmon_lo) from=1.1u to=1.2u
+meas tran vdd_avg avg v(vdd) from=1.1u to=1.2u
+let lo_path_mw = 1000 * lo_path_avg * vdd_avg
+echo "lo_path_mw = $&lo_path_mw"
 
 * written on the 20 ps grid for coilpa.startup
 linearize v(vdd) v(clk) v(ph_a) v(ph_a_n) v(ph_b) v(ph_b_n)

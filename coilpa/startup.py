@@ -1,8 +1,9 @@
-"""Start-up time of the LO buffer and phase generator from the table that benches/startup.sp writes.
+"""Start-up time of the LO buffer and phase generator, and the settled phase lines, from the table that
+benches/startup.sp writes.
 
 Runs in the bench's folder (SIGNOFF_DIR) after the deck, or on a folder given as the first argument.
-Prints startup_ns, or nothing under that name and a non-zero exit when the run is missing, garbled or
-never settles.
+Prints startup_ns and the line figures, or none of them and a non-zero exit when the run is missing,
+garbled or never settles.
 """
 
 import os
@@ -17,6 +18,7 @@ PERIOD = 1 / 2.44e9
 LINES = ["v(ph_a)", "v(ph_a_n)", "v(ph_b)", "v(ph_b_n)"]
 COLUMNS = ["v(vdd)", "v(clk)"] + LINES
 TABLE = "startup.txt"
+SETTLED_PERIODS = 16
 
 
 class NeverSettles(Exception):
@@ -101,15 +103,80 @@ def startup_time(time, vdd, clk, lines, period=PERIOD, settled_cycles=20):
     return starts[first]
 
 
+def line_figures(time, vdd, line, periods=SETTLED_PERIODS, period=PERIOD):
+    """Low time of a phase line as a share of the period, and its low and high levels as shares of the
+    on-chip supply, over the last periods of the run.
+
+    Edges are taken at half the local supply. The levels are read halfway through each low and each high
+    interval, so ringing at the edges does not count, and the worst of each is returned: the low level
+    farthest from ground on either side, and the lowest high level. Fewer than periods - 2 whole low and
+    high intervals raise BadInput.
+    """
+    time = np.asarray(time, dtype=float)
+    vdd = np.asarray(vdd, dtype=float)
+    line = np.asarray(line, dtype=float)
+    start = time[-1] - periods * period
+    if start < time[0]:
+        raise BadInput(f"run shorter than the {periods} settled periods")
+    falls = crossings(time, line, vdd / 2, False)
+    rises = crossings(time, line, vdd / 2, True)
+    falls = falls[falls >= start]
+    rises = rises[rises >= start]
+    lows = [(fall, rises[rises > fall][0]) for fall in falls if np.any(rises > fall)]
+    highs = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    if min(len(lows), len(highs)) < periods - 2:
+        raise BadInput(f"only {len(lows)} low and {len(highs)} high intervals in the last {periods} periods")
+
+    def level(begin, end):
+        middle = (begin + end) / 2
+        return np.interp(middle, time, line) / np.interp(middle, time, vdd)
+
+    width = np.mean([end - begin for begin, end in lows]) / period
+    low = max(abs(level(begin, end)) for begin, end in lows)
+    high = min(level(begin, end) for begin, end in highs)
+    return width, low, high
+
+
+def phase_shift(time, vdd, first, second, periods=SETTLED_PERIODS, period=PERIOD):
+    """Mean delay from each falling edge of first to the next falling edge of second, as a share of the
+    period, over the last periods of the run."""
+    time = np.asarray(time, dtype=float)
+    half = np.asarray(vdd, dtype=float) / 2
+    start = time[-1] - periods * period
+    first_falls = crossings(time, np.asarray(first, dtype=float), half, False)
+    second_falls = crossings(time, np.asarray(second, dtype=float), half, False)
+    delays = [second_falls[second_falls > edge][0] - edge for edge in first_falls[first_falls >= start]
+              if np.any(second_falls > edge)]
+    if len(delays) < periods - 2:
+        raise BadInput(f"only {len(delays)} edge pairs in the last {periods} periods")
+    return np.mean(delays) / period
+
+
+def figures(table):
+    """Every figure that the bench prints, by name."""
+    time, vdd = table["time"], table["v(vdd)"]
+    seconds = startup_time(time, vdd, table["v(clk)"], [table[name] for name in LINES])
+    width_a, low_a, high_a = line_figures(time, vdd, table["v(ph_a_n)"])
+    width_b, low_b, high_b = line_figures(time, vdd, table["v(ph_b_n)"])
+    return {
+        "startup_ns": seconds * 1e9,
+        "phase_a_t": width_a,
+        "phase_b_t": width_b,
+        "phase_shift_t": phase_shift(time, vdd, table["v(ph_a_n)"], table["v(ph_b_n)"]),
+        "line_low_pct": 100 * max(low_a, low_b),
+        "line_high_pct": 100 * min(high_a, high_b),
+    }
+
+
 def main(argv):
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        table = read_table(folder / TABLE, COLUMNS)
-        seconds = startup_time(table["time"], table["v(vdd)"], table["v(clk)"], [table[name] for name in LINES])
+        values = figures(read_table(folder / TABLE, COLUMNS))
     except (BadInput, NeverSettles) as error:
         print(f"startup: run rejected: {error}", file=sys.stderr)
         return 1
-    print(f"startup_ns = {seconds * 1e9:.6g}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

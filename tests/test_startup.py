@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coilpa.startup import COLUMNS, PERIOD, NeverSettles, startup_time
+from coilpa.startup import COLUMNS, PERIOD, NeverSettles, figures, line_figures, phase_shift, startup_time
 from coilpa.wave import BadInput
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,9 +150,12 @@ def test_post_prints_nanoseconds(tmp_path):
     write_table(tmp_path / "startup.txt", time, vdd, clk, lines)
     code, out, _ = run_post(tmp_path)
     assert code == 0
-    name, _, value = out.strip().partition(" = ")
-    assert name == "startup_ns"
-    assert float(value) == pytest.approx(start_of(30) * 1e9, abs=5e-3)
+    printed = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert list(printed) == ["startup_ns", "phase_a_t", "phase_b_t", "phase_shift_t", "line_low_pct", "line_high_pct"]
+    assert float(printed["startup_ns"]) == pytest.approx(start_of(30) * 1e9, abs=5e-3)
+    assert float(printed["phase_a_t"]) == pytest.approx(0.36, abs=2e-3)
+    assert float(printed["phase_shift_t"]) == pytest.approx(0.5, abs=2e-3)
+    assert float(printed["line_high_pct"]) == pytest.approx(100, abs=0.1)
 
 
 def garble(path, how):
@@ -191,9 +194,8 @@ def test_post_rejects_run_that_never_settles(tmp_path):
     write_table(tmp_path / "startup.txt", time, vdd, clk, lines)
     code, out, err = run_post(tmp_path)
     assert code != 0
-    assert "startup_ns" not in out
-    assert "never" not in out
-    assert err
+    assert out == ""
+    assert "startup: run rejected: only 0 passing cycles at the end of the run, 20 needed" in err
 
 
 def test_half_rate_line_never_settles():
@@ -208,3 +210,84 @@ def test_line_edge_on_clk_edge_counts_once():
     edge = pulses(time, np.full(CYCLES, 0.36 * PERIOD) + jitter, offset=OFFSET - 0.36 * PERIOD)
     lines[1] = VDD - edge
     assert startup_time(time, vdd, clk, lines) == pytest.approx(start_of(0), abs=5e-12)
+
+
+def active_low(time, width, offset, low=0.0, high=VDD, cycles=CYCLES):
+    """A phase line that is low for width seconds a period from offset on, between the levels given."""
+    unit = pulses(time, np.full(cycles, width), low=0.0, high=1.0, offset=offset)
+    return high - (high - low) * unit
+
+
+def table_with(ph_a_n, ph_b_n):
+    time, vdd, clk, lines = run()
+    columns = dict(zip(COLUMNS, [vdd, clk] + lines))
+    columns["v(ph_a_n)"] = ph_a_n(time)
+    columns["v(ph_b_n)"] = ph_b_n(time)
+    columns["time"] = time
+    return columns
+
+
+def test_line_figures_of_a_clean_line():
+    time, vdd, _, lines = run()
+    width, low, high = line_figures(time, vdd, lines[1])
+    assert width == pytest.approx(0.36, abs=2e-3)
+    assert low == pytest.approx(0.0, abs=1e-3)
+    assert high == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("width_a, width_b", [(0.42, 0.50), (0.50, 0.42)])
+def test_each_line_keeps_its_own_width(width_a, width_b):
+    table = table_with(lambda time: active_low(time, width_a * PERIOD, OFFSET),
+                       lambda time: active_low(time, width_b * PERIOD, OFFSET + PERIOD / 2))
+    values = figures(table)
+    assert values["phase_a_t"] == pytest.approx(width_a, abs=2e-3)
+    assert values["phase_b_t"] == pytest.approx(width_b, abs=2e-3)
+
+
+@pytest.mark.parametrize("shift", [0.3, 0.5, 0.7])
+def test_shift_runs_from_a_to_b(shift):
+    time, vdd, _, _ = run()
+    first = active_low(time, 0.45 * PERIOD, OFFSET)
+    second = active_low(time, 0.45 * PERIOD, OFFSET + shift * PERIOD)
+    assert phase_shift(time, vdd, first, second) == pytest.approx(shift, abs=2e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_levels_of_either_line(swap):
+    poor_low = lambda time: active_low(time, 0.45 * PERIOD, OFFSET, low=0.06 * VDD)
+    poor_high = lambda time: active_low(time, 0.45 * PERIOD, OFFSET + PERIOD / 2, high=0.93 * VDD)
+    table = table_with(poor_high, poor_low) if swap else table_with(poor_low, poor_high)
+    values = figures(table)
+    assert values["line_low_pct"] == pytest.approx(6.0, abs=0.05)
+    assert values["line_high_pct"] == pytest.approx(93.0, abs=0.05)
+
+
+@pytest.mark.parametrize("level, worst", [(-0.04, 4.0), (0.03, 3.0)])
+def test_low_level_below_ground_counts_by_its_distance(level, worst):
+    table = table_with(lambda time: active_low(time, 0.45 * PERIOD, OFFSET, low=level * VDD),
+                       lambda time: active_low(time, 0.45 * PERIOD, OFFSET + PERIOD / 2, low=0.01 * VDD))
+    assert figures(table)["line_low_pct"] == pytest.approx(worst, abs=0.05)
+
+
+def test_levels_are_read_against_the_local_supply():
+    time, vdd, _, _ = run()
+    vdd = np.full_like(time, 1.6)
+    line = active_low(time, 0.45 * PERIOD, OFFSET, high=1.52)
+    _, low, high = line_figures(time, vdd, line)
+    assert high == pytest.approx(0.95, abs=1e-3)
+    assert low == pytest.approx(0.0, abs=1e-3)
+
+
+def test_ringing_at_the_edges_is_not_a_level():
+    time, vdd, _, _ = run()
+    line = active_low(time, 0.45 * PERIOD, OFFSET)
+    line = line + 0.3 * np.exp(-((time - OFFSET) % PERIOD) / 10e-12) * (((time - OFFSET) % PERIOD) < 40e-12)
+    _, low, _ = line_figures(time, vdd, line)
+    assert low == pytest.approx(0.0, abs=1e-3)
+
+
+def test_line_quiet_at_the_end_is_bad_input():
+    time, vdd, _, lines = run()
+    line = np.where(time > time[-1] - 10 * PERIOD, VDD, lines[1])
+    with pytest.raises(BadInput):
+        line_figures(time, vdd, line)
