@@ -41,6 +41,27 @@ Start-up run time at ff_cold
    The ff_cold start-up run took 203 CPU seconds at a 10 ps maximum step, over its 180 s budget. A 15 ps step
    brings every corner to 112 to 168 s.
 
+Revision 2 phase generator
+   Dummy line loads hid the real load. The first cut's loss of ph_n swing at ss_hot came from 0.57 pF of plain
+   capacitors on each line; into real gating cells and 50 fF of wire the same driver reached both rails. The
+   NAND pair lost its RC delay, and its outputs now drive the lines through a four-stage chain outside the loop.
+
+Stretch stage tuning
+   The first-cut stretch stage (0.5/2 um) behind a 1.5 um clock PMOS gave 0.51 to 0.57 T, because a slow a_n
+   rise drove a stage with a high trip point. A 0.8/1.6 um stage gave 0.37 T at ss_hot, because slow taper
+   edges shrank the pulse. A 3 um clock PMOS, a 0.75/3 um stage and a faster taper give 0.46 to 0.53 T.
+
+Enable registers doubled the line load
+   The enable register added clock gates on ph_n and the larger drivers widened the gating NOR, so each cell
+   loads ph_n with 9.6 um of gate against 4.35 um before. ss_cold lost swing (0.90 of vdd), and the LO path
+   rose to 11.45 mW at tt against its 8.5 mW budget. The final line stage became 24/80 um, with the PMOS more
+   than three times the NMOS so that the end of the phase keeps up at ss_cold.
+
+LO buffer duty trim withdrawn
+   Each side's phase width follows the clk duty. A 7 um XMP2 balanced the sides with the earlier driver, but
+   with the resized driver it gave 0.577 T on one side at ss with low passives and every cell enabled. The
+   original 7.5 um gives 0.533 T there. The duty moves with the poly resistor corner, and its cause is open.
+
 Cell gating and switch array
 ----------------------------
 
