@@ -11,7 +11,9 @@ xdec_damp vdd dec_mid sky130_fd_pr__cap_mim_m3_1 w=447.06 l=447.06
 xrdamp dec_mid 0 sky130_fd_pr__res_generic_po w=48.2 l=2
 
 * lo, 600 mV pp from 50 ohm, 41 ps 10-90% edges
-vlo lo_src 0 pulse(0 0.6 0 51.25p 51.25p 153.67p 409.836p)
+* centred on ground, so that the input coupling starts at its mean and the self bias does not slew for about
+* ten periods after the operating point
+vlo lo_src 0 pulse(-0.3 0.3 0 51.25p 51.25p 153.67p 409.836p)
 rlo lo_src lo_in 50
 
 * lo buffer and phase generator
