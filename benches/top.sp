@@ -7,9 +7,9 @@ rpkg vdd_pkg vdd_bond 0.2
 lpkg vdd_bond vdd 1n
 
 * lo, 600 mV pp from 50 ohm, 41 ps 10-90% edges
-* centred on ground, so that the input coupling starts at its mean and the self bias does not slew for about
-* ten periods after the operating point
-vlo lo_src 0 pulse(-0.3 0.3 0 51.25p 51.25p 153.67p 409.836p)
+* it starts at its mean, on a rising edge, so that the operating point leaves no step on the input coupling
+* and the self bias does not slew for about ten periods
+vlo lo_src 0 pwl(0 0 25.625p 0.3 179.295p 0.3 230.545p -0.3 384.215p -0.3 409.836p 0) r=0
 rlo lo_src lo_in 50
 
 * thermometer code: en0-en15 always on, en16-en31 switched between runs
