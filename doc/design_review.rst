@@ -23,8 +23,7 @@ plan and the test or run that now covers it. Severity is serious where a binding
      - Reduced-duty drive. Each side's plates are high for about 0.36 T, set by the loop delay of the phase
        generator, and each NMOS is keyed to the fall of its own side's phase. The first-order HD3 is then
        near -30 dBc.
-     - top bench, hd3_full at every corner. Budget script HD3 at ff_cold with low capacitors. Crossing runs
-       are not made yet (pending).
+     - Superseded by finding 13: the trap of revision 2 sets HD3. top bench, hd3_full at every corner.
    * - 2
      - The power budget left out the phase lines with their drivers (about 10 mW rather than 6) and the
        switch-node parasitics (2.5 to 4 mW), which puts supply power at tt at 89 to 94 mW against 90 mW.
@@ -46,7 +45,8 @@ plan and the test or run that now covers it. Severity is serious where a binding
      - serious
      - Reduced-duty drive, which brings the first-order peak to about 11% below rx,opt. The sweep reaches
        49 ohm and fails when the peak is at the end of its range.
-     - rxsweep bench (rx_peak), with the parabola test in tests/test_measure.py.
+     - Superseded by finding 19. rxsweep bench (rx_peak), with the parabola and end-of-range tests in
+       tests/test_measure.py and tests/test_rxsweep.py.
    * - 5
      - A 45 to 55% duty criterion on the phase lines can't hold, because non-overlapping phases have a duty
        of 0.5 - t_nov/T, near 40% at the slow corners.
@@ -60,15 +60,15 @@ plan and the test or run that now covers it. Severity is serious where a binding
      - serious
      - Dead time is made in the final drivers by break-before-make edges, each edge budgeted at 0 to 20 ps
        at ff_cold and ss_cold with mismatch.
-     - unit-cell bench (dead time at both edges, crowbar charge) at every corner. The circuit fault aimed at
-       it is pending.
+     - cell bench (dead time at both edges, crowbar charge) at every corner with 5 mismatch samples, and the
+       circuit fault tests/faults/cell_skew_reversed.patch aimed at it.
    * - 7
      - A taper of 4 passes 170 ps pulses poorly at ss_cold, where FO4 edges are about 135 ps (20-80%), so
        pulses arrive as runts.
      - serious
      - A taper of about 2.5 chosen from ss_cold delays. A 0.32 T pulse must reach the switch gates with
        edges under 60 ps.
-     - unit-cell bench at ss_cold (pulse width), top bench at ss_cold.
+     - cell bench at ss_cold (gate edges, row cell_gate_edge), top bench at ss_cold.
    * - 8
      - The 1 nH, 0.2 ohm package with undamped decoupling rings near 160 MHz with a damping ratio near 0.1.
        Over the FFT window of a 20-period run the supply current is 28% low to 12% high.
@@ -88,8 +88,8 @@ plan and the test or run that now covers it. Severity is serious where a binding
      - An enable that changes in the middle of a pulse turns the PMOS on while the idle NMOS is still on,
        giving 90 to 180 ps of crowbar current and a runt step.
      - moderate
-     - Each cell latches its enable while its own phase is low.
-     - The latch and the code-step transient are pending.
+     - Each cell registers its enable at the end of its own pulse (finding 17 replaced the latch).
+     - codestep bench at tt and ss_cold, cellwalk bench at every corner.
    * - 11
      - The MIM corners were taken as plus and minus 11.5%, but both the area and the edge terms move, which
        gives +14% and -13% for a 100 fF unit.

@@ -1,20 +1,25 @@
 # coilpa
 
 coilpa is a differential switched-capacitor RF power amplifier (SCPA) for the Bluetooth LE transmitter of a
-wireless microcontroller, on SKY130 1.8 V devices. It delivers +8 dBm or more at 2.44 GHz into a 100 ohm
-differential antenna port from a 1.62 to 1.98 V supply, and a 0 to 32 amplitude code sets the output power.
-The LO is squared by a self-biased inverter buffer and split into two non-overlapping phases of about 0.36 T,
-one for each side. Each side has 32 unit cells, each a CMOS inverter switch driving the bottom plate of a
-100 fF MIM capacitor. The top plates of a side meet at one node, which a shunt coil L1 tunes at the carrier,
-and an L2-Cm section transforms the load to the termination rx. A disabled cell holds its plate at ground, so
-its capacitor stays in the array and the tank stays tuned at every code. The design method is that of "Design
-optimization guidelines for a class of RF switched-capacitor power amplifiers" (Sections 2 and 3).
+wireless microcontroller, on SKY130 1.8 V devices. It is specified for at least +8 dBm at 2.44 GHz into a 100 ohm
+differential antenna port at every corner of a 1.62 to 1.98 V supply and -40 to 125 C, and a 0 to 32 amplitude
+code sets the output power. What was measured is in the results table below, with the run that made it.
+
+A self-biased inverter buffer squares the LO, and a cross-coupled NAND pair splits it into two phases half a
+period apart, one for each side, each driven onto its line by a buffer outside the pair's loop. Each side has 32
+unit cells. A cell registers its enable at the end of its own pulse, gates the phase with two NOR gates skewed
+for break-before-make, and drives a CMOS inverter switch on the bottom plate of a 64 fF MIM capacitor. The top
+plates of a side meet at one node, which a shunt coil L1 tunes at the carrier. A series branch of L2 in
+parallel with a trap capacitor C3, resonant at the third harmonic, and a shunt Cm transform the load to the
+termination rx. A disabled cell holds its plate at ground, so its capacitor stays in the array and the tank
+stays tuned at every code. The design method is that of "Design optimization guidelines for a class of RF
+switched-capacitor power amplifiers" (Sections 2 and 3).
 
 ```
- lo_in ─ lo_buffer ─ clk, clk_b ─ phase_gen ─ ph_a, ph_a_n ─ 32 × cell_gating ─ array_side (+) ─ top_p ─┐
- 50 ohm source                             └─ ph_b, ph_b_n ─ 32 × cell_gating ─ array_side (−) ─ top_n ─┤
-                                                                   ↑ en[31:0]                         output_network ─ rf_p, rf_n
-                                                                                       L1 to vss, L2 series, Cm to vss
+ lo_in ─ lo_buffer ─ clk, clk_b ─ phase_gen ─ ph_a_n ─ 32 × cell_gating ─ array_side (+) ─ top_p ─┐
+ 50 ohm source                             └─ ph_b_n ─ 32 × cell_gating ─ array_side (−) ─ top_n ─┤
+                                                            ↑ en[31:0]                         output_network ─ rf_p, rf_n
+                                                                          L1 to vss; L2 ∥ C3 in series; Cm to vss
 ```
 
 <!-- results begin -->
