@@ -3,25 +3,23 @@
 .subckt array_side_unit gp_pre gn_pre top vdd vss
 
 * pmos switch gate driver
-XMPD gp gp_pre vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58   ; fast turn-off, so the pmos is off before the nmos turns on
-XMND gp gp_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pmos turn-on edge, also sets the rising dead time
+XMPD gp gp_pre vdd vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.522 as=1.522 pd=11.08 ps=11.08   ; pmos turn-off, ahead of the nmos turn-on
+XMND gp gp_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; pmos turn-on edge, also sets the rising dead time
 
 * nmos switch gate driver
-XMPG gn gn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58    ; nmos turn-on, against the miller charge of the falling plate
-XMNG gn gn_pre vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; turns the nmos off ahead of the pmos
+XMPG gn gn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   ; nmos turn-on, against the miller charge of the falling plate
+XMNG gn gn_pre vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18   ; turns the nmos off ahead of the pmos
 
 * switches
-* at tt and full code the pmos peaks at 2.1 mA and the nmos at 1.6 mA, and their large-signal
-* on-resistance (integral of v*i over integral of i^2) is 366 and 343 ohm. That figure includes the
-* plate transitions, so it is about twice the small-signal value.
-XMPS plate gp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74        ; four 4.5 um fingers
-XMNS plate gn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=0.15 nf=2 ad=0.7685 as=1.537 pd=5.88 ps=11.76   ; low vt, two 2.65 um fingers (1.65 um fingers fail the model check)
+* at ss_hot and full code the pmos peaks at 1.22 mA and the nmos at 1.13 mA, and their large-signal
+* on-resistance (integral of v*i over integral of i^2) is 523 and 413 ohm. That figure includes the
+* plate transitions, so it is about twice the small-signal value. The nmos can't be narrower: a total
+* of 3 to 5 um falls in a bin of the low-vt model that fails its parameter check at ff_cold.
+XMPS plate gp vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.15 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34          ; four 3.6 um fingers
+XMNS plate gn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.1 l=0.15 nf=2 ad=0.7395 as=1.479 pd=5.68 ps=11.36       ; low vt, two 2.55 um fingers, total kept out of 3 to 5 um
 
 * unit capacitor, 64 fF at 2 fF/um^2 with 0.15 um added to each side
 XCU top plate sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51
-
-* plate strap from the switch drains up to metal 3, about 20 um at 0.15 fF/um
-Cwire_plate plate vss 3f
 
 .ends array_side_unit
 
@@ -60,8 +58,5 @@ xcell28 gp_pre28 gn_pre28 top vdd vss array_side_unit
 xcell29 gp_pre29 gn_pre29 top vdd vss array_side_unit
 xcell30 gp_pre30 gn_pre30 top vdd vss array_side_unit
 xcell31 gp_pre31 gn_pre31 top vdd vss array_side_unit
-
-* top-plate bus, 384 um of wide metal 4 over the 32 cells (12 um pitch) at about 0.2 fF/um
-Cwire_top top vss 80f
 
 .ends array_side

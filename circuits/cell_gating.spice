@@ -15,22 +15,23 @@ XMR3 x en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XMR4 y ph_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; precharge, a whole pulse to do it
 XMR5 y x r2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86      ; stack discharges y well ahead of en_b
 XMR6 r2 ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMR7 en_b y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; en_b carries the 8 um pull-up gate
+XMR7 en_b y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; en_b carries the 6 um pull-up gate
 XMR8 en_b y r3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; pull-down stack as wide as XMR7
 XMR9 r3 ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * two nor(ph_n, en_b) gates sharing the enable pull-up
-XMPEN nor_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; static, wide so the stack is set by the ph_n device
+XMPEN nor_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     ; static, wide so the stack is set by the ph_n device
 
 * pmos path
-XMPP gp_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98   ; drives the 11 um gp driver
-XMNP gp_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18        ; three times XMNN, so gp_pre falls ahead of gn_pre
-XMNPE gp_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; static
+XMPP gp_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38   ; drives the 8.25 um gp driver
+XMNP gp_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28   ; gp_pre falls ahead of gn_pre
+XMNPE gp_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static
 
 * nmos path, rises ahead of gp_pre and falls behind it
-* break-before-make comes from this skew and the skew of the final drivers.
-XMPN gn_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98     ; 4 um load against 11 um, so gn_pre leads
-XMNN gn_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78         ; narrower than XMNP, so gn_pre falls behind gp_pre
-XMNNE gn_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; static
+* break-before-make comes from this skew. XMNN is long rather than narrow: a
+* narrow pull-down let the falling-edge skew grow fivefold from ff_cold to ss_hot.
+XMPN gn_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78   ; 3.1 um load against 8.25 um, so gn_pre leads
+XMNN gn_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.3 ad=0.2784 as=0.2784 pd=2.5 ps=2.5   ; weaker than XMNP, so gn_pre falls behind gp_pre
+XMNNE gn_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static
 
 .ends cell_gating

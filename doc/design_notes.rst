@@ -141,6 +141,28 @@ Cell bench too short for the new phase generator
    At tt the new phase grows from 0.20 to 0.45 T over the first 12 periods, so the cell bench runs 16 periods
    and measures the last 4, and the enable walk starts at 10 periods.
 
+Supply power over its limit with the first revision 2 cell
+   With 18 um PMOS and 5.3 um NMOS switches, the whole circuit drew 97.5 mW at tt (schematic, top bench), of
+   which 12.5 mW went to gating and registers and 71.6 mW to the arrays with their drivers. Switches of 14.4 and
+   5.1 um, drivers and NOR gates scaled by about 0.75, bring it to 87.6 mW at 23.9% (tt) and about 23.4% at
+   ss_hot in block runs. Raising rx is no lever here: rx,opt is near 120 ohm, so output and supply both rise
+   with rx (rx = 44 ohm gave 99.2 mW).
+
+Low-Vt NMOS switch of 3 to 5 um aborts at ff_cold
+   Switch totals of 3.97 to 4.5 um fall in a bin of nfet_01v8_lvt whose Pclm is negative at ff_cold. The switch
+   is 5.1 um.
+
+Fall dead time collapsed when the drivers shrank
+   Scaling the drivers and NOR gates by 0.75 with XMNN left at 0.6 um brought the falling dead time from 18 to
+   1.2 ps at ss_hot and to -1.0 ps at tt, because the skew comes from XMNN against the gn_pre load, which
+   shrank. A narrow XMNN (0.5 um) then spread the skew from 3.0 ps at ff_cold to 16.6 ps at ss_hot. A long
+   XMNN (0.96/0.3 um) holds the spread, and XMPN grew to 1.6 um so that its load does not cut the rising dead
+   time.
+
+Stronger gp_pre pull-down cost output
+   Widening XMNP (2.0 to 2.4 um) to open the fall dead time shortened the PMOS on-time, and ss_hot output fell by
+   0.85 dB. The NMOS path is delayed instead.
+
 Layout of array_side
 --------------------
 

@@ -9,13 +9,13 @@ from pathlib import Path
 import klayout.db as db
 
 # device sizes of circuits/array_side.spice, in um (width is the total over the fingers)
-PMOS_SWITCH = (10.0, 2)
-NMOS_SWITCH = (4.8, 2)
-PMOS_GP_DRIVER = 2.0
-NMOS_GP_DRIVER = 1.3
-PMOS_GN_DRIVER = 1.0
-NMOS_GN_DRIVER = 1.2
-CAP_SIDE = 6.92
+PMOS_SWITCH = (14.4, 4)
+NMOS_SWITCH = (5.1, 2)
+PMOS_GP_DRIVER = 5.25
+NMOS_GP_DRIVER = 3.0
+PMOS_GN_DRIVER = 1.8
+NMOS_GN_DRIVER = 1.3
+CAP_SIDE = 5.51
 GATE_LENGTH = 0.15
 
 PITCH = 12.0
