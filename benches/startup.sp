@@ -29,19 +29,22 @@ cwire_b_n ph_b_n 0 50f
 * gating inputs of each side, idle
 * one cell_gating a line is simulated whole, and the other 31 are lumped by bias into one device of each
 * kind at 31 times the width that ph_n drives in a cell: the register clock pmos with source and drain at
-* vdd (xmr2, xmr4), the nor pmos (xmpp, xmpn) and every nmos (xmr6, xmr9, xmnp, xmnn) with theirs at
-* ground. m on a subcircuit call does not reach the kit's devices, and 32 whole cells a line took about
-* twenty times the CPU time. The lump must follow any change to the devices that cell_gating has on ph_n.
+* vdd (xmr2, xmr4), the nor pmos (xmpp, xmpn) and the nmos (xmr6, xmr9, xmnp) with theirs at ground.
+* xmnn has twice the length of the others and gets a lump of its own. m on a subcircuit call does not
+* reach the kit's devices, and 32 whole cells a line took about twenty times the CPU time. The lump must
+* follow any change to the devices that cell_gating has on ph_n.
 ren_a en_a 0 1k
 ren_b en_b 0 1k
 xgate_a ph_a ph_a_n en_a gp_a gn_a vdd 0 cell_gating
 xgate_b ph_b ph_b_n en_b gp_b gn_b vdd 0 cell_gating
 xidle_clock_a vdd ph_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
-xidle_nor_a 0 ph_a_n 0 vdd sky130_fd_pr__pfet_01v8 w=151.9 l=0.15 ad=44.051 as=44.051 pd=304.38 ps=304.38
-xidle_n_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=120.28 l=0.15 ad=34.8812 as=34.8812 pd=241.14 ps=241.14
+xidle_nor_a 0 ph_a_n 0 vdd sky130_fd_pr__pfet_01v8 w=124 l=0.15 ad=35.96 as=35.96 pd=248.58 ps=248.58
+xidle_n_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=87.73 l=0.15 ad=25.4417 as=25.4417 pd=176.04 ps=176.04
+xidle_nlong_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=29.76 l=0.3 ad=8.6304 as=8.6304 pd=60.1 ps=60.1
 xidle_clock_b vdd ph_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
-xidle_nor_b 0 ph_b_n 0 vdd sky130_fd_pr__pfet_01v8 w=151.9 l=0.15 ad=44.051 as=44.051 pd=304.38 ps=304.38
-xidle_n_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=120.28 l=0.15 ad=34.8812 as=34.8812 pd=241.14 ps=241.14
+xidle_nor_b 0 ph_b_n 0 vdd sky130_fd_pr__pfet_01v8 w=124 l=0.15 ad=35.96 as=35.96 pd=248.58 ps=248.58
+xidle_n_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=87.73 l=0.15 ad=25.4417 as=25.4417 pd=176.04 ps=176.04
+xidle_nlong_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=29.76 l=0.3 ad=8.6304 as=8.6304 pd=60.1 ps=60.1
 
 .control
 set wr_singlescale

@@ -1,14 +1,19 @@
 .subckt lo_buffer lo_in clk clk_b vdd vss
 
 * input coupling and self bias
-XCC lo_in bias sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                        ; 200 fF, ten times the bias inverter input
+XCC lo_in bias sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                        ; 200 fF, about ten times the bias inverter input
 XRB bias x1 vss sky130_fd_pr__res_high_po w=0.35 l=21.5                                         ; about 20 kohm, bias corner far below the lo
-XMN1 x1 bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; gain at ss_cold for 0.55 V pp at the gate
-XMP1 x1 bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58       ; 2.5 times the nmos, trip near mid supply
+* low-vt devices in both gain stages. With standard devices both sit near threshold at the trip point at
+* ss_cold (2 uA against 60 uA at tt), and the stage had too little gain to square the lo inside the whole circuit.
+XMN1 x1 bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; 30 uA at the ss_cold trip point
+XMP1 x1 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58     ; low-vt pmos minimum length, trip near mid supply
 
 * squaring
-XMN2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58           ; same ratio as the bias inverter, so the same trip
-XMP2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* the pull-up is split between a low-vt and a standard pmos. The low-vt part alone gave a slow x2 rise and
+* 55% clk duty at ss_hot, and a standard part alone gave 53% at ss_cold. The split holds 49 to 51%.
+XMN2 x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; 1.5 times XMN1
+XMP2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=0.35 ad=0.783 as=0.783 pd=5.98 ps=5.98   ; duty trim, low-vt share
+XMP2B x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38      ; duty trim, fast x2 rise at ss_hot
 XMN3 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; complement of x2 for the clk chain
 XMP3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

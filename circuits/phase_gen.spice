@@ -22,16 +22,16 @@ XMP2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 * first stage, stretches the phase
 * its weak nmos delays the end of each phase by more than its pmos delays the start. The stretch grows
 * at the slow corners, where the gap of the nand pair grows too.
-XMN1 x1 in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08       ; weak, slow end of phase
+XMN1 x1 in vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02       ; weak, slow end of phase
 XMP1 x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              ; light load on the nand output
 
 * ph_n taper
 XMN2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58          ; taper about 3
 XMP2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMN3 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XMN4 ph_n x3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58          ; 32 gating inputs and 50 ff of wire
-XMP4 ph_n x3 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58        ; over 3 times the nmos, so the rise that ends a phase keeps up at ss_cold
+XMN3 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMP3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+XMN4 ph_n x3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58            ; 32 gating inputs and 50 ff of wire
+XMP4 ph_n x3 vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=0.15 ad=19.14 as=19.14 pd=132.58 ps=132.58      ; over 3 times the nmos, so the rise that ends a phase keeps up at ss_cold
 
 * ph, benches only
 XMN5 ph x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; minimum size
