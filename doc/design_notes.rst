@@ -62,6 +62,24 @@ LO buffer duty trim withdrawn
    with the resized driver it gave 0.577 T on one side at ss with low passives and every cell enabled. The
    original 7.5 um gives 0.533 T there. The duty moves with the poly resistor corner, and its cause is open.
 
+LO buffer lost pulses at ss_cold in the whole circuit
+   The standard-Vt self-biased stage sits near threshold at its trip point at ss_cold (2 uA against 59 uA at
+   tt), so x1 swung only 0.25 to 1.3 V, and with the supply wander of code 32 x2 stayed high for whole periods.
+   Both gain stages now use low-Vt devices, and clk runs every period at 49.3% in the whole circuit at ss_cold.
+   A squaring pull-up split into 2.7 um low-Vt and 2.4 um standard PMOS holds the duty at 49.1 to 50.9% over
+   temperature, because the two thresholds move differently.
+
+Input coupling started off its mean
+   The LO source of the benches started at 0 V, its low level, so the operating point put the coupling
+   capacitor 0.3 V off its mean and the self bias slewed back over about ten periods with a 5 ns time
+   constant. The slow corners then started late and the top bench rejected them as unsettled. The source now
+   starts at its mean on a rising edge.
+
+Line driver power
+   With no gating load the LO path still took 7.0 mW of its 11.45 mW at tt, mostly the last two driver stages'
+   own capacitance. They were cut to 8.5/23.5 and 20/66 um. A deeper cut to 7/19 and 16/54 um saved 1.4 mW more,
+   but brought the line at ss_cold with every cell enabled to 0.548 T and 0.915 of vdd, too close to the limits.
+
 Cell gating and switch array
 ----------------------------
 
