@@ -35,7 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coilpa.wave import BadInput, read_table
+from coilpa.wave import BadInput, crossings, read_table
 
 PERIOD = 409.836e-12
 PERIODS = 4
@@ -44,16 +44,6 @@ LEAD = 0.25
 
 TRANSIENT_COLUMNS = ["ph", "gp", "gn", "vdd_cell", "i_pmos", "i_nmos"]
 
-
-def crossings(time, values, level, rising):
-    """Times where values crosses level (a scalar or one level a sample) in one direction."""
-    offset = values - level
-    if rising:
-        index = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
-    else:
-        index = np.nonzero((offset[:-1] > 0) & (offset[1:] <= 0))[0]
-    before, after = offset[index], offset[index + 1]
-    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
 
 
 def first_after(times, start, stop, what):

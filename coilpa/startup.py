@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coilpa.wave import BadInput, read_table
+from coilpa.wave import BadInput, crossings, read_table
 
 PERIOD = 1 / 2.44e9
 LINES = ["v(ph_a)", "v(ph_a_n)", "v(ph_b)", "v(ph_b_n)"]
@@ -24,16 +24,6 @@ SETTLED_PERIODS = 16
 class NeverSettles(Exception):
     """The outputs never reach their steady state and stay there to the end of the run."""
 
-
-def crossings(time, values, level, rising):
-    """Times at which values crosses level (an array, one per sample) upwards or downwards, interpolated."""
-    above = values > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    before = values[index] - level[index]
-    after = values[index + 1] - level[index + 1]
-    share = before / (before - after)
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def toggles(edges, start, stop, period):
