@@ -186,9 +186,14 @@ Cases from the second review
 
 Both cases held for the plan as it stood. They are findings 13 and 14 above.
 
-1. The allowed phase width missed efficiency at ss_hot and HD3 at ff_cold. Fixed by the trap of revision 2:
-   see the figures of hd3_full and efficiency_full at each corner with its own phase width below.
-2. pout_full was judged on the schematic array. See finding 14 for its state.
+1. The allowed phase width missed efficiency at ss_hot and HD3 at ff_cold. Fixed for HD3: the trap sets it,
+   and the top bench gives -35.2 to -51.1 dBc over the corners with each corner's own phase width (0.42 to
+   0.53 T, extracted array, whole sign-off run). The budget script computes each corner with its own width.
+   efficiency_full at ss_hot and ss_cold is still open and listed in signoff/pending (15.5% and 15.3%,
+   extracted): its loss comes from the switches and the extracted array's wiring, not from the phase width.
+2. pout_full was judged on the schematic array. Fixed: array_side has its layout key in signoff/coilpa.toml,
+   so top, rxsweep, codestep and the cell benches simulate the array extracted in the same run, on both sides,
+   and pout_full holds at every corner on it (9.30 dBm at worst, ss_cold).
 
 Changes in revision 2
 ~~~~~~~~~~~~~~~~~~~~~
