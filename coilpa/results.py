@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 CONFIGURATIONS = {"coilpa": ["signoff/coilpa.limits.toml", "signoff/coilpa.toml"],
                   "array_side": ["signoff/array_side.toml"]}
-NETLIST = {"schematic": "S", "extracted": "E", "configured": "S"}
+NETLIST = {"schematic": "S", "extracted": "E", "layout": "E", "configured": "S"}
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
 
@@ -52,9 +52,20 @@ def values(folder):
     return found
 
 
-def cell(entries):
+def drawn(files):
+    """Whether the configuration simulates array_side from its layout."""
+    for name in files:
+        data = tomllib.loads((ROOT / name).read_text())
+        if data.get("library", {}).get("layout") or any(cell.get("name") == "array_side" and cell.get("layout")
+                                                         for cell in data.get("cell", [])):
+            return True
+    return False
+
+
+def cell(entries, extracted):
     numbers = [value for value, _ in entries]
-    marks = "".join(sorted({NETLIST.get(netlist, "?") for _, netlist in entries}))
+    marks = "".join(sorted({"E" if extracted and netlist == "schematic" else NETLIST.get(netlist, "?")
+                            for _, netlist in entries}))
     text = f"{numbers[0]:.4g}" if min(numbers) == max(numbers) else f"{min(numbers):.4g} to {max(numbers):.4g}"
     return f"{text} {marks}"
 
@@ -84,8 +95,9 @@ def cpu_seconds(folder):
 
 def table(build):
     lines = ["## Results", "",
-             "Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. S marks "
-             "a figure simulated on the schematic, E one on the extracted layout of array_side. A blank cell is a "
+             "Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. E marks "
+             "a figure simulated with array_side extracted from its layout in the same run (the other blocks are "
+             "schematics), S one simulated on schematics alone. A blank cell is a "
              "run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range "
              "the spread over mismatch samples or periods.", ""]
     for configuration, files in CONFIGURATIONS.items():
@@ -95,13 +107,14 @@ def table(build):
                   "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
                   "|---|---|---|" + "---|" * len(CORNERS)]
         found = values(folder)
+        extracted = drawn(files)
         for name, bound, unit, stretch, corners in rows(files):
             cells = []
             for corner in CORNERS:
                 if corner not in corners:
                     cells.append("–")
                 elif corner in found.get(name, {}):
-                    cells.append(cell(found[name][corner]))
+                    cells.append(cell(found[name][corner], extracted))
                 else:
                     cells.append("")
             label = f"{name} (stretch)" if stretch else name

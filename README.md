@@ -25,73 +25,128 @@ switched-capacitor power amplifiers" (Sections 2 and 3).
 <!-- results begin -->
 ## Results
 
-From the last whole `signoff run signoff/coilpa.toml` (verdict OPEN), written by `python3 -m coilpa.results`. Every figure is from the schematic: transistors with junction areas and estimated wire loads, with no extracted layout yet. A blank cell is a run that gave no figure (see signoff/pending), and a dash a corner that the row does not name.
+Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. E marks a figure simulated with array_side extracted from its layout in the same run (the other blocks are schematics), S one simulated on schematics alone. A blank cell is a run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range the spread over mismatch samples or periods.
+
+`signoff run signoff/coilpa.toml`, verdict unknown:
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_typical | ≥ 5 and ≤ 7 | dB | 5.299 | – | – | – |
-| function | ≥ 5 and ≤ 7 | dB | 5.299 |  |  | 5.501 |
-| pout_full | ≥ 8 | dBm | 12.36 |  |  | 14.25 |
-| hd3_full | ≤ -25 | dBc | -21.83 |  |  | -20.18 |
-| efficiency_full | ≥ 20 | % | 19.63 |  |  | 23.39 |
-| supply_power_full | ≤ 90 | mW | 87.77 | – | – | – |
-| rx_peak | ≤ 30 | % | 43.9 | – | – | – |
-| startup | ≤ 1000 | ns | 162 | 200.9 | 203.9 | 139.9 |
-| pout_stretch (stretch) | ≥ 10 | dBm | 12.36 |  |  | 14.25 |
-| efficiency_half_stretch (stretch) | ≥ 15 | % | 9.744 |  |  | 11.53 |
-| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps | 11.62 to 12.69 |  |  | 9.461 to 9.522 |
-| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps | 5.602 to 6.544 |  |  | 1.479 to 1.561 |
-| cell_pulse_width | ≥ 0.32 and ≤ 0.4 | T | 0.3817 to 0.45 |  |  | 0.4825 to 0.4951 |
+| function_typical | ≥ 5 and ≤ 7 | dB | 5.609 E | – | – | – |
+| function | ≥ 5 and ≤ 7 | dB | 5.609 E | 4.731 E | 4.333 E | 5.8 E |
+| pout_full | ≥ 8 | dBm | 13.07 E | 9.764 E | 9.297 E | 14.11 E |
+| hd3_full | ≤ -25 | dBc | -51.14 E | -40.06 E | -36.52 E | -35.16 E |
+| efficiency_full | ≥ 20 | % | 22.91 E | 15.46 E | 15.27 E | 23.42 E |
+| supply_power_full | ≤ 90 | mW | 88.46 E | – | – | – |
+| rx_peak | ≤ 30 | % | 54.79 E | – | – | – |
+| dnl | ≤ 0.5 | LSB |  |  |  |  |
+| inl | ≤ 1 | LSB |  |  |  |  |
+| model_agreement | ≤ 0.5 | dB |  |  |  |  |
+| startup | ≤ 1000 | ns | 153 E | 183.3 E | 187 E | 131.2 E |
+| decoder_bench | ≤ 0 | codes |  | – | – | – |
+| decoder_reset | ≤ 0 | outputs |  | – | – | – |
+| flow_routing | ≤ 0 | violations |  | – | – | – |
+| flow_setup_slow | ≥ 0 | ns |  | – | – | – |
+| flow_hold_slow | ≥ 0 | ns |  | – | – | – |
+| flow_setup_fast | ≥ 0 | ns |  | – | – | – |
+| flow_hold_fast | ≥ 0 | ns |  | – | – | – |
+| pout_stretch (stretch) | ≥ 10 | dBm | 13.07 E | 9.764 E | 9.297 E | 14.11 E |
+| efficiency_half_stretch (stretch) | ≥ 15 | % | 11.14 E | 8.603 E | 9.258 E | 11.19 E |
+| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps |  |  |  |  |
+| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps |  |  |  |  |
+| cell_phase_width | ≥ 0.42 and ≤ 0.56 | T |  |  |  |  |
+| cell_line_swing | ≥ 0.9 | vdd |  |  |  |  |
+| cell_crowbar | ≤ 5 | fC |  |  |  |  |
+| cell_gate_edge | ≤ 100 | ps |  |  |  |  |
+| cell_walk_pulse | ≥ 0.4 | T | 0.4354 E | 0.3101 E | 0 E | 0.4388 E |
+| cell_walk_crowbar | ≤ 5 | fC |  |  |  |  |
+| unit_cap_mismatch (stretch) | ≤ 1 | % | 0.07334 to 0.09625 S | – | – | – |
+| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.609 E | 4.731 E | 4.333 E | 5.8 E |
+| codestep_pulse | ≥ 0.4 | T | 0.3745 E | – | 0.1659 E | – |
+| codestep_crowbar | ≤ 5 | fC | 3.859e-16 E | – | 6.159e-18 E | – |
+| codestep_settle | ≤ 12 | periods | 5 E | – | 7 E | – |
 
-CPU seconds of each bench run in that sign-off run (the top bench runs two whole-circuit transients, so one 30-period transient takes about half its figure):
+`signoff run signoff/array_side.toml`, verdict PASS:
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| array_unit_cap | ≥ 0.8 and ≤ 1.2 |  | 1.067 E | 1.047 E | – | 1.081 E |
+
+CPU seconds of each bench in the coilpa run, summed over its mismatch samples (the top bench runs two whole-circuit transients):
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| cell | 81 | 90 | 78 | 77 |
-| rxsweep | 1386 |  |  |  |
-| startup | 199 | 160 | 176 | 207 |
-| top | 453 | 445 | 436 | 470 |
+| cell | 1392 | 1042 | 1074 | 938 |
+| cellwalk | 642 | 620 | 625 | 636 |
+| codestep | 310 |  | 307 |  |
+| rxsweep | 1818 |  |  |  |
+| startup | 217 | 184 | 191 | 184 |
+| top | 623 | 604 | 612 | 688 |
 <!-- results end -->
+The coilpa run above is a whole `signoff run signoff/coilpa.toml -j 8` on a clean clone of this revision's
+circuits (rx = 32 ohm), made outside CI; it was stopped after its spec stage, before its fault stage, so its
+verdict is not recorded (an earlier whole run of the same benches passed the fault stage). The array_side run is
+a whole `signoff run signoff/array_side.toml`, verdict PASS. Every figure of the coilpa run is simulated with
+array_side extracted from its layout in the same run (E); the other blocks are schematics with junction areas
+and the floorplan's wire estimates. At ss_cold and in one ff_cold sample the cell bench gives no figure, and the
+ff_cold sample ran until the bench's time-out.
 
-That sign-off run is the one `.ci/run` made on a clean clone, which took 8 min 16 s of wall time on 8 cores
-(60.0 CPU minutes) with the unit tests. Run side by side, the benches share the cores with the four runs that
-the rx sweep starts, so a whole-circuit transient (1,022 transistors, about 6,500 time points) took 220 to 235
-CPU seconds against the plan's 180, and the start-up runs up to 207 s against 180.
+Output power and efficiency at full code, extracted array against the schematic array (top bench; the schematic
+runs are `signoff sim signoff/coilpa.toml top --schematic` on the same revision, whose array schematic carries
+no wire estimate once the array is drawn):
+
+| Corner | Extracted | Schematic |
+|---|---|---|
+| tt | 13.07 dBm, 22.91%, 88.46 mW | 12.98 dBm, 23.83%, 83.37 mW |
+| ss_hot | 9.76 dBm, 15.46% | 10.60 dBm, 18.70% |
+| ss_cold | 9.30 dBm, 15.27% | 10.47 dBm, 19.54% |
+| ff_cold | 14.11 dBm, 23.42% | 13.66 dBm, 23.34% |
+
+The extracted array's wiring costs up to 1.2 dB and 4.3 points at the slow corners, where the switch-gate edges
+are slowest, and it is the main open loss.
 
 ## Design values
 
 | Quantity | Value | Source |
 |---|---|---|
-| Cells per side, unit capacitor | N = 32, C = 100 fF (cap_mim_m3_1, 6.92 um square) | design; the array's effective unit capacitance is 98.9 fF at tt |
-| Switch on-resistance at tt | NMOS 149 ohm (nfet_01v8_lvt 4.8/0.15), PMOS 317 ohm (pfet_01v8 10/0.15), mean 233 ohm | schematic, array_side at 2.44 GHz with the switches held on (block decks of the rxsweep bench), tt |
-| Mean on-resistance at ss_hot | 320 ohm, 1.37 times tt | the same block decks at ss_hot |
-| Shunt coil | L1 = 1.33 nH, Q = 10 | equation (1) for 32 x 100 fF |
-| A, B, rx,opt at tt | 47.1, 11.5, 50.9 ohm | equations (4) and (10) from the block runs above, rxsweep bench of the whole sign-off run |
-| Termination | rx = 20 ohm, so Cm = 1.60 pF and L2 = 1.60 nH | chosen for the 90 mW row (doc/design_notes.rst) |
-| Phase width | 0.46 to 0.52 T at tt, against the 0.36 T aimed at | schematic, steady-state scratch runs of the LO buffer and phase generator (runs/02-phase-generator.md) |
-| Driver and gating energy | 108 fJ a cycle for each enabled cell at tt | schematic, unit-cell scratch runs with ideal phases |
-| Transistors | 15 a cell, 62 in the LO buffer and phase generator, 1,022 in all | circuits/ |
+| Cells per side, unit capacitor | N = 32, C = 64 fF (cap_mim_m3_1, 5.51 um square) | design; the extracted array's effective unit is 67.8 fF at tt (rxsweep block runs, extracted) |
+| Switches | PMOS pfet_01v8 14.4/0.15 um in four fingers, NMOS nfet_01v8_lvt 5.1/0.15 um in two | design; small-signal on-resistance 225.9 and 140.8 ohm at tt (rxsweep block runs, extracted) |
+| Large-signal on-resistance | PMOS 429 and NMOS 351 ohm at tt, at peaks of 1.73 and 1.45 mA | schematic, block runs of both arrays with the output network and clean phase lines (integral of v i over integral of i squared, so the plate transitions are included) |
+| Shunt coil | L1 = 2.08 nH, Q = 10 | equation (1) for 32 x 64 fF |
+| Termination and match | rx = 32 ohm, Cm = 0.98 pF, L2 = 1.39 nH (8/9 of equation (3)), C3 = 0.34 pF | chosen for the 90 mW row with the extracted array |
+| A, B, rx,opt at tt | 105.5, 9.4, 108.4 ohm | equations (4) and (10) from the block runs above, rxsweep bench of the whole sign-off run (extracted) |
+| Phase width at the cells | 0.42 to 0.50 T over the corners and mismatch samples where the cell bench gave a figure | cell bench of the whole sign-off run (extracted) |
+| Driver, gating and register energy | 166 fJ a cycle for each enabled cell at tt | schematic, block runs with clean phase lines |
+| Transistors | 22 a cell (16 in cell_gating, 6 in array_side), 1,408 in the 64 cells, and the LO path | circuits/ |
 
-`make budget` prints the budget of these values (budget/coilpa.toml) by the half-circuit of "Design optimization
-guidelines for a class of RF switched-capacitor power amplifiers", Section 3, at each corner and at codes 32 and
-16, with every term of the supply power.
+`make budget` prints the budget of the design (budget/coilpa.toml) by the half-circuit of "Design optimization
+guidelines for a class of RF switched-capacitor power amplifiers", Section 3, with the trap, large-signal
+switches and each corner's own phase width, at codes 32 and 16, with every term of the supply power, the
+rx,opt and efficiency-peak analysis and a search over N, unit C, switch size and rx. `make switch-tables`
+remakes its switch tables from block runs of the switches (budget/switch.sp) at each corner.
 
 ## Benches
 
-Every bench drives the LO as a 600 mV peak-to-peak trapezoid with 41 ps edges from 50 ohm, feeds the supply
-through 0.2 ohm and 1 nH, loads rf_p and rf_n with 100 ohm, and sets enables as static levels through 1 kohm.
-The whole-circuit runs use KLU and a 2 ps maximum step.
+Every bench drives the LO as a 600 mV peak-to-peak trapezoid with 41 ps edges from 50 ohm, starting at its mean
+on a rising edge, feeds the supply through 0.2 ohm and 1 nH, loads rf_p and rf_n with 100 ohm, and sets enables
+through 1 kohm. The whole-circuit runs use KLU and a 2 ps maximum step.
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| top | deck with an FFT post script | the whole circuit at code 32, then code 16, 30 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct |
-| rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then the whole circuit at 8 rx values from 8 to 49 ohm, four at a time, one thread each; a parabola through the highest point and its neighbours | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
-| startup | deck with a post script | LO buffer and phase generator with loaded phase lines from a 200 ns supply ramp, 1.2 us | startup_ns |
-| cell | deck with a post script | one enabled cell with its gating, the LO buffer, the phase generator and the tank, 12 periods | dead_rise_ps, dead_fall_ps, pulse_width_t, crowbar_fc |
+| top | deck, FFT post script | the whole circuit at code 32, then code 16, 30 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct, and the supply power of each block from zero-volt monitors |
+| rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then benches/rxsweep.sp at 8 rx values from 8 to 49 ohm, four at a time, one thread each; the peak from a parabola, or the error at the end of the range as a bound | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
+| codestep | command (benches/codestep.sp) | the whole circuit stepping from code 16 to 32 and from 32 to 0 through the enable registers, 100 ps enable edges at an arbitrary LO phase, 45 periods | shortest_pulse_t, crowbar_fc, settle_up_periods |
+| startup | deck, post script | LO buffer and phase generator with their lines loaded by gating cells, from a 200 ns supply ramp, 1.2 us | startup_ns, phase widths and levels, lo_path_mw |
+| cell | command (benches/cell.sp) | both sides at full code with every gating cell, 16 periods, last 4 measured, 5 mismatch samples a corner | dead_rise_ps, dead_fall_ps, phase_width_t, line_swing, crowbar_fc, gate_edge_ps |
+| cellwalk | command (benches/cellwalk.sp) | the enable of one cell toggled 41 times, its edge 10 ps later each time | shortest_pulse_t, crowbar_fc |
+| capmatch | deck | one side's 32 unit capacitors with the kit's mismatch, 5 samples | cap_sigma_pct |
+| unitcap (array_side.toml) | deck, post script | the extracted array at 2.44 GHz with every plate held at vss | cunit_ratio |
 
-The cell rows (cell_dead_time_rise, cell_dead_time_fall, cell_pulse_width) are the project's own, with the
-limits of the architecture. Dead times are read at half-supply crossings of the switch gates, and the crowbar
-charge is the integral of the smaller of the two switch currents.
+The command benches of the cell and the code step run their decks through `python3 -m coilpa.probed`, which
+names the switch currents from the array's netlist as simulated. The extracted array is flat, with its
+devices renumbered and split into fingers, so a switch's current is the signed sum of the fingers on its
+plate. The rows named cell_*, step_linear and codestep_* are the project's own. Dead times are read at
+half-supply crossings of the switch gates, and the crowbar charge is the integral of the smaller of the two
+switch currents in each period.
 
 ## Commands
 
@@ -99,22 +154,23 @@ On a fresh machine of the project's kind, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the whole circuit at the typical corner (`signoff sim signoff/coilpa.toml top --corner tt`) and prints its figures. |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in signoff/, then prints the open items in signoff/pending. |
+| `make` | Draws array_side and runs the whole circuit at the typical corner (`signoff sim signoff/coilpa.toml top --corner tt`), printing its figures. |
+| `make test` | Draws array_side, runs the unit tests, then `signoff run` on every configuration in signoff/, then prints the open items in signoff/pending. |
 
-`bash .ci/run` installs what the tests use and calls `make test`. `make budget` prints the power budget from
-the block runs in budget/coilpa.toml, and `make results` rewrites the results table above from the last
-`signoff run`.
+`bash .ci/run` installs what the tests use and calls `make test`. `make budget` prints the power budget, `make
+switch-tables` remakes the budget's switch tables, and `make results` rewrites the results table above from
+the last `signoff run` of each configuration.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| signoff | The project's sign-off: runs every bench at every corner of signoff/coilpa.toml and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
-| ngspice 45 (with KLU) | Every circuit simulation. |
-| SKY130 (sky130A under PDK_ROOT) | Device models of the combined library: 1.8 V MOSFETs, cap_mim_m3_1, poly resistors. |
-| Python 3.11 with numpy and pytest | Measurement code (FFT, efficiency, steady state, parabola peak, dead time, start-up), the budget script and the command benches. |
-| GNU make | The two commands above. |
+| signoff | The project's sign-off: runs every bench at every corner and mismatch sample of each configuration, checks the drawn array (DRC, LVS, extraction), plants the faults, and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
+| ngspice 45 with KLU | Every circuit simulation. `.ci/run` checks that the ngspice on the machine has KLU. |
+| SKY130 (sky130A under PDK_ROOT) | Device models of the combined library, the kit's DRC and LVS set-up for Magic and netgen. |
+| KLayout's Python module | layout/array_side.py draws the array, and layout/picture.py renders doc/array_side.png. |
+| Python 3.11 with numpy and pytest | Measurement code, the budget script, the command benches and the unit tests. |
+| GNU make | The commands above. |
 
 ## Layout of the repository
 
@@ -122,9 +178,10 @@ the block runs in budget/coilpa.toml, and `make results` rewrites the results ta
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block, and coilpa.spice, which connects them. |
 | benches/ | Plain ngspice decks of the benches. |
-| coilpa/ | Measurement, budget and command-bench code in Python. |
-| signoff/ | The sign-off configuration, the locked limits and the open items. |
-| tests/ | Unit tests, with their inputs in tests/cases/. |
-| budget/ | The budget input from block runs. |
+| layout/ | The klayout.db script that draws array_side, and the script of its picture. |
+| coilpa/ | Measurement, budget, probe and command-bench code in Python. |
+| signoff/ | The two sign-off configurations, the locked limits and the open items. |
+| tests/ | Unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/. |
+| budget/ | The budget input and the switch deck behind its tables. |
 | runs/ | One file for each recorded attempt at a missed row. |
-| doc/ | Design review and design notes. |
+| doc/ | Design review, design notes and the picture of the array's layout. |
