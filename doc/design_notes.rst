@@ -181,6 +181,32 @@ Stronger gp_pre pull-down cost output
    Widening XMNP (2.0 to 2.4 um) to open the fall dead time shortened the PMOS on-time, and ss_hot output fell by
    0.85 dB. The NMOS path is delayed instead.
 
+Extracted array slower and lossier at the slow corners
+   With array_side extracted, the top bench at ss_hot gave 9.76 dBm and 15.5% against 10.60 dBm and 18.7% on the
+   schematic array (rx = 32 ohm), and the cell bench's switch-gate edges passed 100 ps there, with falling dead
+   times of 22 to 40 ps. The drawn gate and plate wiring loads the drivers beyond the schematic's estimate. At
+   ss_cold four of five cell-bench samples find no whole gate edge inside a period. Not fixed: the drivers and
+   the cell's wiring need a pass against the extracted netlist.
+
+Tank retuned to the extracted unit made it worse
+   The extracted array's effective unit is about 68 fF against the 64 fF design. Tuning L1 to 68 fF lowered
+   efficiency at every corner (ss_hot 15.4% against 16.7% at rx = 40 ohm), so L1 stays at the 64 fF design.
+
+Supply power with the extracted array
+   At rx = 36 ohm the extracted array drew 91.2 mW at tt, over the 90 mW limit, where the schematic array had
+   drawn 86.9 mW. Output and supply both fall with rx here, about 1 mW an ohm, so the termination is 32 ohm
+   (88.5 mW, 13.07 dBm at tt).
+
+Plate pulse measure reads the switch drop
+   The code-step and enable-walk benches time a plate pulse at half supply. A loaded switch drops part of the
+   supply while it carries the tank current, so at ss_cold the plates of steadily enabled cells spend only 0.17
+   to 0.24 T above half supply with the extracted array, and the measure cannot tell a runt from that drop. The
+   rows built on it stay open.
+
+Cell bench run that did not finish
+   At ff_cold, mismatch sample 1 of the cell bench failed its operating point (gmin and source stepping) and its
+   transient ran past 20 minutes. The bench's time limit is now 10 minutes, so such a run fails sooner.
+
 Layout of array_side
 --------------------
 
