@@ -84,7 +84,7 @@ CPU seconds of each bench in the coilpa run, summed over its mismatch samples (t
 <!-- results end -->
 The coilpa run above is a whole `signoff run signoff/coilpa.toml -j 8` on a clean clone of this revision's
 circuits (rx = 32 ohm), made outside CI; it was stopped after its spec stage, before its fault stage, so its
-verdict is not recorded (an earlier whole run of the same benches passed the fault stage). The array_side run is
+verdict is not recorded (a whole run before the second pass on the cell caught the cell fault). The array_side run is
 a whole `signoff run signoff/array_side.toml`, verdict PASS. Every figure of the coilpa run is simulated with
 array_side extracted from its layout in the same run (E); the other blocks are schematics with junction areas
 and the floorplan's wire estimates. At ss_cold and in one ff_cold sample the cell bench gives no figure, and the
