@@ -53,6 +53,8 @@ rload rf_p rf_n 100
 
 .control
 option klu
+* a looser pivot threshold: with the default, KLU stops at the first time step on some extracted arrays
+option pivrel=0.1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) i(vsup)

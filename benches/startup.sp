@@ -53,6 +53,8 @@ save v(vdd) v(clk) v(ph_a) v(ph_a_n) v(ph_b) v(ph_b_n) i(vsup) i(vmon_lo)
 
 * a 15 ps maximum step and the klu solver keep the 1.2 us run inside its CPU budget
 option klu
+* a looser pivot threshold: with the default, KLU stops at the first time step on some extracted arrays
+option pivrel=0.1
 tran 20p 1.2u 0 15p
 let steps = length(time)
 echo "steps = $&steps"

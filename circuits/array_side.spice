@@ -7,7 +7,7 @@ XMPD gp gp_pre vdd vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.522 as=1.522 p
 XMND gp gp_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; pmos turn-on edge, also sets the rising dead time
 
 * nmos switch gate driver
-XMPG gn gn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   ; nmos turn-on, against the miller charge of the falling plate
+XMPG gn gn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78   ; nmos turn-on, against the miller charge of the falling plate; 1.8 um gave 102 ps edges at ss_cold
 XMNG gn gn_pre vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18   ; turns the nmos off ahead of the pmos
 
 * switches

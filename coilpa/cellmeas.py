@@ -7,9 +7,11 @@ from vdd into the plate) and i_nmos (NMOS switch current from the plate to vss).
 analysis time comes from the run's own log, run.log.
 
 Every level is taken at half of vdd_cell at the same instant. Each measured period
-starts a quarter period before ph rises, so that a gate edge a little ahead of its phase
-line still falls inside it. The last PERIODS whole periods of the run are measured, and
-the run must be long enough to settle first.
+runs from a quarter period before one rise of ph to a quarter period before the next, so
+that a gate edge a little ahead of its phase line still falls inside it, and a period
+that the supply's start-up ringing makes a little longer or shorter still holds each edge
+once. The last PERIODS whole periods of the run are measured, and the run must be long
+enough to settle first.
 
 | Figure | Definition in each period |
 |---|---|
@@ -28,18 +30,17 @@ supply do not show a short overlap of the two switches near their thresholds, wh
 crowbar_fc measures directly.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from coilpa.wave import BadInput, crossings, read_table
+from coilpa.wave import BadInput, crossings, folder_main, read_table
 
 PERIOD = 409.836e-12
 PERIODS = 4
-SETTLE_PERIODS = 12
+SETTLE_PERIODS = 16
 LEAD = 0.25
 
 TRANSIENT_COLUMNS = ["ph", "gp", "gn", "vdd_cell", "i_pmos", "i_nmos"]
@@ -54,14 +55,22 @@ def first_after(times, start, stop, what):
     return inside[0]
 
 
-def edge_time(time, values, supply, start, stop, rising):
-    """10-90% time of the first edge of values that starts inside [start, stop)."""
+def edge_time(time, values, supply, half, rising):
+    """10-90% time of the edge of values whose half-supply crossing is at half.
+
+    The edge is taken from the last 10% (rising) or 90% (falling) crossing before half to
+    the first crossing of the other level after it, so it does not depend on where a
+    measured period starts. An edge that does not reach the other level within half a
+    period of its middle is an error.
+    """
     low, high = crossings(time, values, 0.1 * supply, rising), crossings(time, values, 0.9 * supply, rising)
-    if rising:
-        begin = first_after(low, start, stop, "rising 10% crossing")
-        return first_after(high, begin, begin + PERIOD, "rising 90% crossing") - begin
-    begin = first_after(high, start, stop, "falling 90% crossing")
-    return first_after(low, begin, begin + PERIOD, "falling 10% crossing") - begin
+    first, last = (low, high) if rising else (high, low)
+    what = ("rising", "10%", "90%") if rising else ("falling", "90%", "10%")
+    before = first[(first <= half) & (first > half - PERIOD / 2)]
+    after = last[(last >= half) & (last < half + PERIOD / 2)]
+    if len(before) == 0 or len(after) == 0:
+        raise BadInput(f"the {what[0]} edge at {half * 1e9:.4f} ns does not pass {what[1]} and {what[2]} of vdd")
+    return after[0] - before[-1]
 
 
 def measure(wave, periods=PERIODS):
@@ -76,14 +85,14 @@ def measure(wave, periods=PERIODS):
     if np.min(supply) < 1.0:
         raise BadInput(f"supply at the cell drops to {np.min(supply):.3f} V")
 
-    starts = crossings(time, wave["ph"], supply / 2, rising=True)
-    starts = starts[(starts - LEAD * PERIOD >= time[0]) & (starts + PERIOD <= time[-1])]
-    if len(starts) < periods:
-        raise BadInput(f"{len(starts)} whole periods in the run, needs {periods}")
-    starts = starts[-periods:]
+    rises = crossings(time, wave["ph"], supply / 2, rising=True)
+    rises = rises[rises - LEAD * PERIOD >= time[0]]
+    if len(rises) < periods + 1:
+        raise BadInput(f"{max(len(rises) - 1, 0)} whole periods in the run, needs {periods}")
+    starts, ends = rises[-periods - 1:-1], rises[-periods:]
     if starts[0] < time[0] + (SETTLE_PERIODS - 1) * PERIOD:
         raise BadInput(f"measured periods start at {starts[0] * 1e9:.3f} ns, before the cell settles")
-    if np.any(np.abs(np.diff(starts) - PERIOD) > 0.05 * PERIOD):
+    if np.any(np.abs(ends - starts - PERIOD) > 0.05 * PERIOD):
         raise BadInput("phase edges are not one LO period apart")
 
     gp, gn = wave["gp"], wave["gn"]
@@ -96,9 +105,9 @@ def measure(wave, periods=PERIODS):
     phase_off = crossings(time, wave["ph"], supply / 2, rising=False)
 
     result = {name: [] for name in ["dead_rise", "dead_fall", "phase_width", "line_swing", "crowbar", "gate_edge"]}
-    for start in starts:
+    for start, end in zip(starts, ends):
         begin = start - LEAD * PERIOD
-        stop = begin + PERIOD
+        stop = end - LEAD * PERIOD
         off = first_after(nmos_off, begin, stop, "NMOS turn-off")
         on = first_after(pmos_on, begin, stop, "PMOS turn-on")
         release = first_after(pmos_off, on, on + PERIOD, "PMOS turn-off")
@@ -113,7 +122,8 @@ def measure(wave, periods=PERIODS):
         result["line_swing"].append((np.max(line) - np.min(line)) / np.mean(supply[window]))
         result["crowbar"].append(np.trapezoid(shared[window], time[window]))
 
-        edges = [edge_time(time, gate, supply, begin, stop, rising) for gate in (gp, gn) for rising in (False, True)]
+        edges = [edge_time(time, gate, supply, half, rising)
+                 for gate, half, rising in ((gp, on, False), (gp, release, True), (gn, off, False), (gn, close, True))]
         result["gate_edge"].append(max(edges))
     return {name: np.array(values) for name, values in result.items()}
 
@@ -151,18 +161,7 @@ def figures(folder, periods=PERIODS):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("cellmeas: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        lines = figures(folder)
-    except BadInput as error:
-        print(f"cellmeas: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return folder_main("cellmeas", figures, argv)
 
 
 if __name__ == "__main__":

@@ -15,14 +15,13 @@ A runt is an excursion of the plate above RUNT_LEVEL of vdd_cell that never reac
 Pulses are taken after SETTLE_PERIODS, and a pulse still open at the end of the run is left out.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from coilpa.cellmeas import PERIOD, analysis_seconds, crossings
-from coilpa.wave import BadInput, read_table
+from coilpa.wave import BadInput, folder_main, read_table
 
 SETTLE_PERIODS = 10
 RUNT_LEVEL = 0.2
@@ -92,18 +91,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("cellwalk: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        lines = figures(folder)
-    except BadInput as error:
-        print(f"cellwalk: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return folder_main("cellwalk", figures, argv)
 
 
 if __name__ == "__main__":

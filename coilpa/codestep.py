@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from coilpa import measure
-from coilpa.wave import BadInput, crossings, read_table
+from coilpa.wave import BadInput, crossings, print_values, read_table
 
 PERIOD = 409.836e-12
 STEP_UP = 16.37 * PERIOD
@@ -111,15 +111,13 @@ def run_cost(log):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+
+    def compute():
         values = figures(folder)
         values["steps"], values["cpu_s"] = run_cost(folder / "run.log")
-    except (BadInput, ValueError) as error:
-        print(f"codestep: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return values
+
+    return print_values("codestep", compute, (BadInput, ValueError))
 
 
 if __name__ == "__main__":

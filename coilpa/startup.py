@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coilpa.wave import BadInput, crossings, read_table
+from coilpa.wave import BadInput, crossings, print_values, read_table
 
 PERIOD = 1 / 2.44e9
 LINES = ["v(ph_a)", "v(ph_a_n)", "v(ph_b)", "v(ph_b_n)"]
@@ -160,14 +160,8 @@ def figures(table):
 
 def main(argv):
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = figures(read_table(folder / TABLE, COLUMNS))
-    except (BadInput, NeverSettles) as error:
-        print(f"startup: run rejected: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_values("startup: run rejected", lambda: figures(read_table(folder / TABLE, COLUMNS)),
+                        (BadInput, NeverSettles))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Reading waveform tables that ngspice writes with wrdata."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -66,3 +68,34 @@ def crossings(time, values, level, rising):
     before = values[index] - level[index]
     after = values[index + 1] - level[index + 1]
     return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def print_values(tool, compute, errors=(BadInput,)):
+    """Print each figure that compute() returns as "name = value", or the error with exit status 1."""
+    try:
+        values = compute()
+    except errors as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def folder_main(tool, figures, argv=None):
+    """Command-line entry of a measurement that prints figures(folder), a list of lines, for one run folder.
+
+    The folder is the first argument or $SIGNOFF_DIR; with neither the exit status is 2.
+    """
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{tool}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        lines = figures(folder)
+    except BadInput as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

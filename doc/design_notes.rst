@@ -185,8 +185,31 @@ Extracted array slower and lossier at the slow corners
    With array_side extracted, the top bench at ss_hot gave 9.76 dBm and 15.5% against 10.60 dBm and 18.7% on the
    schematic array (rx = 32 ohm), and the cell bench's switch-gate edges passed 100 ps there, with falling dead
    times of 22 to 40 ps. The drawn gate and plate wiring loads the drivers beyond the schematic's estimate. At
-   ss_cold four of five cell-bench samples find no whole gate edge inside a period. Not fixed: the drivers and
-   the cell's wiring need a pass against the extracted netlist.
+   ss_cold four of five cell-bench samples find no whole gate edge inside a period. The wiring was not the
+   cause: the extracted gate nets carry only 1.4 to 2.4 fF. See the next entry.
+
+Switch pulse shortened by the gating pull-up (runs/08-gating-pull-up.md, runs/09-gating-trade.md)
+   The switch turns on through the series PMOS pull-up of the gating NOR and off through its single NMOS
+   pull-down, so every switch pulse is shorter than its phase by the difference of the two delays: 33 ps at tt
+   and 69 ps at ss_cold (scratch cell-bench runs, array extracted). A 0.50 T phase left 0.32 to 0.35 T of PMOS
+   pulse at ss_cold, too short for the gate to reach 10% of vdd in some periods. Widening the pull-up restored
+   0.45 to 0.51 T at every corner and 20.4 to 21.4% efficiency at ss_hot, but the wider tt pulse and the
+   heavier gating took 98 to 102 mW at tt against the 90 mW row. Not fixed: the installed cell keeps the first
+   pull-up, and efficiency_full stays open at the slow corners.
+
+Dead times and gate edge at the slow corners
+   With XMNN 0.96 um (L = 0.3 um) and a 1.8 um NMOS-gate pull-up, the extracted array gave falling dead times of
+   22 to 40 ps at ss_hot and gate edges of 102 to 105 ps at ss_cold. XMNN 1.1 um shortens the falling skew, the
+   2.6 um pull-up (XMPG) the NMOS-gate rise, and XMPN 2.0 um keeps gn_pre ahead of gp_pre against the larger
+   driver: nominal rising dead times of 8.2 to 13.2 ps and falling 4.5 to 12.9 ps over the four corners at 88.6 mW
+   at tt (scratch cell-bench runs, array extracted, runs/09-gating-trade.md).
+
+Start-up ringing read as a broken phase line
+   At ss_hot the supply and the LO buffer's clk still ring from start-up after 16 periods in some mismatch
+   samples: the phase period moves by up to 5% from one cycle to the next, and settles after 13 to 15 periods in
+   a 30-period run. A measured period fixed at one LO period then missed a gate edge that sits near its start.
+   The cell bench now runs 20 periods and measures the last 4, each from a quarter period before one phase rise
+   to a quarter period before the next, and takes each gate edge around its own half-supply crossing.
 
 Tank retuned to the extracted unit made it worse
    The extracted array's effective unit is about 68 fF against the 64 fF design. Tuning L1 to 68 fF lowered
@@ -263,6 +286,13 @@ Whole-circuit run time
    not finished its first code after five CPU minutes. Three periods took 66 s with SPARSE and 37 s with KLU at
    a 1 ps step, and ten periods took 76 s with KLU at a 2 ps step. The benches now use KLU and a 2 ps maximum
    step.
+
+KLU stopped at the first time step
+   With the array drawn again with a larger NMOS-gate driver, every whole-circuit run stopped at its first time step
+   ("timestep too small" at 4e-17 s) at all corners, from an operating point with every node at a rail. The
+   same deck ran with SPARSE, and with the earlier extraction. A pivot threshold of 0.1 (ngspice's pivrel) lets
+   KLU through; on the cell bench at tt it changes no figure at 0.1 ps and cuts the run time by a fifth. The
+   benches set it. A 2 ps step on the cell bench also gave the same dead times as 1 ps, to 0.1 ps.
 
 Phase generator could not be shortened (runs/02-phase-generator.md)
    Shortening the tt phase by weakening the stretch stage, or by an RC-dominated loop, or by a second driver

@@ -187,13 +187,16 @@ Cases from the second review
 Both cases held for the plan as it stood. They are findings 13 and 14 above.
 
 1. The allowed phase width missed efficiency at ss_hot and HD3 at ff_cold. Fixed for HD3: the trap sets it,
-   and the top bench gives -35.2 to -51.1 dBc over the corners with each corner's own phase width (0.42 to
-   0.53 T, extracted array, whole sign-off run). The budget script computes each corner with its own width.
-   efficiency_full at ss_hot and ss_cold is still open and listed in signoff/pending (15.5% and 15.3%,
-   extracted): its loss comes from the switches and the extracted array's wiring, not from the phase width.
+   and the top bench gives -35.7 to -53.3 dBc over the corners with each corner's own phase width (0.46 to
+   0.55 T at the cells, extracted array, whole sign-off run). The budget script computes each corner with its
+   own width. efficiency_full at ss_hot and ss_cold is still open and listed in signoff/pending (14.4% and
+   14.7%, extracted): the phase lines hold their width, but the gating NOR's series pull-up shortens the
+   switch pulse at the slow corners (0.35 T at ss_cold, nominal), and a pull-up fast enough to restore it
+   meets 20% there only at 98 to 102 mW at tt, over the 90 mW row (runs/08-gating-pull-up.md,
+   runs/09-gating-trade.md).
 2. pout_full was judged on the schematic array. Fixed: array_side has its layout key in signoff/coilpa.toml,
    so top, rxsweep, codestep and the cell benches simulate the array extracted in the same run, on both sides,
-   and pout_full holds at every corner on it (9.30 dBm at worst, ss_cold).
+   and pout_full holds at every corner on it (9.02 dBm at worst, ss_cold).
 
 Changes in revision 2
 ~~~~~~~~~~~~~~~~~~~~~

@@ -19,15 +19,15 @@ def ramp_pulse(time, low_at, high_at, edge, period=PERIOD):
     return rise - fall
 
 
-def waveform(nmos_off=80e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=245e-12, edge=30e-12, periods=16, overlap_current=0.0,
-             phase=0.36, swing=1.0):
+def waveform(nmos_off=80e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=245e-12, edge=30e-12, periods=20, overlap_current=0.0,
+             phase=0.36, swing=1.0, period=PERIOD):
     """A cell with ph rising at 30 ps, gates at exact half-supply crossings and optional crowbar."""
     time = np.arange(0, periods * PERIOD, STEP)
-    ph = VDD * (0.5 + swing * (ramp_pulse(time, 30e-12, 30e-12 + phase * PERIOD, 40e-12) - 0.5))
-    gp = VDD * (1 - ramp_pulse(time, pmos_on, pmos_off, edge))
-    gn = VDD * (1 - ramp_pulse(time, nmos_off, nmos_on, edge))
-    pmos = ramp_pulse(time, pmos_on, pmos_off, 1e-12) * 1e-3
-    nmos = (1 - ramp_pulse(time, nmos_off, nmos_on, 1e-12)) * 1e-3
+    ph = VDD * (0.5 + swing * (ramp_pulse(time, 30e-12, 30e-12 + phase * PERIOD, 40e-12, period) - 0.5))
+    gp = VDD * (1 - ramp_pulse(time, pmos_on, pmos_off, edge, period))
+    gn = VDD * (1 - ramp_pulse(time, nmos_off, nmos_on, edge, period))
+    pmos = ramp_pulse(time, pmos_on, pmos_off, 1e-12, period) * 1e-3
+    nmos = (1 - ramp_pulse(time, nmos_off, nmos_on, 1e-12, period)) * 1e-3
     both = np.minimum(pmos, nmos)
     return {
         "time": time,
@@ -79,6 +79,16 @@ def test_dead_times_and_width(tmp_path):
     assert values["crowbar_fc"] == pytest.approx([0.0], abs=1e-3)
     assert values["gate_edge_ps"] == pytest.approx([24.0], abs=0.1)
     assert values["cpu_s"] == pytest.approx([20.75], abs=0.01)
+
+
+def test_gate_edge_in_a_longer_period(tmp_path):
+    # the supply's start-up ringing stretches the period by up to a few percent; with a
+    # period 4% long the late nmos turn-on (10% at 345 ps, 90% at 369 ps of each period)
+    # drifts across a quarter period before the next phase rise
+    write(tmp_path, waveform(pmos_off=342e-12, nmos_on=357e-12, phase=0.7, period=1.04 * PERIOD))
+    values = figures(tmp_path)
+    assert values["dead_fall_ps"] == pytest.approx([15.0, 15.0], abs=0.05)
+    assert values["gate_edge_ps"] == pytest.approx([24.0], abs=0.1)
 
 
 def test_overlap_is_negative(tmp_path):

@@ -1,13 +1,9 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
+from postrun import run_module
 
 from coilpa import codestep
 
-ROOT = Path(__file__).resolve().parent.parent
 PERIOD = codestep.PERIOD
 STEP = PERIOD / 200
 
@@ -52,14 +48,7 @@ def write_run(folder, widths=None, charges=None, up=(1.5, 1.9, 1.98, 2.0), down=
 
 
 def run_post(folder):
-    env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "coilpa.codestep"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_module("coilpa.codestep", folder)
 
 
 def test_known_step(tmp_path):

@@ -1,11 +1,7 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
+from postrun import run_module
 
-ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 2.44e9
 
 
@@ -28,14 +24,7 @@ def write_blocks(folder, lo=0.001, phase=0.002, gate=0.003, array_p=0.010, array
 
 
 def run_post(folder, vdd="1.8"):
-    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": vdd, "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "coilpa.top_post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_module("coilpa.top_post", folder, SIGNOFF_VDD=vdd)
 
 
 def write_log(folder):

@@ -31,12 +31,12 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_typical | ≥ 5 and ≤ 7 | dB | 5.609 E | – | – | – |
-| function | ≥ 5 and ≤ 7 | dB | 5.609 E | 4.731 E | 4.333 E | 5.8 E |
-| pout_full | ≥ 8 | dBm | 13.07 E | 9.764 E | 9.297 E | 14.11 E |
-| hd3_full | ≤ -25 | dBc | -51.14 E | -40.06 E | -36.52 E | -35.16 E |
-| efficiency_full | ≥ 20 | % | 22.91 E | 15.46 E | 15.27 E | 23.42 E |
-| supply_power_full | ≤ 90 | mW | 88.46 E | – | – | – |
+| function_typical | ≥ 5 and ≤ 7 | dB | 5.611 E | – | – | – |
+| function | ≥ 5 and ≤ 7 | dB | 5.611 E | 4.741 E | 4.624 E | 5.785 E |
+| pout_full | ≥ 8 | dBm | 12.85 E | 9.344 E | 9.015 E | 13.95 E |
+| hd3_full | ≤ -25 | dBc | -53.34 E | -40.94 E | -36.86 E | -35.66 E |
+| efficiency_full | ≥ 20 | % | 21.78 E | 14.36 E | 14.72 E | 22.32 E |
+| supply_power_full | ≤ 90 | mW | 88.45 E | – | – | – |
 | rx_peak | ≤ 30 | % | 54.79 E | – | – | – |
 | dnl | ≤ 0.5 | LSB |  |  |  |  |
 | inl | ≤ 1 | LSB |  |  |  |  |
@@ -49,20 +49,20 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 | flow_hold_slow | ≥ 0 | ns |  | – | – | – |
 | flow_setup_fast | ≥ 0 | ns |  | – | – | – |
 | flow_hold_fast | ≥ 0 | ns |  | – | – | – |
-| pout_stretch (stretch) | ≥ 10 | dBm | 13.07 E | 9.764 E | 9.297 E | 14.11 E |
-| efficiency_half_stretch (stretch) | ≥ 15 | % | 11.14 E | 8.603 E | 9.258 E | 11.19 E |
+| pout_stretch (stretch) | ≥ 10 | dBm | 12.85 E | 9.344 E | 9.015 E | 13.95 E |
+| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.53 E | 7.82 E | 8.164 E | 10.7 E |
 | cell_dead_time_rise | ≥ 0 and ≤ 20 | ps |  |  |  |  |
 | cell_dead_time_fall | ≥ 0 and ≤ 20 | ps |  |  |  |  |
 | cell_phase_width | ≥ 0.42 and ≤ 0.56 | T |  |  |  |  |
 | cell_line_swing | ≥ 0.9 | vdd |  |  |  |  |
 | cell_crowbar | ≤ 5 | fC |  |  |  |  |
 | cell_gate_edge | ≤ 100 | ps |  |  |  |  |
-| cell_walk_pulse | ≥ 0.4 | T | 0.4354 E | 0.3101 E | 0 E | 0.4388 E |
-| cell_walk_crowbar | ≤ 5 | fC |  |  |  |  |
+| cell_walk_pulse | ≥ 0.4 | T | 0.4 E | 0.2027 E | 0 E | 0.4103 E |
+| cell_walk_crowbar | ≤ 5 | fC | 9.839e-16 E | 5.764e-16 E | 7.419e-18 E | 1.578e-15 E |
 | unit_cap_mismatch (stretch) | ≤ 1 | % | 0.07334 to 0.09625 S | – | – | – |
-| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.609 E | 4.731 E | 4.333 E | 5.8 E |
-| codestep_pulse | ≥ 0.4 | T | 0.3745 E | – | 0.1659 E | – |
-| codestep_crowbar | ≤ 5 | fC | 3.859e-16 E | – | 6.159e-18 E | – |
+| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.611 E | 4.741 E | 4.624 E | 5.785 E |
+| codestep_pulse | ≥ 0.4 | T | 0.3462 E | – | 0.1486 E | – |
+| codestep_crowbar | ≤ 5 | fC | 4.918e-16 E | – | 1.443e-17 E | – |
 | codestep_settle | ≤ 12 | periods | 5 E | – | 7 E | – |
 
 `signoff run signoff/array_side.toml`, verdict PASS:
@@ -75,34 +75,38 @@ CPU seconds of each bench in the coilpa run, summed over its mismatch samples (t
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| cell | 1392 | 1042 | 1074 | 938 |
-| cellwalk | 642 | 620 | 625 | 636 |
-| codestep | 310 |  | 307 |  |
-| rxsweep | 1818 |  |  |  |
-| startup | 217 | 184 | 191 | 184 |
-| top | 623 | 604 | 612 | 688 |
+| cell | 1569 | 1068 | 1014 | 986 |
+| cellwalk | 988 | 1000 | 996 | 1014 |
+| codestep | 484 |  | 479 |  |
+| rxsweep | 2749 |  |  |  |
+| startup | 266 | 264 | 257 | 376 |
+| top | 950 | 934 | 937 | 983 |
 <!-- results end -->
-The coilpa run above is a whole `signoff run signoff/coilpa.toml -j 8` on a clean clone of this revision's
-circuits (rx = 32 ohm), made outside CI; it was stopped after its spec stage, before its fault stage, so its
-verdict is not recorded (a whole run before the second pass on the cell caught the cell fault). The array_side run is
-a whole `signoff run signoff/array_side.toml`, verdict PASS. Every figure of the coilpa run is simulated with
-array_side extracted from its layout in the same run (E); the other blocks are schematics with junction areas
-and the floorplan's wire estimates. At ss_cold and in one ff_cold sample the cell bench gives no figure, and the
-ff_cold sample ran until the bench's time-out.
+The coilpa run above is a whole `signoff run signoff/coilpa.toml` made outside CI on this revision's circuits
+(rx = 32 ohm), stopped in its fault stage once the planted cell fault had run at tt and ss_hot, so its verdict
+is not recorded. The array_side run is a whole `signoff run signoff/array_side.toml`, verdict PASS. Every figure
+of the coilpa run is simulated with array_side extracted from its layout in the same run (E); the other blocks
+are schematics with junction areas and the floorplan's wire estimates. The cell rows are blank above because two
+of their twenty runs gave no figure: ss_cold sample 3, whose PMOS gate does not reach 10% of vdd, and ff_cold
+sample 1, whose operating point failed (the bench now sets a 10 Gohm gmin, with which that sample gives rising
+and falling dead times of 6.0 and 5.2 ps in a scratch rerun of the same deck). Over the runs that gave figures:
 
-Output power and efficiency at full code, extracted array against the schematic array (top bench; the schematic
-runs are `signoff sim signoff/coilpa.toml top --schematic` on the same revision, whose array schematic carries
-no wire estimate once the array is drawn):
+| Cell row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cell_dead_time_rise, ps | 6.1 to 12.9 E | 6.0 to 16.0 E | 5.0 to 18.3 E | 7.7 to 10.3 E |
+| cell_dead_time_fall, ps | 6.2 to 9.2 E | 11.6 to 23.8 E | 8.0 to 27.8 E | 4.5 to 5.8 E |
+| cell_phase_width, T | 0.471 to 0.486 E | 0.461 to 0.513 E | 0.505 to 0.549 E | 0.470 to 0.477 E |
+| cell_line_swing, of vdd | 1.014 E | 0.946 E | 0.944 E | 1.032 E |
+| cell_crowbar, fC | 0.04 E | 0.03 E | 0.001 E | 0.03 E |
+| cell_gate_edge, ps | 64.4 E | 82.8 E | 101.3 E | 54.3 E |
 
-| Corner | Extracted | Schematic |
-|---|---|---|
-| tt | 13.07 dBm, 22.91%, 88.46 mW | 12.98 dBm, 23.83%, 83.37 mW |
-| ss_hot | 9.76 dBm, 15.46% | 10.60 dBm, 18.70% |
-| ss_cold | 9.30 dBm, 15.27% | 10.47 dBm, 19.54% |
-| ff_cold | 14.11 dBm, 23.42% | 13.66 dBm, 23.34% |
+With the planted fault (tests/faults/cell_skew_reversed.patch) the same bench gave falling dead times of -48 to
+-53 ps at tt and -46 to -60 ps at ss_hot.
 
-The extracted array's wiring costs up to 1.2 dB and 4.3 points at the slow corners, where the switch-gate edges
-are slowest, and it is the main open loss.
+The slow corners lose output, efficiency and code step to a switch pulse that the gating NOR's series pull-up
+shortens (0.35 T at ss_cold against 0.40 T at tt, nominal). A faster pull-up meets efficiency_full and function
+at every corner but takes 98 to 102 mW at tt against the 90 mW row (runs/08-gating-pull-up.md,
+runs/09-gating-trade.md).
 
 ## Design values
 
@@ -114,8 +118,8 @@ are slowest, and it is the main open loss.
 | Shunt coil | L1 = 2.08 nH, Q = 10 | equation (1) for 32 x 64 fF |
 | Termination and match | rx = 32 ohm, Cm = 0.98 pF, L2 = 1.39 nH (8/9 of equation (3)), C3 = 0.34 pF | chosen for the 90 mW row with the extracted array |
 | A, B, rx,opt at tt | 105.5, 9.4, 108.4 ohm | equations (4) and (10) from the block runs above, rxsweep bench of the whole sign-off run (extracted) |
-| Phase width at the cells | 0.42 to 0.50 T over the corners and mismatch samples where the cell bench gave a figure | cell bench of the whole sign-off run (extracted) |
-| Driver, gating and register energy | 166 fJ a cycle for each enabled cell at tt | schematic, block runs with clean phase lines |
+| Phase width at the cells | 0.46 to 0.55 T over the corners and mismatch samples where the cell bench gave a figure | cell bench of the whole sign-off run (extracted) |
+| Driver, gating and register energy | 166 fJ a cycle for each enabled cell at tt, before the NMOS-gate driver grew from 1.8 to 2.6 um | schematic, block runs with clean phase lines |
 | Transistors | 22 a cell (16 in cell_gating, 6 in array_side), 1,408 in the 64 cells, and the LO path | circuits/ |
 
 `make budget` prints the budget of the design (budget/coilpa.toml) by the half-circuit of "Design optimization
@@ -128,7 +132,7 @@ remakes its switch tables from block runs of the switches (budget/switch.sp) at 
 
 Every bench drives the LO as a 600 mV peak-to-peak trapezoid with 41 ps edges from 50 ohm, starting at its mean
 on a rising edge, feeds the supply through 0.2 ohm and 1 nH, loads rf_p and rf_n with 100 ohm, and sets enables
-through 1 kohm. The whole-circuit runs use KLU and a 2 ps maximum step.
+through 1 kohm. The whole-circuit runs use KLU with a pivot threshold of 0.1 and a 2 ps maximum step.
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
@@ -136,7 +140,7 @@ through 1 kohm. The whole-circuit runs use KLU and a 2 ps maximum step.
 | rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then benches/rxsweep.sp at 8 rx values from 8 to 49 ohm, four at a time, one thread each; the peak from a parabola, or the error at the end of the range as a bound | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
 | codestep | command (benches/codestep.sp) | the whole circuit stepping from code 16 to 32 and from 32 to 0 through the enable registers, 100 ps enable edges at an arbitrary LO phase, 45 periods | shortest_pulse_t, crowbar_fc, settle_up_periods |
 | startup | deck, post script | LO buffer and phase generator with their lines loaded by gating cells, from a 200 ns supply ramp, 1.2 us | startup_ns, phase widths and levels, lo_path_mw |
-| cell | command (benches/cell.sp) | both sides at full code with every gating cell, 16 periods, last 4 measured, 5 mismatch samples a corner | dead_rise_ps, dead_fall_ps, phase_width_t, line_swing, crowbar_fc, gate_edge_ps |
+| cell | command (benches/cell.sp) | both sides at full code with every gating cell, 20 periods, last 4 measured, 5 mismatch samples a corner | dead_rise_ps, dead_fall_ps, phase_width_t, line_swing, crowbar_fc, gate_edge_ps |
 | cellwalk | command (benches/cellwalk.sp) | the enable of one cell toggled 41 times, its edge 10 ps later each time | shortest_pulse_t, crowbar_fc |
 | capmatch | deck | one side's 32 unit capacitors with the kit's mismatch, 5 samples | cap_sigma_pct |
 | unitcap (array_side.toml) | deck, post script | the extracted array at 2.44 GHz with every plate held at vss | cunit_ratio |
