@@ -228,7 +228,10 @@ Plate pulse measure reads the switch drop
 
 Cell bench run that did not finish
    At ff_cold, mismatch sample 1 of the cell bench failed its operating point (gmin and source stepping) and its
-   transient ran past 20 minutes. The bench's time limit is now 10 minutes, so such a run fails sooner.
+   transient ran past 20 minutes. The bench's time limit is now 10 minutes, so such a run fails sooner. The
+   operating point of that sample converges with gmin at 1e-10 S (10 Gohm from each node to ground) in place
+   of 1e-12 S, which moved no figure of tt sample 1 by more than 0.001 ps; the cell bench now sets it, and the
+   sample gives dead times of 6.0 and 5.2 ps (scratch rerun of the whole run's deck).
 
 Layout of array_side
 --------------------
