@@ -30,7 +30,7 @@ XMNPE gp_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * nmos path, rises ahead of gp_pre and falls behind it
 * break-before-make comes from this skew. XMNN is long rather than narrow: a
 * narrow pull-down let the falling-edge skew grow fivefold from ff_cold to ss_hot.
-XMPN gn_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 3.9 um load against 8.25 um, so gn_pre leads; 1.6 um left 0 to 3 ps of rising dead time once XMPG grew
+XMPN gn_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 3.9 um load against 8.25 um, so gn_pre leads; 1.6 um gave -2.6 to 0.1 ps of rising dead time with a 2.4 um XMPG
 XMNN gn_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 ad=0.319 as=0.319 pd=2.78 ps=2.78   ; weaker than XMNP, so gn_pre falls behind gp_pre; 0.96 um gave 22 to 40 ps of falling dead time at ss_hot
 XMNNE gn_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static
 
