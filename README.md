@@ -104,9 +104,10 @@ With the planted fault (tests/faults/cell_skew_reversed.patch) the same bench ga
 -53 ps at tt and -46 to -60 ps at ss_hot.
 
 The slow corners lose output, efficiency and code step to a switch pulse that the gating NOR's series pull-up
-shortens (0.35 T at ss_cold against 0.40 T at tt, nominal). A faster pull-up meets efficiency_full and function
-at every corner but takes 98 to 102 mW at tt against the 90 mW row (runs/08-gating-pull-up.md,
-runs/09-gating-trade.md).
+shortens (0.35 T at ss_cold against 0.40 T at tt: nominal devices, scratch cell-bench runs with the array
+extracted, runs/08-gating-pull-up.md). A faster pull-up meets efficiency_full and function at every corner but
+takes 98 to 102 mW at tt against the 90 mW row (top bench, array extracted, runs/08-gating-pull-up.md); the
+points between (scratch cell-bench runs, extracted, runs/09-gating-trade.md) cost 3 to 12 mW at tt.
 
 ## Design values
 
