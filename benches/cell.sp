@@ -171,6 +171,7 @@ rload rf_p rf_n 100
 option klu
 * a looser pivot threshold: with the default, KLU stops at the first time step on some extracted arrays
 option pivrel=0.1
+option bypass=1
 * 10 Gohm to ground at each node: at ff_cold one mismatch sample found no operating point with the default
 option gmin=1e-10
 set wr_singlescale

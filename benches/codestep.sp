@@ -56,6 +56,7 @@ rload rf_p rf_n 100
 option klu
 * a looser pivot threshold: with the default, KLU stops at the first time step on some extracted arrays
 option pivrel=0.1
+option bypass=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(vdd) v(xpa.xarray_p.xcell16.plate) v(xpa.xarray_p.xcell31.plate) v(xpa.xarray_n.xcell16.plate) v(xpa.xarray_n.xcell31.plate) @m.xpa.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_p.xcell31.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_p.xcell31.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_n.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_n.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_n.xcell31.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_n.xcell31.xmns.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -55,6 +55,7 @@ save v(vdd) v(clk) v(ph_a) v(ph_a_n) v(ph_b) v(ph_b_n) i(vsup) i(vmon_lo)
 option klu
 * a looser pivot threshold: with the default, KLU stops at the first time step on some extracted arrays
 option pivrel=0.1
+option bypass=1
 tran 20p 1.2u 0 15p
 let steps = length(time)
 echo "steps = $&steps"

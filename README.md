@@ -133,16 +133,17 @@ remakes its switch tables from block runs of the switches (budget/switch.sp) at 
 
 Every bench drives the LO as a 600 mV peak-to-peak trapezoid with 41 ps edges from 50 ohm, starting at its mean
 on a rising edge, feeds the supply through 0.2 ohm and 1 nH, loads rf_p and rf_n with 100 ohm, and sets enables
-through 1 kohm. The whole-circuit runs use KLU with a pivot threshold of 0.1 and a 2 ps maximum step.
+through 1 kohm. The whole-circuit runs use KLU with a pivot threshold of 0.1 and device bypass, and a 2 ps
+maximum step (4 ps in top and rxsweep, whose figures moved by under 0.1% against 2 ps at tt).
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| top | deck, FFT post script | the whole circuit at code 32, then code 16, 30 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct, and the supply power of each block from zero-volt monitors |
-| rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then benches/rxsweep.sp at 8 rx values from 8 to 49 ohm, four at a time, one thread each; the peak from a parabola, or the error at the end of the range as a bound | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
+| top | deck, FFT post script | the whole circuit at code 32, then code 16, 24 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct, and the supply power of each block from zero-volt monitors |
+| rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then benches/rxsweep.sp at 8 rx values from 8 to 49 ohm, 24 LO periods each, four at a time, one thread each; the peak from a parabola, or the error at the end of the range as a bound | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
 | codestep | command (benches/codestep.sp) | the whole circuit stepping from code 16 to 32 and from 32 to 0 through the enable registers, 100 ps enable edges at an arbitrary LO phase, 45 periods | shortest_pulse_t, crowbar_fc, settle_up_periods |
 | startup | deck, post script | LO buffer and phase generator with their lines loaded by gating cells, from a 200 ns supply ramp, 1.2 us | startup_ns, phase widths and levels, lo_path_mw |
 | cell | command (benches/cell.sp) | both sides at full code with every gating cell, 20 periods, last 4 measured, 5 mismatch samples a corner | dead_rise_ps, dead_fall_ps, phase_width_t, line_swing, crowbar_fc, gate_edge_ps |
-| cellwalk | command (benches/cellwalk.sp) | the enable of one cell toggled 41 times, its edge 10 ps later each time | shortest_pulse_t, crowbar_fc |
+| cellwalk | command (benches/cellwalk.sp) | the enable of one cell toggled 41 times, once a period, its edge 10 ps later each time | shortest_pulse_t, crowbar_fc |
 | capmatch | deck | one side's 32 unit capacitors with the kit's mismatch, 5 samples | cap_sigma_pct |
 | unitcap (array_side.toml) | deck, post script | the extracted array at 2.44 GHz with every plate held at vss | cunit_ratio |
 
