@@ -56,14 +56,14 @@ option klu
 * a looser pivot threshold: with the default, KLU stops at the first time step on some extracted arrays
 option pivrel=0.1
 * device bypass and a 4 ps step limit: pout, efficiency and supply power moved by under 0.1% against
-* 2 ps without bypass at tt (24 periods, array extracted), for a third of the cpu time
+* 2 ps without bypass at tt (array extracted), for a third of the cpu time
 option bypass=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) i(vsup)
 
-* 24 periods, the last 8 kept; the damped supply settles in about 13
-tran 2p 9.836064n 6.557376n 4p
+* 30 periods, the last 8 kept
+tran 2p 12.29508n 9.016392n 4p
 wrdata wave.txt v(rf_p) v(rf_n) i(vsup)
 rusage tranpoints
 .endc

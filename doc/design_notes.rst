@@ -233,6 +233,23 @@ Cell bench run that did not finish
    of 1e-12 S, which moved no figure of tt sample 1 by more than 0.001 ps; the cell bench now sets it, and the
    sample gives dead times of 6.0 and 5.2 ps (scratch rerun of the whole run's deck).
 
+Benches and run time
+--------------------
+
+Whole run over the CI time
+   The whole sign-off run took 52 minutes on 8 cores against an aim of 30. Almost every point of a
+   whole-circuit transient was forced by the 2 ps step limit (221 points a period), and each point cost about
+   70 ms of device evaluation. Device bypass and a 4 ps limit in top and rxsweep brought a 24-period top run
+   at tt from 537 to 286 CPU seconds, and moved pout by 0.003 dB, efficiency by 0.01 points and supply power
+   by 0.03 mW (scratch `signoff sim ... top --corner tt` runs, array extracted). 24 periods in place of 30
+   met the steady-state check at tt, ss_hot and ff_cold but not at ss_cold, where the supply current still
+   moved by 1.6% between the last two 4-period windows, so top and rxsweep keep 30 periods. The cell, code-step, walk and
+   start-up benches keep their step limits, because dead times are read to tenths of a picosecond, and take
+   bypass alone: it moved the cell's dead times at tt by at most 0.1 ps and the start-up time by 0.4 ns, for
+   13% and 42% less CPU time. The enable walk toggles once a period in place of every two periods (54 periods
+   in place of 94). With bypass its shortest plate pulse at tt reads 0.3996 to 0.3999 T against 0.400 T
+   without, because that figure is the steady pulse of a loaded switch, which sits at the 0.4 T limit.
+
 Layout of array_side
 --------------------
 
