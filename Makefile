@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all top test unit signoff pending budget results clean layout switch-tables
+.PHONY: all top test unit signoff pending budget results plots clean layout switch-tables
 
 all: top
 
@@ -35,6 +35,9 @@ clean:
 
 results:
 	$(PYTHON) -m coilpa.results
+
+plots:
+	$(PYTHON) -m coilpa.plots
 
 switch-tables:
 	$(PYTHON) -m coilpa.switch_tables

@@ -16,6 +16,13 @@ CONFIGURATIONS = {"coilpa": ["signoff/coilpa.limits.toml", "signoff/coilpa.toml"
                   "array_side": ["signoff/array_side.toml"]}
 NETLIST = {"schematic": "S", "extracted": "E", "layout": "E", "configured": "S"}
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+SHEET_BEGIN, SHEET_END = ".. figures begin", ".. figures end"
+PENDING_BEGIN, PENDING_END = ".. pending begin", ".. pending end"
+
+# rows whose figure is not a transistor simulation: the model's, and the logic's (Icarus, the OpenROAD flow)
+SOURCE = {"dnl": "M", "inl": "M", "model_agreement": "M/E", "decoder_bench": "RTL", "decoder_reset": "RTL",
+          "flow_routing": "flow", "flow_setup_slow": "flow", "flow_hold_slow": "flow", "flow_setup_fast": "flow",
+          "flow_hold_fast": "flow"}
 
 
 def rows(files):
@@ -62,10 +69,10 @@ def drawn(files):
     return False
 
 
-def cell(entries, extracted):
+def cell(entries, extracted, source=None):
     numbers = [value for value, _ in entries]
-    marks = "".join(sorted({"E" if extracted and netlist == "schematic" else NETLIST.get(netlist, "?")
-                            for _, netlist in entries}))
+    marks = source or "".join(sorted({"E" if extracted and netlist == "schematic" else NETLIST.get(netlist, "?")
+                                      for _, netlist in entries}))
     text = f"{numbers[0]:.4g}" if min(numbers) == max(numbers) else f"{min(numbers):.4g} to {max(numbers):.4g}"
     return f"{text} {marks}"
 
@@ -97,7 +104,9 @@ def table(build):
     lines = ["## Results", "",
              "Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. E marks "
              "a figure simulated with array_side extracted from its layout in the same run (the other blocks are "
-             "schematics), S one simulated on schematics alone. A blank cell is a "
+             "schematics), S one simulated on schematics alone, M a figure of the real-number model (M/E: the model "
+             "against the transistors with the array extracted), RTL one of the decoder's Icarus bench and flow "
+             "one of the OpenROAD flow. A blank cell is a "
              "run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range "
              "the spread over mismatch samples or periods.", ""]
     for configuration, files in CONFIGURATIONS.items():
@@ -114,7 +123,7 @@ def table(build):
                 if corner not in corners:
                     cells.append("–")
                 elif corner in found.get(name, {}):
-                    cells.append(cell(found[name][corner], extracted))
+                    cells.append(cell(found[name][corner], extracted, SOURCE.get(name)))
                 else:
                     cells.append("")
             label = f"{name} (stretch)" if stretch else name
@@ -128,15 +137,55 @@ def table(build):
     return "\n".join(lines)
 
 
+def sheet_table(build):
+    """The datasheet's table of figures, an RST csv-table of the coilpa run."""
+    files = CONFIGURATIONS["coilpa"]
+    found = values(build / "coilpa")
+    extracted = drawn(files)
+    lines = [".. csv-table:: Figures of the whole sign-off run (written by ``python3 -m coilpa.results``)",
+             "   :header: Row, Limit, Unit, " + ", ".join(CORNERS), ""]
+    for name, bound, unit, stretch, corners in rows(files):
+        cells = []
+        for corner in CORNERS:
+            if corner not in corners:
+                cells.append("–")
+            elif corner in found.get(name, {}):
+                cells.append(cell(found[name][corner], extracted, SOURCE.get(name)))
+            else:
+                cells.append("open")
+        label = f"{name} (stretch)" if stretch else name
+        lines.append("   " + ", ".join(f'"{text}"' for text in [label, bound, unit] + cells))
+    return "\n".join(lines)
+
+
+def pending_table(path):
+    """The open rows of signoff/pending as an RST list table."""
+    lines = [".. list-table:: Open rows (from signoff/pending, written by ``python3 -m coilpa.results``)",
+             "   :header-rows: 1", "   :widths: 25 75", "", "   * - Row", "     - Best figure and attempts"]
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#") or ":" not in line.split()[0]:
+            continue
+        key, text = line.split(None, 1)
+        lines += [f"   * - {key.split(':')[-1]}", f"     - {text.strip()}"]
+    return "\n".join(lines)
+
+
+def replace_between(path, begin, end, body):
+    text = path.read_text()
+    if begin not in text or end not in text:
+        raise SystemExit(f"results: {path.name} has no markers {begin!r} and {end!r}")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + begin + "\n\n" + body + "\n\n" + end + tail)
+
+
 def main(argv):
     build = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff"
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit("results: README.md has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table(build) + "\n" + END + tail)
+    replace_between(ROOT / "README.md", BEGIN, END, table(build))
+    sheet = ROOT / "doc" / "datasheet.rst"
+    if sheet.is_file():
+        replace_between(sheet, SHEET_BEGIN, SHEET_END, sheet_table(build))
+        replace_between(sheet, PENDING_BEGIN, PENDING_END, pending_table(ROOT / "signoff" / "pending"))
     return 0
 
 

@@ -61,7 +61,8 @@ plan and the test or run that now covers it. Severity is serious where a binding
      - Dead time is made in the final drivers by break-before-make edges, each edge budgeted at 0 to 20 ps
        at ff_cold and ss_cold with mismatch.
      - cell bench (dead time at both edges, crowbar charge) at every corner with 5 mismatch samples, and the
-       circuit fault tests/faults/cell_skew_reversed.patch aimed at it.
+       circuit fault tests/faults/cell_skew_reversed.patch, which gives falling dead times of -48 to -60 ps
+       on the cell bench and is caught by the top bench's supply power at tt (101.7 mW against 90 mW).
    * - 7
      - A taper of 4 passes 170 ps pulses poorly at ss_cold, where FO4 edges are about 135 ps (20-80%), so
        pulses arrive as runts.

@@ -138,13 +138,17 @@ maximum step (4 ps in top and rxsweep, whose figures moved by under 0.1% against
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| top | deck, FFT post script | the whole circuit at code 32, then code 16, 24 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct, and the supply power of each block from zero-volt monitors |
-| rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then benches/rxsweep.sp at 8 rx values from 8 to 49 ohm, 24 LO periods each, four at a time, one thread each; the peak from a parabola, or the error at the end of the range as a bound | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
+| top | deck, FFT post script | the whole circuit at code 32, then code 16, 30 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct, and the supply power of each block from zero-volt monitors |
+| rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then benches/rxsweep.sp at 8 rx values from 8 to 49 ohm, 30 LO periods each, four at a time, one thread each; the peak from a parabola, or the error at the end of the range as a bound | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
 | codestep | command (benches/codestep.sp) | the whole circuit stepping from code 16 to 32 and from 32 to 0 through the enable registers, 100 ps enable edges at an arbitrary LO phase, 45 periods | shortest_pulse_t, crowbar_fc, settle_up_periods |
 | startup | deck, post script | LO buffer and phase generator with their lines loaded by gating cells, from a 200 ns supply ramp, 1.2 us | startup_ns, phase widths and levels, lo_path_mw |
 | cell | command (benches/cell.sp) | both sides at full code with every gating cell, 20 periods, last 4 measured, 5 mismatch samples a corner | dead_rise_ps, dead_fall_ps, phase_width_t, line_swing, crowbar_fc, gate_edge_ps |
 | cellwalk | command (benches/cellwalk.sp) | the enable of one cell toggled 41 times, once a period, its edge 10 ps later each time | shortest_pulse_t, crowbar_fc |
 | capmatch | deck | one side's 32 unit capacitors with the kit's mismatch, 5 samples | cap_sigma_pct |
+| agree | command | block runs of the arrays, the gating and the LO path at the corner for the model's parameters (large-signal on-resistance at the peak current, unit and parasitic capacitances, plate pulse width, driver, gating and LO currents, capacitor mismatch), the model at codes 8, 16 and 32, then the whole circuit at those codes in one transient | error_db, each code's pout from the model and the transistors |
+| amam | command | both arrays with the sample's mismatch, each unit's charge into its top node, then the model over all 33 codes, 5 samples a corner | dnl_lsb, inl_lsb against the endpoint line, on amplitude |
+| decoder | command, no corners | the self-checking Icarus bench of rtl/decoder.sv against the model, and the reset test | failures, reset_unknowns |
+| flow | command, no corners | rtl/decoder.sv through the stock OpenROAD flow for sky130hd, 62.5 ns clock, slow and fast Liberty, 5% derate | route_violations, setup and hold slack at each corner, cell_count, core_area_um2 |
 | unitcap (array_side.toml) | deck, post script | the extracted array at 2.44 GHz with every plate held at vss | cunit_ratio |
 
 The command benches of the cell and the code step run their decks through `python3 -m coilpa.probed`, which
@@ -165,7 +169,8 @@ On a fresh machine of the project's kind, from the repository's root:
 
 `bash .ci/run` installs what the tests use and calls `make test`. `make budget` prints the power budget, `make
 switch-tables` remakes the budget's switch tables, and `make results` rewrites the results table above from
-the last `signoff run` of each configuration.
+the last `signoff run` of each configuration, together with the datasheet's table of figures, and `make plots`
+redraws the datasheet's plots from the same run.
 
 ## Tools
 
@@ -175,7 +180,10 @@ the last `signoff run` of each configuration.
 | ngspice 45 with KLU | Every circuit simulation. `.ci/run` checks that the ngspice on the machine has KLU. |
 | SKY130 (sky130A under PDK_ROOT) | Device models of the combined library, the kit's DRC and LVS set-up for Magic and netgen. |
 | KLayout's Python module | layout/array_side.py draws the array, and layout/picture.py renders doc/array_side.png. |
+| Icarus Verilog 13 (iverilog, vvp) | The real-number model (model/), the decoder's bench and reset test. Debian's Icarus 12 can't compile the model. |
+| OpenROAD-flow-scripts under FLOW_HOME, with Yosys, OpenROAD and KLayout | The decoder from RTL to a routed block on sky130hd (flow/). |
 | Python 3.11 with numpy and pytest | Measurement code, the budget script, the command benches and the unit tests. |
+| matplotlib | The datasheet's plots (`make plots`); not used by the tests. |
 | GNU make | The commands above. |
 
 ## Layout of the repository
@@ -183,6 +191,10 @@ the last `signoff run` of each configuration.
 | Folder | Contents |
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block, and coilpa.spice, which connects them. |
+| model/ | The real-number SystemVerilog model of the amplifier and its evaluation testbench. |
+| rtl/ | The amplitude decoder. |
+| tb/ | The decoder's self-checking bench and reset test. |
+| flow/ | The decoder's configuration, constraints and scripts for the stock OpenROAD flow. |
 | benches/ | Plain ngspice decks of the benches. |
 | layout/ | The klayout.db script that draws array_side, and the script of its picture. |
 | coilpa/ | Measurement, budget, probe and command-bench code in Python. |
@@ -190,4 +202,4 @@ the last `signoff run` of each configuration.
 | tests/ | Unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/. |
 | budget/ | The budget input and the switch deck behind its tables. |
 | runs/ | One file for each recorded attempt at a missed row. |
-| doc/ | Design review, design notes and the picture of the array's layout. |
+| doc/ | Datasheet with its plots, design review, design notes and the picture of the array's layout. |
