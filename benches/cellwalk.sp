@@ -1,4 +1,4 @@
-coilpa enable walk: the enable of cell 0 toggles every lo period, each time 10 ps later
+coilpa enable walk: the enable of cell 0 toggles every two lo periods, each time 10 ps later
 
 * package and bond wire
 vsup vdd_pkg 0 {vdd}
@@ -27,49 +27,50 @@ Cwire_ph_b ph_b 0 5f
 Cwire_ph_b_n ph_b_n 0 50f
 
 * walking enable of cell 0, 100 ps 10-90% edges
-* 41 toggles from 10 periods on, 1 period and 10 ps apart, so the edges cover one whole period
+* 41 toggles from 10 periods on, 2 periods and 10 ps apart, so the edges cover one whole period
 ven_walk en_walk 0 pwl(0 0
 + 4198.360p 0 4323.360p {vdd}
-+ 4618.196p {vdd} 4743.196p 0
-+ 5038.032p 0 5163.032p {vdd}
-+ 5457.868p {vdd} 5582.868p 0
-+ 5877.704p 0 6002.704p {vdd}
-+ 6297.540p {vdd} 6422.540p 0
-+ 6717.376p 0 6842.376p {vdd}
-+ 7137.212p {vdd} 7262.212p 0
-+ 7557.048p 0 7682.048p {vdd}
-+ 7976.884p {vdd} 8101.884p 0
-+ 8396.720p 0 8521.720p {vdd}
-+ 8816.556p {vdd} 8941.556p 0
-+ 9236.392p 0 9361.392p {vdd}
-+ 9656.228p {vdd} 9781.228p 0
-+ 10076.064p 0 10201.064p {vdd}
-+ 10495.900p {vdd} 10620.900p 0
-+ 10915.736p 0 11040.736p {vdd}
-+ 11335.572p {vdd} 11460.572p 0
-+ 11755.408p 0 11880.408p {vdd}
-+ 12175.244p {vdd} 12300.244p 0
-+ 12595.080p 0 12720.080p {vdd}
-+ 13014.916p {vdd} 13139.916p 0
-+ 13434.752p 0 13559.752p {vdd}
-+ 13854.588p {vdd} 13979.588p 0
-+ 14274.424p 0 14399.424p {vdd}
-+ 14694.260p {vdd} 14819.260p 0
-+ 15114.096p 0 15239.096p {vdd}
-+ 15533.932p {vdd} 15658.932p 0
-+ 15953.768p 0 16078.768p {vdd}
-+ 16373.604p {vdd} 16498.604p 0
-+ 16793.440p 0 16918.440p {vdd}
-+ 17213.276p {vdd} 17338.276p 0
-+ 17633.112p 0 17758.112p {vdd}
-+ 18052.948p {vdd} 18177.948p 0
-+ 18472.784p 0 18597.784p {vdd}
-+ 18892.620p {vdd} 19017.620p 0
-+ 19312.456p 0 19437.456p {vdd}
-+ 19732.292p {vdd} 19857.292p 0
-+ 20152.128p 0 20277.128p {vdd}
-+ 20571.964p {vdd} 20696.964p 0
-+ 20991.800p 0 21116.800p {vdd})
++ 5028.032p {vdd} 5153.032p 0
++ 5857.704p 0 5982.704p {vdd}
++ 6687.376p {vdd} 6812.376p 0
++ 7517.048p 0 7642.048p {vdd}
++ 8346.720p {vdd} 8471.720p 0
++ 9176.392p 0 9301.392p {vdd}
++ 10006.064p {vdd} 10131.064p 0
++ 10835.736p 0 10960.736p {vdd}
++ 11665.408p {vdd} 11790.408p 0
++ 12495.080p 0 12620.080p {vdd}
++ 13324.752p {vdd} 13449.752p 0
++ 14154.424p 0 14279.424p {vdd}
++ 14984.096p {vdd} 15109.096p 0
++ 15813.768p 0 15938.768p {vdd}
++ 16643.440p {vdd} 16768.440p 0
++ 17473.112p 0 17598.112p {vdd}
++ 18302.784p {vdd} 18427.784p 0
++ 19132.456p 0 19257.456p {vdd}
++ 19962.128p {vdd} 20087.128p 0
++ 20791.800p 0 20916.800p {vdd}
++ 21621.472p {vdd} 21746.472p 0
++ 22451.144p 0 22576.144p {vdd}
++ 23280.816p {vdd} 23405.816p 0
++ 24110.488p 0 24235.488p {vdd}
++ 24940.160p {vdd} 25065.160p 0
++ 25769.832p 0 25894.832p {vdd}
++ 26599.504p {vdd} 26724.504p 0
++ 27429.176p 0 27554.176p {vdd}
++ 28258.848p {vdd} 28383.848p 0
++ 29088.520p 0 29213.520p {vdd}
++ 29918.192p {vdd} 30043.192p 0
++ 30747.864p 0 30872.864p {vdd}
++ 31577.536p {vdd} 31702.536p 0
++ 32407.208p 0 32532.208p {vdd}
++ 33236.880p {vdd} 33361.880p 0
++ 34066.552p 0 34191.552p {vdd}
++ 34896.224p {vdd} 35021.224p 0
++ 35725.896p 0 35850.896p {vdd}
++ 36555.568p {vdd} 36680.568p 0
++ 37385.240p 0 37510.240p {vdd}
++ )
 ren_walk en_walk en_p0 1k
 
 * every other cell idle
@@ -221,8 +222,8 @@ set wr_singlescale
 set wr_vecnames
 save v(ph_a_n) v(xarray_p.xcell0.plate) v(vdd) @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
-* 54.2 lo periods
-tran 2p 22.221308n 0 2p
+* 94.2 lo periods
+tran 2p 38.614748n 0 2p
 let ph = v(vdd) - v(ph_a_n)
 let plate = v(xarray_p.xcell0.plate)
 let vdd_cell = v(vdd)

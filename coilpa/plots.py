@@ -82,15 +82,16 @@ def pyplot():
 def plot_amam(folder, out):
     plt = pyplot()
     figure, (left, right) = plt.subplots(1, 2, figsize=(FIGURE_SIZE[0] * 1.5, FIGURE_SIZE[1]))
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         path = Path(folder) / "spec" / "amam" / f"{corner}_sample_1" / "amam.csv"
         table = read_amam(path)
         codes = table["code"]
-        left.plot(codes, table["amplitude_v"], ".", label=corner)
+        color = f"C{index}"
+        left.plot(codes, table["amplitude_v"], ".", color=color, label=corner)
         left.plot(codes, table["endpoint_v"], "-", linewidth=0.6, color="0.5")
         efficiency = efficiency_pct(table["pout_dbm"][1:], table["supply_ma"][1:], VDD[corner])
-        right.plot(codes[1:], table["pout_dbm"][1:], "-", label=f"pout, {corner}")
-        right.plot(codes[1:], efficiency, "--", label=f"efficiency, {corner}")
+        right.plot(codes[1:], table["pout_dbm"][1:], "-", color=color, label=f"pout, {corner}")
+        right.plot(codes[1:], efficiency, "--", color=color, label=f"efficiency, {corner}")
     left.set_xlabel("code")
     left.set_ylabel("output amplitude (V peak)")
     left.set_title("AM-AM with endpoint line (model, sample 1)", fontsize=9)

@@ -97,6 +97,35 @@ characterized.
      - –
      - active low, asserts asynchronously, released in step with clk_amp
 
+Decoder
+-------
+
+rtl/decoder.sv is the amplitude decoder, synthesised with the kit's sky130_fd_sc_hd cells. Both registers
+reset asynchronously on rst_n low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 75
+
+   * - Register
+     - Width
+     - Contents
+   * - code_q
+     - 6
+     - the code, taken on each rising edge of clk_amp
+   * - en
+     - 32
+     - the thermometer of code_q: en[k] is 1 when code_q is above k, so codes 33 to 63 enable all 32 cells
+
+Each enable leaves its own flip-flop through one buffer, with no gate after it, because a cell samples its
+enable at the end of its own LO pulse, at any moment against clk_amp. The enables therefore change only on
+clk_amp edges, two edges after the code.
+
+Through the stock OpenROAD flow for sky130hd with a 62.5 ns clock, the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) libraries and a 5% derate, the decoder takes 195 cells, well taps included, on a
+3,416 um² core. It routes with no violation, with setup slack of 47.5 and 49.0 ns and hold slack of 0.28
+and 0.15 ns at the slow and fast corners (flow bench of the whole sign-off run).
+
 Default conditions
 ------------------
 
@@ -122,39 +151,39 @@ spread over mismatch samples, and "open" a row with no figure in that run (see K
 .. csv-table:: Figures of the whole sign-off run (written by ``python3 -m coilpa.results``)
    :header: Row, Limit, Unit, tt, ss_hot, ss_cold, ff_cold
 
-   "function_typical", "≥ 5 and ≤ 7", "dB", "5.611 E", "–", "–", "–"
-   "function", "≥ 5 and ≤ 7", "dB", "5.611 E", "4.741 E", "4.624 E", "5.785 E"
-   "pout_full", "≥ 8", "dBm", "12.85 E", "9.344 E", "9.015 E", "13.95 E"
-   "hd3_full", "≤ -25", "dBc", "-53.34 E", "-40.94 E", "-36.86 E", "-35.66 E"
-   "efficiency_full", "≥ 20", "%", "21.78 E", "14.36 E", "14.72 E", "22.32 E"
-   "supply_power_full", "≤ 90", "mW", "88.45 E", "–", "–", "–"
+   "function_typical", "≥ 5 and ≤ 7", "dB", "5.612 E", "–", "–", "–"
+   "function", "≥ 5 and ≤ 7", "dB", "5.612 E", "4.764 E", "4.633 E", "5.786 E"
+   "pout_full", "≥ 8", "dBm", "12.84 E", "9.361 E", "9 E", "13.95 E"
+   "hd3_full", "≤ -25", "dBc", "-53.34 E", "-40.83 E", "-36.6 E", "-36 E"
+   "efficiency_full", "≥ 20", "%", "21.77 E", "14.4 E", "14.69 E", "22.33 E"
+   "supply_power_full", "≤ 90", "mW", "88.43 E", "–", "–", "–"
    "rx_peak", "≤ 30", "%", "54.79 E", "–", "–", "–"
-   "dnl", "≤ 0.5", "LSB", "open", "open", "open", "open"
-   "inl", "≤ 1", "LSB", "open", "open", "open", "open"
-   "model_agreement", "≤ 0.5", "dB", "open", "open", "open", "open"
-   "startup", "≤ 1000", "ns", "153 E", "183.3 E", "187 E", "131.2 E"
-   "decoder_bench", "≤ 0", "codes", "open", "–", "–", "–"
-   "decoder_reset", "≤ 0", "outputs", "open", "–", "–", "–"
-   "flow_routing", "≤ 0", "violations", "open", "–", "–", "–"
-   "flow_setup_slow", "≥ 0", "ns", "open", "–", "–", "–"
-   "flow_hold_slow", "≥ 0", "ns", "open", "–", "–", "–"
-   "flow_setup_fast", "≥ 0", "ns", "open", "–", "–", "–"
-   "flow_hold_fast", "≥ 0", "ns", "open", "–", "–", "–"
-   "pout_stretch (stretch)", "≥ 10", "dBm", "12.85 E", "9.344 E", "9.015 E", "13.95 E"
-   "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.53 E", "7.82 E", "8.164 E", "10.7 E"
+   "dnl", "≤ 0.5", "LSB", "0.1016 to 0.1304 M", "0.2009 to 0.2985 M", "0.2857 to 0.3803 M", "0.05655 to 0.06026 M"
+   "inl", "≤ 1", "LSB", "0.6905 to 0.8847 M", "1.345 to 1.947 M", "1.895 to 2.587 M", "0.4055 to 0.4401 M"
+   "model_agreement", "≤ 0.5", "dB", "0.02936 M/E", "0.4309 M/E", "0.2068 M/E", "0.0495 M/E"
+   "startup", "≤ 1000", "ns", "152.6 E", "183.3 E", "187 E", "131.2 E"
+   "decoder_bench", "≤ 0", "codes", "0 RTL", "–", "–", "–"
+   "decoder_reset", "≤ 0", "outputs", "0 RTL", "–", "–", "–"
+   "flow_routing", "≤ 0", "violations", "0 flow", "–", "–", "–"
+   "flow_setup_slow", "≥ 0", "ns", "47.49 flow", "–", "–", "–"
+   "flow_hold_slow", "≥ 0", "ns", "0.2849 flow", "–", "–", "–"
+   "flow_setup_fast", "≥ 0", "ns", "49.04 flow", "–", "–", "–"
+   "flow_hold_fast", "≥ 0", "ns", "0.1548 flow", "–", "–", "–"
+   "pout_stretch (stretch)", "≥ 10", "dBm", "12.84 E", "9.361 E", "9 E", "13.95 E"
+   "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.52 E", "7.808 E", "8.126 E", "10.7 E"
+   "cell_walk_pulse", "≥ 0.4", "T", "0.3999 E", "0.1998 E", "0 E", "0.3718 E"
+   "cell_walk_crowbar", "≤ 5", "fC", "4.097e-08 E", "5.553e-08 E", "3.797e-08 E", "2.002e-08 E"
+   "codestep_pulse", "≥ 0.4", "T", "0.3461 E", "–", "0.1482 E", "–"
+   "codestep_crowbar", "≤ 5", "fC", "4.435e-08 E", "–", "1.697e-08 E", "–"
+   "codestep_settle", "≤ 12", "periods", "5 E", "–", "7 E", "–"
    "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "open", "open", "open", "open"
    "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "open", "open", "open", "open"
    "cell_phase_width", "≥ 0.42 and ≤ 0.56", "T", "open", "open", "open", "open"
    "cell_line_swing", "≥ 0.9", "vdd", "open", "open", "open", "open"
    "cell_crowbar", "≤ 5", "fC", "open", "open", "open", "open"
    "cell_gate_edge", "≤ 100", "ps", "open", "open", "open", "open"
-   "cell_walk_pulse", "≥ 0.4", "T", "0.4 E", "0.2027 E", "0 E", "0.4103 E"
-   "cell_walk_crowbar", "≤ 5", "fC", "9.839e-16 E", "5.764e-16 E", "7.419e-18 E", "1.578e-15 E"
    "unit_cap_mismatch (stretch)", "≤ 1", "%", "0.07334 to 0.09625 S", "–", "–", "–"
-   "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.611 E", "4.741 E", "4.624 E", "5.785 E"
-   "codestep_pulse", "≥ 0.4", "T", "0.3462 E", "–", "0.1486 E", "–"
-   "codestep_crowbar", "≤ 5", "fC", "4.918e-16 E", "–", "1.443e-17 E", "–"
-   "codestep_settle", "≤ 12", "periods", "5 E", "–", "7 E", "–"
+   "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.612 E", "4.764 E", "4.633 E", "5.786 E"
 
 .. figures end
 
@@ -219,50 +248,30 @@ best figure and the recorded attempts in runs/.
    * - Row
      - Best figure and attempts
    * - function
-     - met at tt (5.61 dB, E) and ff_cold (5.79 dB, E); missed at ss_hot (4.74 dB, E) and ss_cold (4.62 dB, E) against 5 to 7 dB; runs/08 met it at every corner (5.56 to 5.84 dB, E) with a faster gating pull-up that took 98 mW at tt against the 90 mW row; the slow-corner switch pulse is shortened by the gating NOR's series pull-up; 4 recorded attempts (runs/01, runs/04, runs/08, runs/09)
+     - met at tt (5.61 dB, E) and ff_cold (5.79 dB, E); missed at ss_hot (4.76 dB, E) and ss_cold (4.63 dB, E) against 5 to 7 dB; runs/08 met it at every corner (5.56 to 5.84 dB, E) with a faster gating pull-up that took 98 mW at tt against the 90 mW row; the slow-corner switch pulse is shortened by the gating NOR's series pull-up; 4 recorded attempts (runs/01, runs/04, runs/08, runs/09)
    * - efficiency_full
-     - met at tt (21.78%, E) and ff_cold (22.32%, E); missed at ss_hot (14.36%, E) and ss_cold (14.72%, E) against 20%; best at ss_hot 21.35% (runs/08, E), which misses supply_power_full at tt (101.8 mW); best meeting every other row 15.46% (runs/07, E); 6 recorded attempts (runs/01, runs/03, runs/04, runs/05, runs/08, runs/09)
+     - met at tt (21.77%, E) and ff_cold (22.33%, E); missed at ss_hot (14.40%, E) and ss_cold (14.69%, E) against 20%; best at ss_hot 21.35% (runs/08, E), which misses supply_power_full at tt (101.8 mW); best meeting every other row 15.46% (runs/07, E); 6 recorded attempts (runs/01, runs/03, runs/04, runs/05, runs/08, runs/09)
    * - rx_peak
      - best 42.3%, a bound at the 49 ohm end of the sweep (runs/05, half switches, schematic); revision 2 as built gives 54.8%, a bound, because rx,opt lies near 108 ohm, outside (0, RL/2); the half-circuit finds no design with the peak within 30% of rx,opt and 20% at ss_hot; 3 recorded attempts (runs/04, runs/05, runs/07)
    * - step_linear
-     - missed at every corner against 5.8 to 6.2 dB: tt 5.61, ss_hot 4.74, ss_cold 4.62, ff_cold 5.79 dB (E); best 5.80 dB at tt and 5.84 dB at ff_cold with the faster gating pull-up of runs/08 (E), which misses the 90 mW row; 3 recorded attempts (revision 2 as built, runs/08, runs/09)
-   * - dnl
-     - the real-number model and the amam bench are not built yet
+     - missed at every corner against 5.8 to 6.2 dB: tt 5.61, ss_hot 4.76, ss_cold 4.63, ff_cold 5.79 dB (E); best 5.80 dB at tt and 5.84 dB at ff_cold with the faster gating pull-up of runs/08 (E), which misses the 90 mW row; 3 recorded attempts (revision 2 as built, runs/08, runs/09)
    * - inl
-     - the real-number model and the amam bench are not built yet
-   * - model_agreement
-     - the real-number model and the agree bench are not built yet
-   * - decoder_bench
-     - the decoder and its self-checking bench are not built yet
-   * - decoder_reset
-     - the decoder and its reset test are not built yet
-   * - flow_routing
-     - the decoder has not been through the OpenROAD flow yet
-   * - flow_setup_slow
-     - the decoder has not been through the OpenROAD flow yet
-   * - flow_hold_slow
-     - the decoder has not been through the OpenROAD flow yet
-   * - flow_setup_fast
-     - the decoder has not been through the OpenROAD flow yet
-   * - flow_hold_fast
-     - the decoder has not been through the OpenROAD flow yet
+     - met at tt (0.69 to 0.88 LSB, M) and ff_cold (0.41 to 0.44 LSB, M); missed at ss_hot (1.34 to 1.95 LSB, M) and ss_cold (1.89 to 2.59 LSB, M) against 1 LSB, worst at codes 18 and 19; the model, within 0.43 dB of the transistors at codes 8, 16 and 32 at ss_hot (agree), carries the same compression that step_linear misses (4.74 and 4.62 dB from code 16 to 32 at the slow corners, E); 0 recorded attempts at this row, and 3 at step_linear (revision 2 as built, runs/08, runs/09), whose faster gating pull-up is the lever for both
    * - cell_dead_time_rise
-     - met in every sample that gives a figure: tt 6.1 to 12.9 ps, ss_hot 6.0 to 16.0 ps, ss_cold 5.0 to 18.3 ps, ff_cold 6.0 to 10.3 ps (E); ss_cold sample 3 gives no figure, because its PMOS gate does not fall to 10% of vdd within the pulse; 2 recorded attempts (runs/08, runs/09)
+     - met in every sample that gives a figure: tt 6.1 to 13.0 ps, ss_hot 6.5 to 15.9 ps, ss_cold 5.5 to 15.0 ps, ff_cold 6.0 to 10.3 ps (E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_dead_time_fall
-     - met at tt (6.2 to 9.2 ps) and ff_cold (4.5 to 5.8 ps) (E); missed at ss_hot (11.6 to 23.8 ps, samples 2 and 3 over) and ss_cold (8.0 to 27.8 ps, sample 2 over, sample 3 no figure) against 0 to 20 ps; the nominal corners lie within 4.5 to 12.9 ps, and mismatch spreads the slow corners by about 10 ps; 2 recorded attempts (runs/08, runs/09)
+     - met at tt (6.2 to 9.2 ps), ff_cold (4.5 to 5.8 ps) and in ss_cold samples 1, 4 and 5 (8.4 to 19.0 ps) (E); missed at ss_hot (12.1 to 23.5 ps) against 0 to 20 ps; ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; the nominal corners lie within 4.5 to 12.9 ps, and mismatch spreads the slow corners by about 10 ps; 2 recorded attempts (runs/08, runs/09)
    * - cell_phase_width
-     - met in every sample that gives a figure (0.461 to 0.549 T, E); ss_cold sample 3 gives no figure (its PMOS gate does not reach 10% of vdd); 2 recorded attempts (runs/08, runs/09)
+     - met in every sample that gives a figure (0.465 to 0.549 T, E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_line_swing
-     - met in every sample that gives a figure (at least 0.944 of vdd, E); ss_cold sample 3 gives no figure (its PMOS gate does not reach 10% of vdd); 2 recorded attempts (runs/08, runs/09)
+     - met in every sample that gives a figure (at least 0.944 of vdd, E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_crowbar
-     - met in every sample that gives a figure (at most 0.04 fC, E); ss_cold sample 3 gives no figure (its PMOS gate does not reach 10% of vdd); 2 recorded attempts (runs/08, runs/09)
+     - met in every sample that gives a figure (at most 0.04 fC, E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_gate_edge
-     - met at tt (at most 64.4 ps), ss_hot (82.8 ps) and ff_cold (54.3 ps) (E); at ss_cold 101.3 ps in sample 2 against 100 ps, and sample 3 gives no figure (its PMOS gate does not reach 10% of vdd); 2 recorded attempts (runs/08, runs/09)
+     - met in every sample that gives a figure: at most 64.3 ps at tt, 82.5 ps at ss_hot, 76.1 ps at ss_cold and 54.3 ps at ff_cold (E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period (sample 2 gave 101.3 ps in the run before device bypass); 2 recorded attempts (runs/08, runs/09)
    * - cell_walk_pulse
-     - met at tt (0.400 T, E) and ff_cold (0.410 T, E); missed at ss_hot (0.203 T, E) and ss_cold (0, a runt, E) against 0.4 T; the walk's crowbar charge is met at every corner (at most 1.6 fC); the plate's time above half supply also reads the loaded switch's drop, which is largest at the slow corners; 0 recorded attempts
+     - missed at tt (0.3996 T with device bypass, scratch `signoff sim` run; 0.400 T without, E), ss_hot (0.203 T, E) and ss_cold (0, a runt, E); met at ff_cold (0.410 T, E); against 0.4 T; the walk's crowbar charge is met at every corner; the plate's time above half supply also reads the loaded switch's drop, which is largest at the slow corners, and at tt the steady pulse sits at the limit; 0 recorded attempts
    * - codestep_pulse
-     - missed at tt (0.346 T, E) and ss_cold (0.149 T, E) against 0.4 T; the plates of steadily enabled cells also spend less than 0.4 T above half supply, because the loaded switch drops part of the supply while it carries the tank current, so this measure reads the switch's drop as well as any runt; crowbar charge and settling are met (0.5 fC, 5 and 7 periods); 0 recorded attempts
-   * - cell_skew_reversed
-     - with the fault the cell bench gives falling dead times of -48 to -53 ps at tt and -46 to -60 ps at ss_hot (the NMOS turns on before the PMOS is off), against 6.2 to 9.2 ps at tt without it; the row it fails is still missed at ss_hot and ss_cold without the fault, so the fault stage cannot credit the catch; 2 recorded attempts at that row (runs/08, runs/09)
+     - missed at tt (0.346 T, E) and ss_cold (0.148 T, E) against 0.4 T; the plates of steadily enabled cells also spend less than 0.4 T above half supply, because the loaded switch drops part of the supply while it carries the tank current, so this measure reads the switch's drop as well as any runt; crowbar charge and settling are met (below 1e-7 fC, 5 and 7 periods); 0 recorded attempts
 
 .. pending end

@@ -246,9 +246,12 @@ Whole run over the CI time
    moved by 1.6% between the last two 4-period windows, so top and rxsweep keep 30 periods. The cell, code-step, walk and
    start-up benches keep their step limits, because dead times are read to tenths of a picosecond, and take
    bypass alone: it moved the cell's dead times at tt by at most 0.1 ps and the start-up time by 0.4 ns, for
-   13% and 42% less CPU time. The enable walk toggles once a period in place of every two periods (54 periods
-   in place of 94). With bypass its shortest plate pulse at tt reads 0.3996 to 0.3999 T against 0.400 T
-   without, because that figure is the steady pulse of a loaded switch, which sits at the 0.4 T limit.
+   13% and 42% less CPU time. With bypass the walk's shortest plate pulse at tt reads 0.3996 T against
+   0.400 T without, because that figure is the steady pulse of a loaded switch, which sits at the 0.4 T limit.
+   A walk that toggled the enable once a period in place of every two (54 periods in place of 94) gave
+   0.372 T at ff_cold against 0.410 T (whole sign-off run), with each enabled period both the first and the
+   last of its run. No code sequence of the decoder holds an enable for a single LO period, so the walk keeps
+   two periods between toggles.
 
 Layout of array_side
 --------------------
@@ -345,3 +348,40 @@ Width-control loop too slow to settle (runs/03-phase-width-loop.md)
    Along the way, a two-inverter delay in the loop swallowed the pulse (the loop took about 150 ps), a pump of
    about 20 uA was swamped by charge shared from its switch nodes (0.22 T at ss_hot), and the foot device had
    to grow to 64 um before ss_hot reached 0.34 T.
+
+Model and logic
+---------------
+
+Model read a carriage return as a letter
+   The model's parameter reader took the carriage return at the end of a line as part of the next name, so
+   r_on_p was read as an unknown name. Blanks now include tab, line feed and carriage return, and a garbled
+   line is fatal.
+
+AM-AM judged at typical parameters
+   The first amam bench measured each unit capacitor at the corner and took every other model parameter at
+   its typical design value. It gave INL of 0.42 LSB at ss_hot, where the transistors step by only 4.74 dB from
+   code 16 to 32 (about 2.5 LSB at code 16), so a met row would have said nothing about the slow corners. The
+   bench now makes agree's block runs at its own corner and sample, and only the capacitances come from its
+   charge run. One run then takes 118 to 137 CPU seconds at tt in place of about 20.
+
+Sample header already carries the mismatch
+   agree switches the kit's mismatch on in its own capacitor run by rewriting MC_MM_SWITCH. In a mismatch
+   sample of the amam bench the header has it on already, and the block runs stopped there. A header with
+   the switch on is now kept as it is, with its fixed seed still required.
+
+Planted capacitor too small to catch
+   A unit capacitor drawn two units wide raised the step into code 17 by only 0.58 LSB of DNL, because the
+   switch's series resistance limits the larger unit's charge. The planted fault draws it three units wide
+   (about 197 fF against 67.7 fF), which gives 1.8 to 2.1 LSB at every corner and sample (fault stage of the
+   whole sign-off run).
+
+Model beyond Debian's Icarus
+   Debian's Icarus 12 stops at the model's break statements. The machine's Icarus 13 compiles it, so
+   .ci/run requires version 13 or newer.
+
+Cell fault that the fault stage could not credit
+   The reversed-skew fault was aimed at the falling dead time, which is still missed at ss_hot and ss_cold
+   without it, so signoff could not count the catch, and the fault stage spent 20 cell-bench runs on it. The
+   crowbar current of the 64 reversed cells takes the supply power at tt from 88.5 to 101.7 mW (top bench,
+   array extracted, fault stage of the whole sign-off run), so the fault is now aimed at supply_power_full,
+   one whole-circuit run at tt.

@@ -23,47 +23,48 @@ switched-capacitor power amplifiers" (Sections 2 and 3).
 ```
 
 <!-- results begin -->
+
 ## Results
 
-Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. E marks a figure simulated with array_side extracted from its layout in the same run (the other blocks are schematics), S one simulated on schematics alone. A blank cell is a run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range the spread over mismatch samples or periods.
+Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. E marks a figure simulated with array_side extracted from its layout in the same run (the other blocks are schematics), S one simulated on schematics alone, M a figure of the real-number model (M/E: the model against the transistors with the array extracted), RTL one of the decoder's Icarus bench and flow one of the OpenROAD flow. A blank cell is a run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range the spread over mismatch samples or periods.
 
-`signoff run signoff/coilpa.toml`, verdict unknown:
+`signoff run signoff/coilpa.toml`, verdict OPEN:
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_typical | ≥ 5 and ≤ 7 | dB | 5.611 E | – | – | – |
-| function | ≥ 5 and ≤ 7 | dB | 5.611 E | 4.741 E | 4.624 E | 5.785 E |
-| pout_full | ≥ 8 | dBm | 12.85 E | 9.344 E | 9.015 E | 13.95 E |
-| hd3_full | ≤ -25 | dBc | -53.34 E | -40.94 E | -36.86 E | -35.66 E |
-| efficiency_full | ≥ 20 | % | 21.78 E | 14.36 E | 14.72 E | 22.32 E |
-| supply_power_full | ≤ 90 | mW | 88.45 E | – | – | – |
+| function_typical | ≥ 5 and ≤ 7 | dB | 5.612 E | – | – | – |
+| function | ≥ 5 and ≤ 7 | dB | 5.612 E | 4.764 E | 4.633 E | 5.786 E |
+| pout_full | ≥ 8 | dBm | 12.84 E | 9.361 E | 9 E | 13.95 E |
+| hd3_full | ≤ -25 | dBc | -53.34 E | -40.83 E | -36.6 E | -36 E |
+| efficiency_full | ≥ 20 | % | 21.77 E | 14.4 E | 14.69 E | 22.33 E |
+| supply_power_full | ≤ 90 | mW | 88.43 E | – | – | – |
 | rx_peak | ≤ 30 | % | 54.79 E | – | – | – |
-| dnl | ≤ 0.5 | LSB |  |  |  |  |
-| inl | ≤ 1 | LSB |  |  |  |  |
-| model_agreement | ≤ 0.5 | dB |  |  |  |  |
-| startup | ≤ 1000 | ns | 153 E | 183.3 E | 187 E | 131.2 E |
-| decoder_bench | ≤ 0 | codes |  | – | – | – |
-| decoder_reset | ≤ 0 | outputs |  | – | – | – |
-| flow_routing | ≤ 0 | violations |  | – | – | – |
-| flow_setup_slow | ≥ 0 | ns |  | – | – | – |
-| flow_hold_slow | ≥ 0 | ns |  | – | – | – |
-| flow_setup_fast | ≥ 0 | ns |  | – | – | – |
-| flow_hold_fast | ≥ 0 | ns |  | – | – | – |
-| pout_stretch (stretch) | ≥ 10 | dBm | 12.85 E | 9.344 E | 9.015 E | 13.95 E |
-| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.53 E | 7.82 E | 8.164 E | 10.7 E |
+| dnl | ≤ 0.5 | LSB | 0.1016 to 0.1304 M | 0.2009 to 0.2985 M | 0.2857 to 0.3803 M | 0.05655 to 0.06026 M |
+| inl | ≤ 1 | LSB | 0.6905 to 0.8847 M | 1.345 to 1.947 M | 1.895 to 2.587 M | 0.4055 to 0.4401 M |
+| model_agreement | ≤ 0.5 | dB | 0.02936 M/E | 0.4309 M/E | 0.2068 M/E | 0.0495 M/E |
+| startup | ≤ 1000 | ns | 152.6 E | 183.3 E | 187 E | 131.2 E |
+| decoder_bench | ≤ 0 | codes | 0 RTL | – | – | – |
+| decoder_reset | ≤ 0 | outputs | 0 RTL | – | – | – |
+| flow_routing | ≤ 0 | violations | 0 flow | – | – | – |
+| flow_setup_slow | ≥ 0 | ns | 47.49 flow | – | – | – |
+| flow_hold_slow | ≥ 0 | ns | 0.2849 flow | – | – | – |
+| flow_setup_fast | ≥ 0 | ns | 49.04 flow | – | – | – |
+| flow_hold_fast | ≥ 0 | ns | 0.1548 flow | – | – | – |
+| pout_stretch (stretch) | ≥ 10 | dBm | 12.84 E | 9.361 E | 9 E | 13.95 E |
+| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.52 E | 7.808 E | 8.126 E | 10.7 E |
+| cell_walk_pulse | ≥ 0.4 | T | 0.3999 E | 0.1998 E | 0 E | 0.3718 E |
+| cell_walk_crowbar | ≤ 5 | fC | 4.097e-08 E | 5.553e-08 E | 3.797e-08 E | 2.002e-08 E |
+| codestep_pulse | ≥ 0.4 | T | 0.3461 E | – | 0.1482 E | – |
+| codestep_crowbar | ≤ 5 | fC | 4.435e-08 E | – | 1.697e-08 E | – |
+| codestep_settle | ≤ 12 | periods | 5 E | – | 7 E | – |
 | cell_dead_time_rise | ≥ 0 and ≤ 20 | ps |  |  |  |  |
 | cell_dead_time_fall | ≥ 0 and ≤ 20 | ps |  |  |  |  |
 | cell_phase_width | ≥ 0.42 and ≤ 0.56 | T |  |  |  |  |
 | cell_line_swing | ≥ 0.9 | vdd |  |  |  |  |
 | cell_crowbar | ≤ 5 | fC |  |  |  |  |
 | cell_gate_edge | ≤ 100 | ps |  |  |  |  |
-| cell_walk_pulse | ≥ 0.4 | T | 0.4 E | 0.2027 E | 0 E | 0.4103 E |
-| cell_walk_crowbar | ≤ 5 | fC | 9.839e-16 E | 5.764e-16 E | 7.419e-18 E | 1.578e-15 E |
 | unit_cap_mismatch (stretch) | ≤ 1 | % | 0.07334 to 0.09625 S | – | – | – |
-| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.611 E | 4.741 E | 4.624 E | 5.785 E |
-| codestep_pulse | ≥ 0.4 | T | 0.3462 E | – | 0.1486 E | – |
-| codestep_crowbar | ≤ 5 | fC | 4.918e-16 E | – | 1.443e-17 E | – |
-| codestep_settle | ≤ 12 | periods | 5 E | – | 7 E | – |
+| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.612 E | 4.764 E | 4.633 E | 5.786 E |
 
 `signoff run signoff/array_side.toml`, verdict PASS:
 
@@ -75,39 +76,55 @@ CPU seconds of each bench in the coilpa run, summed over its mismatch samples (t
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| cell | 1569 | 1068 | 1014 | 986 |
-| cellwalk | 988 | 1000 | 996 | 1014 |
-| codestep | 484 |  | 479 |  |
-| rxsweep | 2749 |  |  |  |
-| startup | 266 | 264 | 257 | 376 |
-| top | 950 | 934 | 937 | 983 |
+| agree | 353 | 340 | 337 | 396 |
+| amam | 577 | 555 | 686 | 841 |
+| cell | 1197 | 1215 | 1252 | 1360 |
+| cellwalk | 623 | 594 | 600 | 598 |
+| codestep | 490 |  | 470 |  |
+| decoder | 0 |  |  |  |
+| flow | 185 |  |  |  |
+| rxsweep | 1249 |  |  |  |
+| startup | 305 | 277 | 285 | 348 |
+| top | 560 | 523 | 534 | 619 |
+
 <!-- results end -->
-The coilpa run above is a whole `signoff run signoff/coilpa.toml` made outside CI on this revision's circuits
-(rx = 32 ohm), stopped in its fault stage once the planted cell fault had run at tt and ss_hot, so its verdict
-is not recorded. The array_side run is a whole `signoff run signoff/array_side.toml`, verdict PASS. Every figure
-of the coilpa run is simulated with array_side extracted from its layout in the same run (E); the other blocks
-are schematics with junction areas and the floorplan's wire estimates. The cell rows are blank above because two
-of their twenty runs gave no figure: ss_cold sample 3, whose PMOS gate does not reach 10% of vdd, and ff_cold
-sample 1, whose operating point failed (the bench now sets a 10 Gohm gmin, with which that sample gives rising
-and falling dead times of 6.0 and 5.2 ps in a scratch rerun of the same deck). Over the runs that gave figures:
+The coilpa run above is a whole `signoff run signoff/coilpa.toml` (verdict OPEN, 59 minutes of wall time on 8 cores
+shared with other runs) made outside CI on this revision, with one difference: its enable walk (cellwalk) toggled the enable once a period, where the bench as committed toggles it
+every two periods (see the design notes), so the cell_walk rows above are from that walk. The array_side run is a
+whole `signoff run signoff/array_side.toml`, verdict PASS. Every transistor figure of the coilpa run is simulated
+with array_side extracted from its layout in the same run (E); the other blocks are schematics with junction areas
+and the floorplan's wire estimates. The model's figures (M) use parameters from block runs of the same run at the
+same corner, and for amam at the same mismatch sample. The cell rows are blank above because two of their twenty
+runs gave no figure: ss_cold samples 2 and 3, where a switch-gate edge does not pass both 10% and 90% of vdd within
+its period. Over the runs that gave figures:
 
 | Cell row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| cell_dead_time_rise, ps | 6.1 to 12.9 E | 6.0 to 16.0 E | 5.0 to 18.3 E | 7.7 to 10.3 E |
-| cell_dead_time_fall, ps | 6.2 to 9.2 E | 11.6 to 23.8 E | 8.0 to 27.8 E | 4.5 to 5.8 E |
-| cell_phase_width, T | 0.471 to 0.486 E | 0.461 to 0.513 E | 0.505 to 0.549 E | 0.470 to 0.477 E |
-| cell_line_swing, of vdd | 1.014 E | 0.946 E | 0.944 E | 1.032 E |
-| cell_crowbar, fC | 0.04 E | 0.03 E | 0.001 E | 0.03 E |
-| cell_gate_edge, ps | 64.4 E | 82.8 E | 101.3 E | 54.3 E |
+| cell_dead_time_rise, ps | 6.1 to 13.0 E | 6.5 to 15.9 E | 5.5 to 15.0 E | 6.0 to 10.3 E |
+| cell_dead_time_fall, ps | 6.2 to 9.2 E | 12.1 to 23.5 E | 8.4 to 19.0 E | 4.5 to 5.8 E |
+| cell_phase_width, T | 0.472 to 0.486 E | 0.465 to 0.513 E | 0.521 to 0.549 E | 0.470 to 0.477 E |
+| cell_line_swing, of vdd | 1.014 E | 0.947 E | 0.944 E | 1.031 E |
+| cell_crowbar, fC | 0.04 E | 0.04 E | 0.001 E | 0.03 E |
+| cell_gate_edge, ps | 64.3 E | 82.5 E | 76.1 E | 54.3 E |
 
-With the planted fault (tests/faults/cell_skew_reversed.patch) the same bench gave falling dead times of -48 to
--53 ps at tt and -46 to -60 ps at ss_hot.
+The model agrees with the transistors within 0.03 dB at tt and 0.43 dB at worst (ss_hot, code 32), and its
+AM-AM meets the DNL row at every corner (at most 0.38 LSB). Its INL, 1.3 to 2.6 LSB at the slow corners, shows the
+same compression as step_linear: the switch pulse there is shortened by the gating NOR's series pull-up
+(0.35 T at ss_cold against 0.40 T at tt: nominal devices, scratch cell-bench runs with the array extracted,
+runs/08-gating-pull-up.md). A faster pull-up meets efficiency_full and function at every corner but takes 98 to
+102 mW at tt against the 90 mW row (top bench, array extracted, runs/08-gating-pull-up.md); the points between
+(scratch cell-bench runs, extracted, runs/09-gating-trade.md) cost 3 to 12 mW at tt.
 
-The slow corners lose output, efficiency and code step to a switch pulse that the gating NOR's series pull-up
-shortens (0.35 T at ss_cold against 0.40 T at tt: nominal devices, scratch cell-bench runs with the array
-extracted, runs/08-gating-pull-up.md). A faster pull-up meets efficiency_full and function at every corner but
-takes 98 to 102 mW at tt against the 90 mW row (top bench, array extracted, runs/08-gating-pull-up.md); the
-points between (scratch cell-bench runs, extracted, runs/09-gating-trade.md) cost 3 to 12 mW at tt.
+The decoder meets its bench (410 checks, no failure) and its reset test (no unknown output), and routes in the
+stock OpenROAD flow with no violation, 195 cells on a 3,416 um² core, with setup slack of 47.5 and 49.0 ns and
+hold slack of 0.28 and 0.15 ns at the slow and fast libraries (flow bench of the run above).
+
+| Planted fault | Patch | Caught by |
+|---|---|---|
+| reversed break-before-make skew in cell_gating | tests/faults/cell_skew_reversed.patch | supply_power_full at tt (101.66 mW against 90 mW, fault stage of the run above); the cell bench gave falling dead times of -48 to -60 ps with it in earlier scratch runs |
+| one unit capacitor drawn three units wide in array_side | tests/faults/unit_cap_wrong_size.patch | dnl (amam): 1.84 to 2.07 LSB against 0.5 LSB at every corner and sample, fault stage of the run above |
+| off-by-one in the decoder's thermometer compare | tests/faults/decoder_off_by_one.patch | decoder_bench: 412 failures, fault stage of the run above |
+| open bottom plate in the array's layout | tests/faults/layout_open_plate.patch | lvs of array_side, fault stage of the array_side run |
 
 ## Design values
 
@@ -143,7 +160,7 @@ maximum step (4 ps in top and rxsweep, whose figures moved by under 0.1% against
 | codestep | command (benches/codestep.sp) | the whole circuit stepping from code 16 to 32 and from 32 to 0 through the enable registers, 100 ps enable edges at an arbitrary LO phase, 45 periods | shortest_pulse_t, crowbar_fc, settle_up_periods |
 | startup | deck, post script | LO buffer and phase generator with their lines loaded by gating cells, from a 200 ns supply ramp, 1.2 us | startup_ns, phase widths and levels, lo_path_mw |
 | cell | command (benches/cell.sp) | both sides at full code with every gating cell, 20 periods, last 4 measured, 5 mismatch samples a corner | dead_rise_ps, dead_fall_ps, phase_width_t, line_swing, crowbar_fc, gate_edge_ps |
-| cellwalk | command (benches/cellwalk.sp) | the enable of one cell toggled 41 times, once a period, its edge 10 ps later each time | shortest_pulse_t, crowbar_fc |
+| cellwalk | command (benches/cellwalk.sp) | the enable of one cell toggled 41 times, every two LO periods, its edge 10 ps later each time | shortest_pulse_t, crowbar_fc |
 | capmatch | deck | one side's 32 unit capacitors with the kit's mismatch, 5 samples | cap_sigma_pct |
 | agree | command | block runs of the arrays, the gating and the LO path at the corner for the model's parameters (large-signal on-resistance at the peak current, unit and parasitic capacitances, plate pulse width, driver, gating and LO currents, capacitor mismatch), the model at codes 8, 16 and 32, then the whole circuit at those codes in one transient | error_db, each code's pout from the model and the transistors |
 | amam | command | both arrays with the sample's mismatch, each unit's charge into its top node, then the model over all 33 codes, 5 samples a corner | dnl_lsb, inl_lsb against the endpoint line, on amplitude |
