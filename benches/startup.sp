@@ -38,13 +38,13 @@ ren_b en_b 0 1k
 xgate_a ph_a ph_a_n en_a gp_a gn_a vdd 0 cell_gating
 xgate_b ph_b ph_b_n en_b gp_b gn_b vdd 0 cell_gating
 xidle_clock_a vdd ph_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
-xidle_nor_a 0 ph_a_n 0 vdd sky130_fd_pr__pfet_01v8 w=124 l=0.15 ad=35.96 as=35.96 pd=248.58 ps=248.58
+xidle_nor_a 0 ph_a_n 0 vdd sky130_fd_pr__pfet_01v8 w=136.4 l=0.15 ad=39.556 as=39.556 pd=273.38 ps=273.38
 xidle_n_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=87.73 l=0.15 ad=25.4417 as=25.4417 pd=176.04 ps=176.04
-xidle_nlong_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=29.76 l=0.3 ad=8.6304 as=8.6304 pd=60.1 ps=60.1
+xidle_nlong_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=34.1 l=0.3 ad=9.889 as=9.889 pd=68.78 ps=68.78
 xidle_clock_b vdd ph_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
-xidle_nor_b 0 ph_b_n 0 vdd sky130_fd_pr__pfet_01v8 w=124 l=0.15 ad=35.96 as=35.96 pd=248.58 ps=248.58
+xidle_nor_b 0 ph_b_n 0 vdd sky130_fd_pr__pfet_01v8 w=136.4 l=0.15 ad=39.556 as=39.556 pd=273.38 ps=273.38
 xidle_n_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=87.73 l=0.15 ad=25.4417 as=25.4417 pd=176.04 ps=176.04
-xidle_nlong_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=29.76 l=0.3 ad=8.6304 as=8.6304 pd=60.1 ps=60.1
+xidle_nlong_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=34.1 l=0.3 ad=9.889 as=9.889 pd=68.78 ps=68.78
 
 .control
 set wr_singlescale

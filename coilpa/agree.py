@@ -445,7 +445,7 @@ def switch_current(lines, path, cell, kind):
     ngspice gives a finger's [id] in the direction that the device conducts, whichever of its terminals the
     netlist calls the drain, so the fingers of an extracted switch are added as magnitudes.
     """
-    names = [f"@m.{path}{name}.m{model}[id]" for name, model, _ in probed.fingers(lines, cell, kind)]
+    names = [f"@m.{path}{name}.m{model}[id]" for name, model in probed.fingers(lines, cell, kind)]
     return names, " + ".join(f"abs({name})" for name in names)
 
 

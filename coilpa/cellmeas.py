@@ -2,9 +2,9 @@
 
 The testbench writes cell.txt into its run folder, a wrdata table with the columns time,
 ph (vdd_cell minus the ph_n line at the cell, so high during the cell's pulse), gp and gn
-(PMOS and NMOS switch gates), vdd_cell (supply at the cell), i_pmos (PMOS switch current
-from vdd into the plate) and i_nmos (NMOS switch current from the plate to vss). The
-analysis time comes from the run's own log, run.log.
+(PMOS and NMOS switch gates), vdd_cell (supply at the cell), and i_pmos and i_nmos
+(magnitudes of the PMOS and NMOS switch currents). The analysis time comes from the run's
+own log, run.log.
 
 Every level is taken at half of vdd_cell at the same instant. Each measured period
 runs from a quarter period before one rise of ph to a quarter period before the next, so

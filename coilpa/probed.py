@@ -3,7 +3,9 @@
 A command bench: python3 -m coilpa.probed DECK POST_MODULE. The deck names the array's switches and nets as in
 the schematic, for example @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] and v(xarray_p.xcell0.gp).
 Where array_side is extracted, its netlist is flat and its devices are renumbered and split into fingers, so
-each switch becomes the signed sum of the fingers on the cell's plate, and each inner net takes its flat name.
+each switch becomes the sum of the magnitudes of the fingers on the cell's plate, and each inner net takes its
+flat name. ngspice gives a finger's [id] in the direction that it conducts, whichever terminal the netlist calls
+its drain, so fingers drawn the other way round would cancel in a signed sum.
 """
 
 import os
@@ -61,11 +63,7 @@ def subcircuit(lines, name):
 
 
 def fingers(lines, cell, kind):
-    """(device name, model, sign) of every finger of one cell's switch in array_side.
-
-    The sign makes the sum positive for current from vdd into the plate (PMOS) or from the plate to vss (NMOS),
-    which is ngspice's drain current where the drain is the plate.
-    """
+    """(device name, model) of every finger of one cell's switch in array_side."""
     array = subcircuit(lines, "array_side")
     if array is None:
         raise BadInput("the netlist has no subcircuit array_side")
@@ -82,22 +80,17 @@ def fingers(lines, cell, kind):
         model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), "")
         if kind not in model or "cap" in model:
             continue
-        drain, source = words[1].lower(), words[3].lower()
-        if plate in (drain, source):
-            found.append((prefix + words[0].lower(), model, 1 if drain == plate else -1))
+        if plate in (words[1].lower(), words[3].lower()):
+            found.append((prefix + words[0].lower(), model))
     if not found:
         raise BadInput(f"no {kind} switch on the plate of cell {cell} in array_side")
     return found
 
 
-def signed_sum(terms):
-    """An ngspice expression of the sum of (name, sign) terms, as one plain name where it is one positive term."""
-    if len(terms) == 1 and terms[0][1] > 0:
-        return terms[0][0]
-    text = "0" if terms[0][1] < 0 else ""
-    for index, (name, sign) in enumerate(terms):
-        text += f" {'+' if sign > 0 else '-'} {name}" if text else name
-    return f"({text})"
+def magnitude_sum(names):
+    """An ngspice expression of the sum of the magnitudes of the named currents."""
+    terms = [f"abs({name})" for name in names]
+    return terms[0] if len(terms) == 1 else "(" + " + ".join(terms) + ")"
 
 
 def expand(deck, lines):
@@ -107,15 +100,15 @@ def expand(deck, lines):
 
     def names(match):
         path, cell, device = match.group(1).lower(), int(match.group(2)), match.group(3).lower()
-        return [(f"@m.{path}{name}.m{model}[id]", sign) for name, model, sign in fingers(lines, cell, KIND[device])]
+        return [f"@m.{path}{name}.m{model}[id]" for name, model in fingers(lines, cell, KIND[device])]
 
     output = []
     for line in deck.splitlines():
         stripped = line.strip().lower()
         if stripped.startswith("save"):
-            line = SWITCH.sub(lambda match: " ".join(name for name, _ in names(match)), line)
+            line = SWITCH.sub(lambda match: " ".join(names(match)), line)
         elif SWITCH.search(line):
-            line = SWITCH.sub(lambda match: signed_sum(names(match)), line)
+            line = SWITCH.sub(lambda match: magnitude_sum(names(match)), line)
         if flat:
             line = NET.sub(lambda match: f"v({match.group(1)}xcell{match.group(2)}_{match.group(3)})", line)
         output.append(line)

@@ -38,7 +38,7 @@ def rows(files):
             if "max" in row:
                 bound.append(f"≤ {row['max']:g}")
             found.append((row["name"], " and ".join(bound), row.get("unit", ""), row.get("stretch", False),
-                          row.get("corners", corners)))
+                          row.get("corners", corners), row["figure"]))
     return found
 
 
@@ -75,6 +75,19 @@ def cell(entries, extracted, source=None):
                                       for _, netlist in entries}))
     text = f"{numbers[0]:.4g}" if min(numbers) == max(numbers) else f"{min(numbers):.4g} to {max(numbers):.4g}"
     return f"{text} {marks}"
+
+
+def row_cells(name, corners, found, extracted, missing=lambda corner: ""):
+    """One cell a corner: a dash where the row names no such corner, else the figures or what missing gives."""
+    cells = []
+    for corner in CORNERS:
+        if corner not in corners:
+            cells.append("–")
+        elif corner in found.get(name, {}):
+            cells.append(cell(found[name][corner], extracted, SOURCE.get(name)))
+        else:
+            cells.append(missing(corner))
+    return cells
 
 
 def cpu_seconds(folder):
@@ -117,15 +130,8 @@ def table(build):
                   "|---|---|---|" + "---|" * len(CORNERS)]
         found = values(folder)
         extracted = drawn(files)
-        for name, bound, unit, stretch, corners in rows(files):
-            cells = []
-            for corner in CORNERS:
-                if corner not in corners:
-                    cells.append("–")
-                elif corner in found.get(name, {}):
-                    cells.append(cell(found[name][corner], extracted, SOURCE.get(name)))
-                else:
-                    cells.append("")
+        for name, bound, unit, stretch, corners, figure in rows(files):
+            cells = row_cells(name, corners, found, extracted)
             label = f"{name} (stretch)" if stretch else name
             lines.append(f"| {label} | {bound} | {unit} | " + " | ".join(cells) + " |")
         lines.append("")
@@ -144,15 +150,9 @@ def sheet_table(build):
     extracted = drawn(files)
     lines = [".. csv-table:: Figures of the whole sign-off run (written by ``python3 -m coilpa.results``)",
              "   :header: Row, Limit, Unit, " + ", ".join(CORNERS), ""]
-    for name, bound, unit, stretch, corners in rows(files):
-        cells = []
-        for corner in CORNERS:
-            if corner not in corners:
-                cells.append("–")
-            elif corner in found.get(name, {}):
-                cells.append(cell(found[name][corner], extracted, SOURCE.get(name)))
-            else:
-                cells.append("open")
+    for name, bound, unit, stretch, corners, figure in rows(files):
+        cells = row_cells(name, corners, found, extracted,
+                          lambda corner: partial(build / "coilpa", figure, corner, extracted))
         label = f"{name} (stretch)" if stretch else name
         lines.append("   " + ", ".join(f'"{text}"' for text in [label, bound, unit] + cells))
     return "\n".join(lines)
@@ -168,6 +168,25 @@ def pending_table(path):
         key, text = line.split(None, 1)
         lines += [f"   * - {key.split(':')[-1]}", f"     - {text.strip()}"]
     return "\n".join(lines)
+
+
+def partial(folder, figure, corner, extracted):
+    """The spread of a figure over the runs of a corner that printed it, where some runs gave none."""
+    bench, name = figure.split(".", 1)
+    runs = [run for run in sorted((folder / "spec" / bench).glob(f"{corner}*")) if run.is_dir()]
+    numbers = []
+    for run in runs:
+        for log in ("post.log", "command.log"):
+            if (run / log).is_file():
+                printed = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", (run / log).read_text(errors="replace"), re.M)
+                if printed:
+                    numbers.append(float(printed[-1]))
+                    break
+    if not numbers:
+        return "open"
+    mark = "E" if extracted else "S"
+    text = f"{numbers[0]:.4g}" if min(numbers) == max(numbers) else f"{min(numbers):.4g} to {max(numbers):.4g}"
+    return f"{text} {mark}, {len(numbers)} of {len(runs)} runs"
 
 
 def replace_between(path, begin, end, body):

@@ -144,7 +144,8 @@ simulated with array_side extracted from its layout in the same run (the other b
 junction areas and estimated wire loads), S one on schematics alone, M a figure of the real-number model
 with its parameters from block runs of that run, M/E the model against the transistors with the array
 extracted, RTL a figure of the decoder's Icarus bench, and flow one of the OpenROAD flow. A range is the
-spread over mismatch samples, and "open" a row with no figure in that run (see Known limits).
+spread over mismatch samples, "N of 5 runs" the spread over the runs that gave a figure where some gave
+none, and "open" a row with no figure in that run (see Known limits).
 
 .. figures begin
 
@@ -176,12 +177,12 @@ spread over mismatch samples, and "open" a row with no figure in that run (see K
    "codestep_pulse", "≥ 0.4", "T", "0.3461 E", "–", "0.1482 E", "–"
    "codestep_crowbar", "≤ 5", "fC", "4.435e-08 E", "–", "1.697e-08 E", "–"
    "codestep_settle", "≤ 12", "periods", "5 E", "–", "7 E", "–"
-   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "open", "open", "open", "open"
-   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "open", "open", "open", "open"
-   "cell_phase_width", "≥ 0.42 and ≤ 0.56", "T", "open", "open", "open", "open"
-   "cell_line_swing", "≥ 0.9", "vdd", "open", "open", "open", "open"
-   "cell_crowbar", "≤ 5", "fC", "open", "open", "open", "open"
-   "cell_gate_edge", "≤ 100", "ps", "open", "open", "open", "open"
+   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "6.138 to 12.95 E, 5 of 5 runs", "6.53 to 15.93 E, 5 of 5 runs", "5.478 to 15 E, 3 of 5 runs", "6.018 to 10.31 E, 5 of 5 runs"
+   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "6.17 to 9.172 E, 5 of 5 runs", "12.14 to 23.53 E, 5 of 5 runs", "8.429 to 18.97 E, 3 of 5 runs", "4.502 to 5.752 E, 5 of 5 runs"
+   "cell_phase_width", "≥ 0.42 and ≤ 0.56", "T", "0.4716 to 0.4856 E, 5 of 5 runs", "0.4646 to 0.5127 E, 5 of 5 runs", "0.5208 to 0.5485 E, 3 of 5 runs", "0.4701 to 0.4771 E, 5 of 5 runs"
+   "cell_line_swing", "≥ 0.9", "vdd", "1.014 to 1.015 E, 5 of 5 runs", "0.9469 to 0.9634 E, 5 of 5 runs", "0.9443 to 0.9695 E, 3 of 5 runs", "1.031 to 1.032 E, 5 of 5 runs"
+   "cell_crowbar", "≤ 5", "fC", "0 to 0.04098 E, 5 of 5 runs", "0 to 0.03519 E, 5 of 5 runs", "0 to 0.001453 E, 3 of 5 runs", "0 to 0.03106 E, 5 of 5 runs"
+   "cell_gate_edge", "≤ 100", "ps", "63.15 to 64.31 E, 5 of 5 runs", "76.46 to 82.46 E, 5 of 5 runs", "71.21 to 76.12 E, 3 of 5 runs", "53.55 to 54.28 E, 5 of 5 runs"
    "unit_cap_mismatch (stretch)", "≤ 1", "%", "0.07334 to 0.09625 S", "–", "–", "–"
    "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.612 E", "4.764 E", "4.633 E", "5.786 E"
 
@@ -218,20 +219,20 @@ LO level
 Code timing
    The decoder registers the code on the rising edge of clk_amp and then registers the thermometer, so the
    enables follow a code two clk_amp edges after it is applied. Each cell takes its new enable at the end of
-   its own LO pulse, which keeps a code change from cutting a pulse short. The output settles within 5 LO
-   periods at tt and 7 at ss_cold after a step from code 16 to 32 (codestep bench of the whole sign-off run,
-   transistors, array extracted), far inside one 62.5 ns clk_amp period.
+   its own LO pulse, so that an enable change never lands inside that cell's pulse. The output settles
+   within 5 LO periods at tt and 7 at ss_cold after a step from code 16 to 32 (codestep bench of the whole
+   sign-off run, transistors, array extracted), far inside one 62.5 ns clk_amp period.
 
 Reset
    rst_n low clears every enable within one flip-flop delay and with no clock. All plates are then held at
-   ground, so the output carries no carrier while the LO keeps running. The decoder's reset test shows no
+   ground, as at code 0, while the LO keeps running. The decoder's reset test shows no
    unknown enable from reset assertion until after the first clk_amp edge that follows the release.
 
 Start-up
    The LO buffer is the only self-biased block. From the start of a 200 ns supply ramp with the LO running,
    the buffer output is rail to rail with 45 to 55% duty and every phase line toggles after 131 to 187 ns
    over the corners (startup bench of the whole sign-off run, transistors), against 1 µs in the
-   specification. Codes applied before that time take effect once the phases run.
+   specification. A code change before that time was not simulated.
 
 Known limits
 ------------

@@ -253,6 +253,14 @@ Whole run over the CI time
    last of its run. No code sequence of the decoder holds an enable for a single LO period, so the walk keeps
    two periods between toggles.
 
+Crowbar charge read near zero on the extracted array
+   The extracted array splits each switch into fingers, some drawn with the plate as drain and some as
+   source. The probe added the fingers with a sign from that orientation, but ngspice gives a finger's [id]
+   in the direction that it conducts, so the fingers cancelled: the summed PMOS current of cell 0 peaked at
+   10 uA where the switch carries 1.5 mA (cell bench, tt sample 1, whole sign-off run), and the crowbar
+   charges of the cell, walk and code-step benches read 1e-8 to 0.04 fC. The probe now sums the fingers'
+   magnitudes, and the crowbar charge is taken from the smaller of the two magnitudes.
+
 Layout of array_side
 --------------------
 

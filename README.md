@@ -170,10 +170,11 @@ maximum step (4 ps in top and rxsweep, whose figures moved by under 0.1% against
 
 The command benches of the cell and the code step run their decks through `python3 -m coilpa.probed`, which
 names the switch currents from the array's netlist as simulated. The extracted array is flat, with its
-devices renumbered and split into fingers, so a switch's current is the signed sum of the fingers on its
-plate. The rows named cell_*, step_linear and codestep_* are the project's own. Dead times are read at
+devices renumbered and split into fingers, so a switch's current is the sum of the magnitudes of the fingers
+on its plate (ngspice gives each finger's current in the direction it conducts, whichever terminal is named its
+drain). The rows named cell_*, step_linear and codestep_* are the project's own. Dead times are read at
 half-supply crossings of the switch gates, and the crowbar charge is the integral of the smaller of the two
-switch currents in each period.
+switch current magnitudes in each period.
 
 ## Commands
 
