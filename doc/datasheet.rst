@@ -162,7 +162,7 @@ none, and "open" a row with no figure in that run (see Known limits).
    "dnl", "≤ 0.5", "LSB", "0.1016 to 0.1304 M", "0.2009 to 0.2985 M", "0.2857 to 0.3803 M", "0.05655 to 0.06026 M"
    "inl", "≤ 1", "LSB", "0.6905 to 0.8847 M", "1.345 to 1.947 M", "1.895 to 2.587 M", "0.4055 to 0.4401 M"
    "model_agreement", "≤ 0.5", "dB", "0.02936 M/E", "0.4309 M/E", "0.2068 M/E", "0.0495 M/E"
-   "startup", "≤ 1000", "ns", "152.6 E", "183.3 E", "187 E", "131.2 E"
+   "startup", "≤ 1000", "ns", "153 E", "183.3 E", "187 E", "131.2 E"
    "decoder_bench", "≤ 0", "codes", "0 RTL", "–", "–", "–"
    "decoder_reset", "≤ 0", "outputs", "0 RTL", "–", "–", "–"
    "flow_routing", "≤ 0", "violations", "0 flow", "–", "–", "–"
@@ -172,16 +172,16 @@ none, and "open" a row with no figure in that run (see Known limits).
    "flow_hold_fast", "≥ 0", "ns", "0.1548 flow", "–", "–", "–"
    "pout_stretch (stretch)", "≥ 10", "dBm", "12.84 E", "9.361 E", "9 E", "13.95 E"
    "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.52 E", "7.808 E", "8.126 E", "10.7 E"
-   "cell_walk_pulse", "≥ 0.4", "T", "0.3999 E", "0.1998 E", "0 E", "0.3718 E"
-   "cell_walk_crowbar", "≤ 5", "fC", "4.097e-08 E", "5.553e-08 E", "3.797e-08 E", "2.002e-08 E"
+   "cell_walk_pulse", "≥ 0.4", "T", "0.3996 E", "0.2007 E", "0 E", "0.4101 E"
+   "cell_walk_crowbar", "≤ 5", "fC", "0.952 E", "0.7963 E", "0.01129 E", "1.703 E"
    "codestep_pulse", "≥ 0.4", "T", "0.3461 E", "–", "0.1482 E", "–"
-   "codestep_crowbar", "≤ 5", "fC", "4.435e-08 E", "–", "1.697e-08 E", "–"
+   "codestep_crowbar", "≤ 5", "fC", "1.3 E", "–", "0.03161 E", "–"
    "codestep_settle", "≤ 12", "periods", "5 E", "–", "7 E", "–"
    "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "6.138 to 12.95 E, 5 of 5 runs", "6.53 to 15.93 E, 5 of 5 runs", "5.478 to 15 E, 3 of 5 runs", "6.018 to 10.31 E, 5 of 5 runs"
    "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "6.17 to 9.172 E, 5 of 5 runs", "12.14 to 23.53 E, 5 of 5 runs", "8.429 to 18.97 E, 3 of 5 runs", "4.502 to 5.752 E, 5 of 5 runs"
    "cell_phase_width", "≥ 0.42 and ≤ 0.56", "T", "0.4716 to 0.4856 E, 5 of 5 runs", "0.4646 to 0.5127 E, 5 of 5 runs", "0.5208 to 0.5485 E, 3 of 5 runs", "0.4701 to 0.4771 E, 5 of 5 runs"
    "cell_line_swing", "≥ 0.9", "vdd", "1.014 to 1.015 E, 5 of 5 runs", "0.9469 to 0.9634 E, 5 of 5 runs", "0.9443 to 0.9695 E, 3 of 5 runs", "1.031 to 1.032 E, 5 of 5 runs"
-   "cell_crowbar", "≤ 5", "fC", "0 to 0.04098 E, 5 of 5 runs", "0 to 0.03519 E, 5 of 5 runs", "0 to 0.001453 E, 3 of 5 runs", "0 to 0.03106 E, 5 of 5 runs"
+   "cell_crowbar", "≤ 5", "fC", "0.7228 to 1.327 E, 5 of 5 runs", "0.2505 to 0.9541 E, 5 of 5 runs", "0.01147 to 0.2151 E, 3 of 5 runs", "0.8891 to 1.469 E, 5 of 5 runs"
    "cell_gate_edge", "≤ 100", "ps", "63.15 to 64.31 E, 5 of 5 runs", "76.46 to 82.46 E, 5 of 5 runs", "71.21 to 76.12 E, 3 of 5 runs", "53.55 to 54.28 E, 5 of 5 runs"
    "unit_cap_mismatch (stretch)", "≤ 1", "%", "0.07334 to 0.09625 S", "–", "–", "–"
    "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.612 E", "4.764 E", "4.633 E", "5.786 E"
@@ -267,12 +267,12 @@ best figure and the recorded attempts in runs/.
    * - cell_line_swing
      - met in every sample that gives a figure (at least 0.944 of vdd, E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_crowbar
-     - met in every sample that gives a figure (at most 0.04 fC, E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
+     - met in every sample that gives a figure: at most 1.33 fC at tt, 0.95 fC at ss_hot, 0.22 fC at ss_cold and 1.47 fC at ff_cold (E, switch currents probed as the sum of the extracted fingers' magnitudes; the earlier probe cancelled them and read at most 0.04 fC); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_gate_edge
      - met in every sample that gives a figure: at most 64.3 ps at tt, 82.5 ps at ss_hot, 76.1 ps at ss_cold and 54.3 ps at ff_cold (E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period (sample 2 gave 101.3 ps in the run before device bypass); 2 recorded attempts (runs/08, runs/09)
    * - cell_walk_pulse
-     - missed at tt (0.3996 T with device bypass, scratch `signoff sim` run; 0.400 T without, E), ss_hot (0.203 T, E) and ss_cold (0, a runt, E); met at ff_cold (0.410 T, E); against 0.4 T; the walk's crowbar charge is met at every corner; the plate's time above half supply also reads the loaded switch's drop, which is largest at the slow corners, and at tt the steady pulse sits at the limit; 0 recorded attempts
+     - missed at tt (0.3996 T, E), ss_hot (0.201 T, E) and ss_cold (0, a runt, E) against 0.4 T; met at ff_cold (0.410 T, E); 0.400 T at tt before device bypass; the walk's crowbar charge is met at every corner (at most 1.70 fC); the plate's time above half supply also reads the loaded switch's drop, which is largest at the slow corners, and at tt the steady pulse sits at the limit; 0 recorded attempts
    * - codestep_pulse
-     - missed at tt (0.346 T, E) and ss_cold (0.148 T, E) against 0.4 T; the plates of steadily enabled cells also spend less than 0.4 T above half supply, because the loaded switch drops part of the supply while it carries the tank current, so this measure reads the switch's drop as well as any runt; crowbar charge and settling are met (below 1e-7 fC, 5 and 7 periods); 0 recorded attempts
+     - missed at tt (0.346 T, E) and ss_cold (0.148 T, E) against 0.4 T; the plates of steadily enabled cells also spend less than 0.4 T above half supply, because the loaded switch drops part of the supply while it carries the tank current, so this measure reads the switch's drop as well as any runt; crowbar charge and settling are met (at most 1.30 fC, 5 and 7 periods); 0 recorded attempts
 
 .. pending end

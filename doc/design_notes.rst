@@ -259,7 +259,9 @@ Crowbar charge read near zero on the extracted array
    in the direction that it conducts, so the fingers cancelled: the summed PMOS current of cell 0 peaked at
    10 uA where the switch carries 1.5 mA (cell bench, tt sample 1, whole sign-off run), and the crowbar
    charges of the cell, walk and code-step benches read 1e-8 to 0.04 fC. The probe now sums the fingers'
-   magnitudes, and the crowbar charge is taken from the smaller of the two magnitudes.
+   magnitudes, and the crowbar charge is taken from the smaller of the two magnitudes. The same benches now
+   give 0.01 to 1.47 fC in the cell, 0.01 to 1.70 fC in the walk and 0.03 to 1.30 fC in the code step, all
+   within the 5 fC rows (whole sign-off run of CI).
 
 Layout of array_side
 --------------------

@@ -42,7 +42,7 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 | dnl | ≤ 0.5 | LSB | 0.1016 to 0.1304 M | 0.2009 to 0.2985 M | 0.2857 to 0.3803 M | 0.05655 to 0.06026 M |
 | inl | ≤ 1 | LSB | 0.6905 to 0.8847 M | 1.345 to 1.947 M | 1.895 to 2.587 M | 0.4055 to 0.4401 M |
 | model_agreement | ≤ 0.5 | dB | 0.02936 M/E | 0.4309 M/E | 0.2068 M/E | 0.0495 M/E |
-| startup | ≤ 1000 | ns | 152.6 E | 183.3 E | 187 E | 131.2 E |
+| startup | ≤ 1000 | ns | 153 E | 183.3 E | 187 E | 131.2 E |
 | decoder_bench | ≤ 0 | codes | 0 RTL | – | – | – |
 | decoder_reset | ≤ 0 | outputs | 0 RTL | – | – | – |
 | flow_routing | ≤ 0 | violations | 0 flow | – | – | – |
@@ -52,10 +52,10 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 | flow_hold_fast | ≥ 0 | ns | 0.1548 flow | – | – | – |
 | pout_stretch (stretch) | ≥ 10 | dBm | 12.84 E | 9.361 E | 9 E | 13.95 E |
 | efficiency_half_stretch (stretch) | ≥ 15 | % | 10.52 E | 7.808 E | 8.126 E | 10.7 E |
-| cell_walk_pulse | ≥ 0.4 | T | 0.3999 E | 0.1998 E | 0 E | 0.3718 E |
-| cell_walk_crowbar | ≤ 5 | fC | 4.097e-08 E | 5.553e-08 E | 3.797e-08 E | 2.002e-08 E |
+| cell_walk_pulse | ≥ 0.4 | T | 0.3996 E | 0.2007 E | 0 E | 0.4101 E |
+| cell_walk_crowbar | ≤ 5 | fC | 0.952 E | 0.7963 E | 0.01129 E | 1.703 E |
 | codestep_pulse | ≥ 0.4 | T | 0.3461 E | – | 0.1482 E | – |
-| codestep_crowbar | ≤ 5 | fC | 4.435e-08 E | – | 1.697e-08 E | – |
+| codestep_crowbar | ≤ 5 | fC | 1.3 E | – | 0.03161 E | – |
 | codestep_settle | ≤ 12 | periods | 5 E | – | 7 E | – |
 | cell_dead_time_rise | ≥ 0 and ≤ 20 | ps |  |  |  |  |
 | cell_dead_time_fall | ≥ 0 and ≤ 20 | ps |  |  |  |  |
@@ -76,27 +76,27 @@ CPU seconds of each bench in the coilpa run, summed over its mismatch samples (t
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| agree | 353 | 340 | 337 | 396 |
-| amam | 577 | 555 | 686 | 841 |
-| cell | 1197 | 1215 | 1252 | 1360 |
-| cellwalk | 623 | 594 | 600 | 598 |
-| codestep | 490 |  | 470 |  |
+| agree | 357 | 343 | 341 | 397 |
+| amam | 763 | 700 | 723 | 856 |
+| cell | 1037 | 982 | 973 | 1019 |
+| cellwalk | 952 | 912 | 911 | 980 |
+| codestep | 477 |  | 456 |  |
 | decoder | 0 |  |  |  |
-| flow | 185 |  |  |  |
-| rxsweep | 1249 |  |  |  |
-| startup | 305 | 277 | 285 | 348 |
-| top | 560 | 523 | 534 | 619 |
+| flow | 187 |  |  |  |
+| rxsweep | 1538 |  |  |  |
+| startup | 212 | 196 | 197 | 259 |
+| top | 566 | 567 | 571 | 655 |
 
 <!-- results end -->
-The coilpa run above is a whole `signoff run signoff/coilpa.toml` (verdict OPEN, 59 minutes of wall time on 8 cores
-shared with other runs) made outside CI on this revision, with one difference: its enable walk (cellwalk) toggled the enable once a period, where the bench as committed toggles it
-every two periods (see the design notes), so the cell_walk rows above are from that walk. The array_side run is a
-whole `signoff run signoff/array_side.toml`, verdict PASS. Every transistor figure of the coilpa run is simulated
-with array_side extracted from its layout in the same run (E); the other blocks are schematics with junction areas
-and the floorplan's wire estimates. The model's figures (M) use parameters from block runs of the same run at the
-same corner, and for amam at the same mismatch sample. The cell rows are blank above because two of their twenty
-runs gave no figure: ss_cold samples 2 and 3, where a switch-gate edge does not pass both 10% and 90% of vdd within
-its period. Over the runs that gave figures:
+The runs above are the whole `signoff run` of each configuration that `bash .ci/run` made on a clean clone of
+this revision, before the tables were rewritten from it, with nothing beside it and an empty HOME (coilpa
+verdict OPEN, array_side PASS; 55 minutes 39 seconds of wall time in all on 8 cores: unit tests 1.5 minutes, coilpa spec stage 38 minutes,
+its fault stage 15 minutes). Every transistor figure of the coilpa run is simulated with array_side extracted
+from its layout in the same run (E); the other blocks are schematics with junction areas and the floorplan's wire
+estimates. The model's figures (M) use parameters from block runs of the same run at the same corner, and for
+amam at the same mismatch sample. The cell rows are blank above because two of their twenty runs gave no figure:
+ss_cold samples 2 and 3, where a switch-gate edge does not pass both 10% and 90% of vdd within its period. Over
+the runs that gave figures:
 
 | Cell row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ its period. Over the runs that gave figures:
 | cell_dead_time_fall, ps | 6.2 to 9.2 E | 12.1 to 23.5 E | 8.4 to 19.0 E | 4.5 to 5.8 E |
 | cell_phase_width, T | 0.472 to 0.486 E | 0.465 to 0.513 E | 0.521 to 0.549 E | 0.470 to 0.477 E |
 | cell_line_swing, of vdd | 1.014 E | 0.947 E | 0.944 E | 1.031 E |
-| cell_crowbar, fC | 0.04 E | 0.04 E | 0.001 E | 0.03 E |
+| cell_crowbar, fC | 0.72 to 1.33 E | 0.25 to 0.95 E | 0.01 to 0.22 E | 0.89 to 1.47 E |
 | cell_gate_edge, ps | 64.3 E | 82.5 E | 76.1 E | 54.3 E |
 
 The model agrees with the transistors within 0.03 dB at tt and 0.43 dB at worst (ss_hot, code 32), and its
