@@ -440,13 +440,9 @@ def gate_trains(timing, vdd):
 
 
 def switch_current(lines, path, cell, kind):
-    """An ngspice expression of the current of one cell's switch, the sum of its fingers' magnitudes.
-
-    ngspice gives a finger's [id] in the direction that the device conducts, whichever of its terminals the
-    netlist calls the drain, so the fingers of an extracted switch are added as magnitudes.
-    """
+    """The finger currents of one cell's switch, and an ngspice expression of the sum of their magnitudes."""
     names = [f"@m.{path}{name}.m{model}[id]" for name, model in probed.fingers(lines, cell, kind)]
-    return names, " + ".join(f"abs({name})" for name in names)
+    return names, probed.magnitude_sum(names)
 
 
 
