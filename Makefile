@@ -8,7 +8,15 @@ all: top
 top: layout
 	$(SIGNOFF) sim signoff/coilpa.toml top --corner tt
 
-test: layout unit signoff pending
+# the unit tests run beside the sign-off, which keeps every core busy for half an hour, and their log follows it
+test: layout
+	@mkdir -p build
+	@( $(PYTHON) -m pytest tests -q > build/unit.log 2>&1; echo $$? > build/unit.status ) & unit=$$!; \
+	$(MAKE) --no-print-directory signoff; signoff=$$?; \
+	wait $$unit; \
+	echo "== unit tests, run beside the sign-off"; cat build/unit.log; \
+	$(MAKE) --no-print-directory pending; \
+	test "$$(cat build/unit.status)" = 0 && test $$signoff = 0
 
 unit:
 	$(PYTHON) -m pytest tests -q

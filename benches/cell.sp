@@ -179,7 +179,8 @@ set wr_vecnames
 save v(ph_a_n) v(xarray_p.xcell0.gp) v(xarray_p.xcell0.gn) v(vdd) @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * 20 lo periods, the last 4 measured; the start-up ringing of the supply at ss_hot lasts about 14
-tran 2p 8.19672n 0 2p
+* a 4 ps largest step, as in top: against 2 ps it moved the dead times by 0.1 ps and the crowbar charge by 6%
+tran 2p 8.19672n 0 4p
 * the cell's pulse is the low time of ph_a_n, written as its complement
 let ph = v(vdd) - v(ph_a_n)
 let gp = v(xarray_p.xcell0.gp)

@@ -1,4 +1,4 @@
-coilpa enable walk: the enable of cell 0 toggles every two lo periods, each time 10 ps later
+coilpa enable walk: the enables of cells 0, 8, 16 and 24 toggle every two lo periods, each time 10 ps later
 
 * package and bond wire
 vsup vdd_pkg 0 {vdd}
@@ -26,9 +26,10 @@ Cwire_ph_a_n ph_a_n 0 50f
 Cwire_ph_b ph_b 0 5f
 Cwire_ph_b_n ph_b_n 0 50f
 
-* walking enable of cell 0, 100 ps 10-90% edges
-* 41 toggles from 10 periods on, 2 periods and 10 ps apart, so the edges cover one whole period
-ven_walk en_walk 0 pwl(0 0
+* walking enables of cells 0, 8, 16 and 24, 100 ps 10-90% edges
+* 11 toggles each from 10 periods on, 2 periods and 10 ps apart, each cell 100 ps after the one before,
+* so the four walks together cover one whole period
+ven_walk0 en_walk0 0 pwl(0 0
 + 4198.360p 0 4323.360p {vdd}
 + 5028.032p {vdd} 5153.032p 0
 + 5857.704p 0 5982.704p {vdd}
@@ -40,38 +41,53 @@ ven_walk en_walk 0 pwl(0 0
 + 10835.736p 0 10960.736p {vdd}
 + 11665.408p {vdd} 11790.408p 0
 + 12495.080p 0 12620.080p {vdd}
-+ 13324.752p {vdd} 13449.752p 0
-+ 14154.424p 0 14279.424p {vdd}
-+ 14984.096p {vdd} 15109.096p 0
-+ 15813.768p 0 15938.768p {vdd}
-+ 16643.440p {vdd} 16768.440p 0
-+ 17473.112p 0 17598.112p {vdd}
-+ 18302.784p {vdd} 18427.784p 0
-+ 19132.456p 0 19257.456p {vdd}
-+ 19962.128p {vdd} 20087.128p 0
-+ 20791.800p 0 20916.800p {vdd}
-+ 21621.472p {vdd} 21746.472p 0
-+ 22451.144p 0 22576.144p {vdd}
-+ 23280.816p {vdd} 23405.816p 0
-+ 24110.488p 0 24235.488p {vdd}
-+ 24940.160p {vdd} 25065.160p 0
-+ 25769.832p 0 25894.832p {vdd}
-+ 26599.504p {vdd} 26724.504p 0
-+ 27429.176p 0 27554.176p {vdd}
-+ 28258.848p {vdd} 28383.848p 0
-+ 29088.520p 0 29213.520p {vdd}
-+ 29918.192p {vdd} 30043.192p 0
-+ 30747.864p 0 30872.864p {vdd}
-+ 31577.536p {vdd} 31702.536p 0
-+ 32407.208p 0 32532.208p {vdd}
-+ 33236.880p {vdd} 33361.880p 0
-+ 34066.552p 0 34191.552p {vdd}
-+ 34896.224p {vdd} 35021.224p 0
-+ 35725.896p 0 35850.896p {vdd}
-+ 36555.568p {vdd} 36680.568p 0
-+ 37385.240p 0 37510.240p {vdd}
 + )
-ren_walk en_walk en_p0 1k
+ren_p0 en_walk0 en_p0 1k
+
+ven_walk8 en_walk8 0 pwl(0 0
++ 4298.360p 0 4423.360p {vdd}
++ 5128.032p {vdd} 5253.032p 0
++ 5957.704p 0 6082.704p {vdd}
++ 6787.376p {vdd} 6912.376p 0
++ 7617.048p 0 7742.048p {vdd}
++ 8446.720p {vdd} 8571.720p 0
++ 9276.392p 0 9401.392p {vdd}
++ 10106.064p {vdd} 10231.064p 0
++ 10935.736p 0 11060.736p {vdd}
++ 11765.408p {vdd} 11890.408p 0
++ 12595.080p 0 12720.080p {vdd}
++ )
+ren_p8 en_walk8 en_p8 1k
+
+ven_walk16 en_walk16 0 pwl(0 0
++ 4398.360p 0 4523.360p {vdd}
++ 5228.032p {vdd} 5353.032p 0
++ 6057.704p 0 6182.704p {vdd}
++ 6887.376p {vdd} 7012.376p 0
++ 7717.048p 0 7842.048p {vdd}
++ 8546.720p {vdd} 8671.720p 0
++ 9376.392p 0 9501.392p {vdd}
++ 10206.064p {vdd} 10331.064p 0
++ 11035.736p 0 11160.736p {vdd}
++ 11865.408p {vdd} 11990.408p 0
++ 12695.080p 0 12820.080p {vdd}
++ )
+ren_p16 en_walk16 en_p16 1k
+
+ven_walk24 en_walk24 0 pwl(0 0
++ 4498.360p 0 4623.360p {vdd}
++ 5328.032p {vdd} 5453.032p 0
++ 6157.704p 0 6282.704p {vdd}
++ 6987.376p {vdd} 7112.376p 0
++ 7817.048p 0 7942.048p {vdd}
++ 8646.720p {vdd} 8771.720p 0
++ 9476.392p 0 9601.392p {vdd}
++ 10306.064p {vdd} 10431.064p 0
++ 11135.736p 0 11260.736p {vdd}
++ 11965.408p {vdd} 12090.408p 0
++ 12795.080p 0 12920.080p {vdd}
++ )
+ren_p24 en_walk24 en_p24 1k
 
 * every other cell idle
 ven_idle en_idle 0 0
@@ -84,7 +100,6 @@ ren_p4 en_idle en_p4 1k
 ren_p5 en_idle en_p5 1k
 ren_p6 en_idle en_p6 1k
 ren_p7 en_idle en_p7 1k
-ren_p8 en_idle en_p8 1k
 ren_p9 en_idle en_p9 1k
 ren_p10 en_idle en_p10 1k
 ren_p11 en_idle en_p11 1k
@@ -92,7 +107,6 @@ ren_p12 en_idle en_p12 1k
 ren_p13 en_idle en_p13 1k
 ren_p14 en_idle en_p14 1k
 ren_p15 en_idle en_p15 1k
-ren_p16 en_idle en_p16 1k
 ren_p17 en_idle en_p17 1k
 ren_p18 en_idle en_p18 1k
 ren_p19 en_idle en_p19 1k
@@ -100,7 +114,6 @@ ren_p20 en_idle en_p20 1k
 ren_p21 en_idle en_p21 1k
 ren_p22 en_idle en_p22 1k
 ren_p23 en_idle en_p23 1k
-ren_p24 en_idle en_p24 1k
 ren_p25 en_idle en_p25 1k
 ren_p26 en_idle en_p26 1k
 ren_p27 en_idle en_p27 1k
@@ -220,16 +233,29 @@ option pivrel=0.1
 option bypass=1
 set wr_singlescale
 set wr_vecnames
-save v(ph_a_n) v(xarray_p.xcell0.plate) v(vdd) @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(ph_a_n) v(vdd)
+save v(xarray_p.xcell0.plate) @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(xarray_p.xcell8.plate) @m.xarray_p.xcell8.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell8.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(xarray_p.xcell16.plate) @m.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(xarray_p.xcell24.plate) @m.xarray_p.xcell24.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell24.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
-* 94.2 lo periods
-tran 2p 38.614748n 0 2p
+* 34.2 lo periods
+tran 2p 14.024588n 0 4p
 let ph = v(vdd) - v(ph_a_n)
-let plate = v(xarray_p.xcell0.plate)
 let vdd_cell = v(vdd)
-let i_pmos = @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id]
-let i_nmos = @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
-wrdata walk.txt ph plate vdd_cell i_pmos i_nmos
+let plate_0 = v(xarray_p.xcell0.plate)
+let i_pmos_0 = @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id]
+let i_nmos_0 = @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let plate_8 = v(xarray_p.xcell8.plate)
+let i_pmos_8 = @m.xarray_p.xcell8.xmps.msky130_fd_pr__pfet_01v8[id]
+let i_nmos_8 = @m.xarray_p.xcell8.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let plate_16 = v(xarray_p.xcell16.plate)
+let i_pmos_16 = @m.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id]
+let i_nmos_16 = @m.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let plate_24 = v(xarray_p.xcell24.plate)
+let i_pmos_24 = @m.xarray_p.xcell24.xmps.msky130_fd_pr__pfet_01v8[id]
+let i_nmos_24 = @m.xarray_p.xcell24.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata walk.txt ph vdd_cell plate_0 i_pmos_0 i_nmos_0 plate_8 i_pmos_8 i_nmos_8 plate_16 i_pmos_16 i_nmos_16 plate_24 i_pmos_24 i_nmos_24
 let steps = length(time)
 echo "steps = $&steps"
 rusage time

@@ -62,7 +62,8 @@ set wr_vecnames
 save v(rf_p) v(rf_n) v(vdd) v(xpa.xarray_p.xcell16.plate) v(xpa.xarray_p.xcell31.plate) v(xpa.xarray_n.xcell16.plate) v(xpa.xarray_n.xcell31.plate) @m.xpa.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_p.xcell31.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_p.xcell31.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_n.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_n.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_n.xcell31.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_n.xcell31.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * 45 periods: 16 at code 16, 16 at code 32, 13 at code 0
-tran 2p 18.44262n 0 2p
+* a 4 ps largest step, as in top: against 2 ps it moved the shortest pulse by 0.0005 T and the crowbar charge by 2%
+tran 2p 18.44262n 0 4p
 let plate_p16 = v(xpa.xarray_p.xcell16.plate)
 let ip_p16 = @m.xpa.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id]
 let in_p16 = @m.xpa.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]

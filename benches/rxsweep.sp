@@ -55,15 +55,17 @@ rload rf_p rf_n 100
 option klu
 * a looser pivot threshold: with the default, KLU stops at the first time step on some extracted arrays
 option pivrel=0.1
-* device bypass and a 4 ps step limit: pout, efficiency and supply power moved by under 0.1% against
+* device bypass: with a 4 ps step limit, pout, efficiency and supply power moved by under 0.1% against
 * 2 ps without bypass at tt (array extracted), for a third of the cpu time
 option bypass=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) i(vsup)
 
-* 30 periods, the last 8 kept
-tran 2p 12.29508n 9.016392n 4p
+* 24 periods, the last 8 kept: the sweep runs at tt, where the supply settles within 16, and against 30
+* periods no efficiency moved by more than 0.03 points; an 8 ps step limit, because the sweep reads
+* efficiency alone, which moved by at most 0.06 points against 4 ps
+tran 2p 9.836066n 6.5n 8p
 wrdata wave.txt v(rf_p) v(rf_n) i(vsup)
 rusage tranpoints
 .endc

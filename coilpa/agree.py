@@ -43,13 +43,14 @@ BLOCK_MEASURED = 2
 SWITCH_CELLS = [0, 8, 16, 24]
 PART_CODE = 8
 
-# the gating outputs are replayed from the pulse run, sampled at 2 ps and kept within 1% of vdd, once they
-# move less than 1% of vdd a period
+# the gating outputs are replayed from the pulse run, sampled at 2 ps, once they move less than 1% of vdd a
+# period, as harmonic series within 0.1% of vdd
 REPLAY_POINTS = 205
 REPLAY_CHANGE = 0.01
-REPLAY_TOLERANCE = 0.01
+REPLAY_TOLERANCE = 0.001
 
-# largest time step of the block runs: 4 ps moved the output of the switch run by 0.003 dB against 2 ps at tt
+# largest time step of the block runs, as in the whole-circuit run: against 2 ps it moved the output of the switch
+# run by 0.003 dB at tt, and the model by 0.03 dB at ss_hot
 BLOCK_STEP = "4p"
 
 # the lo source of every bench: 600 mV pp trapezoid, rising through its mean at each period start
@@ -102,6 +103,7 @@ rload rf_p rf_n {load}
 .control
 option klu
 option pivrel=0.1
+option bypass=1
 set wr_singlescale
 set wr_vecnames
 save {columns}
@@ -118,10 +120,10 @@ SWITCH_DECK = """agree block run: switches at their peak current
 .include {header}
 .include {netlist}
 vsup vdd 0 {{vdd}}
-vgp_a gp_a 0 pwl({gp_a})
-vgn_a gn_a 0 pwl({gn_a})
-vgp_b gp_b 0 pwl({gp_b})
-vgn_b gn_b 0 pwl({gn_b})
+bgp_a gp_a 0 v={gp_a}
+bgn_a gn_a 0 v={gn_a}
+bgp_b gp_b 0 v={gp_b}
+bgn_b gn_b 0 v={gn_b}
 xarray_p {pins_gp_a} {pins_gn_a} top_p vdd 0 array_side
 xarray_n {pins_gp_b} {pins_gn_b} top_n vdd 0 array_side
 xout top_p top_n rf_p rf_n 0 output_network rx={rx} cunit={cunit}
@@ -129,6 +131,7 @@ rload rf_p rf_n {load}
 .control
 option klu
 option pivrel=0.1
+option bypass=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) {saves}
@@ -147,13 +150,14 @@ HOLD_DECK = """agree block run: driver and plate charge
 .include {netlist}
 vsup vdd 0 {{vdd}}
 vmon vdd vdd_array 0
-vgp gp 0 pwl({gp_a})
-vgn gn 0 pwl({gn_a})
+bgp gp 0 v={gp_a}
+bgn gn 0 v={gn_a}
 xhold {pins_gp} {pins_gn} top vdd_array 0 array_side
 vtop top 0 0
 .control
 option klu
 option pivrel=0.1
+option bypass=1
 set wr_singlescale
 set wr_vecnames
 save i(vmon) {saves}
@@ -217,10 +221,10 @@ class Failed(BadInput):
 RUNNING = set()
 
 
-def ngspice(folder, deck):
+def ngspice(folder, deck, init=SPICEINIT):
     """Runs deck in folder on one thread; returns the log, its step count and analysis CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    (folder / ".spiceinit").write_text(init.format(root=ROOT))
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -360,32 +364,29 @@ def last_period(time, values, points=REPLAY_POINTS):
     return last, float(np.max(np.abs(last - before)))
 
 
-def corners(time, values, tolerance):
-    """Indices of the points of a polyline that keep every point within tolerance of it (Douglas-Peucker)."""
-    keep = {0, len(time) - 1}
-    spans = [(0, len(time) - 1)]
-    while spans:
-        first, last = spans.pop()
-        if last - first < 2:
-            continue
-        inside = np.arange(first + 1, last)
-        line = values[first] + (values[last] - values[first]) * (time[inside] - time[first]) / (time[last] - time[first])
-        worst = int(np.argmax(np.abs(values[inside] - line)))
-        if abs(values[inside][worst] - line[worst]) > tolerance:
-            keep.add(int(inside[worst]))
-            spans += [(first, int(inside[worst])), (int(inside[worst]), last)]
-    return sorted(keep)
+def fourier(samples, tolerance):
+    """Mean and harmonic phasors of one period of samples, as few harmonics as keep every sample within tolerance."""
+    spectrum = np.fft.rfft(samples) / len(samples)
+    for count in range(1, len(spectrum)):
+        kept = spectrum.copy()
+        kept[count + 1:] = 0
+        if np.max(np.abs(np.fft.irfft(kept * len(samples), len(samples)) - samples)) <= tolerance:
+            return spectrum[:count + 1]
+    raise Failed(f"no harmonic series keeps the waveform within {tolerance:g} V")
 
 
 def replay(samples, tolerance):
-    """PWL text that repeats one period of samples, kept to its corners.
+    """Behavioural-source expression that repeats one period of samples as a sum of harmonics.
 
-    Every breakpoint forces a time step, so the polyline keeps only the points needed within tolerance (V).
+    A pwl source sets a breakpoint at each corner, and ngspice cuts its step tenfold after every one, so the
+    waveform is written as a smooth series instead, which leaves the step to the circuit.
     """
-    phase = np.arange(len(samples) + 1) * PERIOD / len(samples)
-    values = np.append(samples, samples[0])
-    kept = corners(phase, values, tolerance)
-    return " ".join(f"{phase[k] * 1e12:.4f}p {values[k]:.5g}" for k in kept) + " r=0"
+    spectrum = fourier(samples, tolerance)
+    terms = [f"{spectrum[0].real:.6g}"]
+    for harmonic, phasor in enumerate(spectrum[1:], start=1):
+        omega = f"{2 * math.pi * harmonic / PERIOD:.10g}"
+        terms.append(f"{2 * phasor.real:+.6g}*cos({omega}*time) {-2 * phasor.imag:+.6g}*sin({omega}*time)")
+    return "\n+ ".join(terms)
 
 
 PULSE_COLUMNS = ["v(gp_pre_a)", "v(gn_pre_a)", "v(gp_pre_b)", "v(gn_pre_b)", "v(xarray.xcell0.gp)",
@@ -750,20 +751,21 @@ def parameters(switch, part, pulse, hold, caps, network, vdd):
 def block_parameters(folder, header, netlist, vdd):
     """Model parameters from the block runs at the corner of header, with the runs' own figures.
 
-    Runs at most two at a time, so a whole-circuit run may go beside them on a third core.
+    Runs at most three at a time: the pulse run first, beside the short small-signal runs, then the three
+    runs that replay its gating outputs.
     """
     folder = Path(folder)
     rx, cunit = top_parameters()
     network = network_values(rx, cunit)
-    with ThreadPoolExecutor(1) as pool:
+    with ThreadPoolExecutor(2) as pool:
         caps_job = pool.submit(caps_run, folder / "caps", header, netlist, network)
         mismatch_job = pool.submit(mismatch_run, folder / "mismatch", header, netlist)
         pulse = pulse_run(folder / "pulse", header, netlist, vdd, rx, cunit)
         part_job = pool.submit(switch_run, folder / f"switch{PART_CODE}", header, netlist, vdd, rx, cunit, pulse,
                                PART_CODE)
+        hold_job = pool.submit(hold_run, folder / "hold", header, netlist, vdd, pulse)
         switch = switch_run(folder / f"switch{CELLS}", header, netlist, vdd, rx, cunit, pulse)
-        hold = hold_run(folder / "hold", header, netlist, vdd, pulse)
-        caps, mismatch, part = caps_job.result(), mismatch_job.result(), part_job.result()
+        caps, mismatch, part, hold = caps_job.result(), mismatch_job.result(), part_job.result(), hold_job.result()
     runs = {"pulse": pulse, "switch": switch, "part": part, "hold": hold, "caps": caps, "mismatch": mismatch}
     return parameters(switch, part, pulse, hold, caps, network, vdd), runs
 

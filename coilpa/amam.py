@@ -1,14 +1,13 @@
 import csv
 import os
-import re
 import resource
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from coilpa import agree, linearity, model
+from coilpa import agree, linearity, measure, model
 from coilpa.wave import BadInput, read_table
 
 CELLS = 32
@@ -17,7 +16,6 @@ EDGE = 50e-12
 FIRST_STEP = 300e-12
 SETTLE = 50e-12
 CHARGE_SCALE = 1e-12
-ROOT = Path(__file__).resolve().parent.parent
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -69,6 +67,7 @@ def step_deck(header, netlist, vdd):
               ".control",
               "option klu",
               "option pivrel=0.1",
+              "option bypass=1",
               "save v(charge_p) v(charge_n)",
               f"tran 100p {stop:.6g}",
               "set wr_singlescale",
@@ -79,26 +78,6 @@ def step_deck(header, netlist, vdd):
               ".endc",
               ".end", ""]
     return "\n".join(lines)
-
-
-def ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-    text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.M):
-        raise BadInput(f"ngspice failed in {folder}, see run.log")
-    return text
-
-
-def step_count(text, where):
-    points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
-    if len(points) != 1:
-        raise BadInput(f"{where}: no time-point count")
-    return int(points[0])
 
 
 def cell_capacitances(time, charge, reads, swing):
@@ -193,13 +172,15 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"amam: environment incomplete: {error}", file=sys.stderr)
         return 2
+    pool = ThreadPoolExecutor(1)
     try:
-        text = ngspice(folder / "caps", step_deck(header, netlist, vdd))
-        steps = step_count(text, folder / "caps" / "run.log")
-        caps_p, caps_n = read_capacitances(folder / "caps" / "charge.txt", vdd)
+        step_job = pool.submit(agree.ngspice, folder / "caps", step_deck(header, netlist, vdd), SPICEINIT)
 
         # every other parameter from the block runs that agree makes at this corner
         corner, _ = agree.block_parameters(folder / "blocks", header, netlist, vdd)
+
+        _, steps, _ = step_job.result()
+        caps_p, caps_n = read_capacitances(folder / "caps" / "charge.txt", vdd)
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
         params = folder / "amam_params.txt"
@@ -209,9 +190,14 @@ def main():
         write_csv(folder / "amam.csv", rows)
         figures = linearity.figures([row["amplitude_v"] for row in rows])
         sigma = spread(caps_p + caps_n)
-    except BadInput as error:
+    except (BadInput, measure.NotSteady) as error:
+        # the other runs would go on for minutes after one failed
+        for process in list(agree.RUNNING):
+            process.terminate()
         print(f"amam: {error}", file=sys.stderr)
         return 1
+    finally:
+        pool.shutdown()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cap_mean_ff = {1e15 * float(np.mean(caps_p + caps_n)):.6g}")

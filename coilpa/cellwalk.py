@@ -1,18 +1,22 @@
-"""Shortest plate pulse and largest crowbar charge while the enable of one cell walks across the LO period.
+"""Shortest plate pulse and largest crowbar charge while the enables of four cells walk across the LO period.
 
 The walk testbench writes walk.txt into its run folder, a wrdata table with the columns time,
-ph (vdd_cell minus the ph_n line at the cell), plate (the cell's bottom plate), vdd_cell,
-i_pmos and i_nmos (the two switch currents, as in the cell testbench).
+ph (vdd_cell minus the ph_n line at the cell), vdd_cell, and for each walked cell K plate_K (the
+cell's bottom plate), i_pmos_K and i_nmos_K (the two switch currents, as in the cell testbench).
 
 | Figure | Definition |
 |---|---|
-| shortest_pulse_t | shortest time the plate spends above half of vdd_cell, over the LO period; a runt counts as 0 |
-| crowbar_fc | largest charge of any LO period carried by both switches at once |
-| pulses | number of plate pulses measured |
+| shortest_pulse_t | shortest time a walked plate spends above half of vdd_cell, over the LO period; a runt counts as 0 |
+| shortest_pulse_cell | the walked cell with that pulse |
+| crowbar_fc | largest charge of any LO period carried by both switches of a walked cell at once |
+| crowbar_cell | the walked cell with that charge |
+| pulses | number of plate pulses measured, all walked cells together |
 | cpu_s | analysis CPU seconds of the run |
 
 A runt is an excursion of the plate above RUNT_LEVEL of vdd_cell that never reaches half of it.
 Pulses are taken after SETTLE_PERIODS, and a pulse still open at the end of the run is left out.
+The run must last WALK_PERIODS beyond SETTLE_PERIODS, and each walked cell must give MIN_PULSES pulses.
+On a tie the lower cell number is printed.
 """
 
 import sys
@@ -24,10 +28,12 @@ from coilpa.cellmeas import PERIOD, analysis_seconds, crossings
 from coilpa.wave import BadInput, folder_main, read_table
 
 SETTLE_PERIODS = 10
+WALK_PERIODS = 22
 RUNT_LEVEL = 0.2
-MIN_PULSES = 20
+MIN_PULSES = 8
 
-COLUMNS = ["ph", "plate", "vdd_cell", "i_pmos", "i_nmos"]
+CELLS = [0, 8, 16, 24]
+COLUMNS = ["ph", "vdd_cell"] + [f"{name}_{cell}" for cell in CELLS for name in ("plate", "i_pmos", "i_nmos")]
 
 
 def plate_pulses(time, plate, supply, start):
@@ -75,17 +81,26 @@ def figures(folder):
     if np.min(supply) < 1.0:
         raise BadInput(f"supply at the cell drops to {np.min(supply):.3f} V")
     start = time[0] + SETTLE_PERIODS * PERIOD
-    if time[-1] < start + MIN_PULSES * PERIOD:
+    if time[-1] < start + WALK_PERIODS * PERIOD:
         raise BadInput(f"run covers {(time[-1] - time[0]) / PERIOD:.1f} periods, too short for the walk")
 
-    widths = plate_pulses(time, wave["plate"], supply, start)
-    if len(widths) < MIN_PULSES:
-        raise BadInput(f"{len(widths)} plate pulses after settling, needs at least {MIN_PULSES}")
-    charges = crowbar_per_period(time, wave["i_pmos"], wave["i_nmos"], start)
+    shortest, crowbar, pulses = {}, {}, 0
+    for cell in CELLS:
+        widths = plate_pulses(time, wave[f"plate_{cell}"], supply, start)
+        if len(widths) < MIN_PULSES:
+            raise BadInput(f"cell {cell}: {len(widths)} plate pulses after settling, needs at least {MIN_PULSES}")
+        charges = crowbar_per_period(time, wave[f"i_pmos_{cell}"], wave[f"i_nmos_{cell}"], start)
+        shortest[cell], crowbar[cell] = np.min(widths), np.max(charges)
+        pulses += len(widths)
+
+    shortest_cell = min(CELLS, key=lambda cell: shortest[cell])
+    crowbar_cell = max(CELLS, key=lambda cell: crowbar[cell])
     return [
-        f"shortest_pulse_t = {np.min(widths) / PERIOD:.4g}",
-        f"crowbar_fc = {np.max(charges) * 1e15:.4g}",
-        f"pulses = {len(widths)}",
+        f"shortest_pulse_t = {shortest[shortest_cell] / PERIOD:.4g}",
+        f"shortest_pulse_cell = {shortest_cell}",
+        f"crowbar_fc = {crowbar[crowbar_cell] * 1e15:.4g}",
+        f"crowbar_cell = {crowbar_cell}",
+        f"pulses = {pulses}",
         f"cpu_s = {seconds:.4g}",
     ]
 

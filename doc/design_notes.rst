@@ -252,6 +252,7 @@ Whole run over the CI time
    0.372 T at ff_cold against 0.410 T (whole sign-off run), with each enabled period both the first and the
    last of its run. No code sequence of the decoder holds an enable for a single LO period, so the walk keeps
    two periods between toggles.
+   The walk has since moved to four cells at once and a 4 ps limit (Enable walk on four cells, below).
 
 Crowbar charge read near zero on the extracted array
    The extracted array splits each switch into fingers, some drawn with the plate as drain and some as
@@ -262,6 +263,19 @@ Crowbar charge read near zero on the extracted array
    magnitudes, and the crowbar charge is taken from the smaller of the two magnitudes. The same benches now
    give 0.01 to 1.47 fC in the cell, 0.01 to 1.70 fC in the walk and 0.03 to 1.30 fC in the code step, all
    within the 5 fC rows (whole sign-off run of CI).
+
+Enable walk on four cells
+   The walk now toggles the enables of cells 0, 8, 16 and 24 of the positive side, spread over the
+   common-centroid array, 11 times each, every two LO periods and 10 ps. Each cell runs 100 ps after the one
+   before, so the four together pass the same LO phases in 10 ps steps as one cell's 41 toggles did. The run is
+   34.2 periods in place of 94.2, with a 4 ps step limit in place of 2 ps. At tt it took 4,281 steps and 177 CPU
+   seconds, and at ff_cold 4,286 steps and 200 seconds (scratch `signoff sim ... cellwalk` runs, array
+   extracted), where the one-cell walk took 952 and 980 seconds in the whole sign-off run. The shortest plate pulse reads 0.3975 T at tt (cell 24) and 0.407 T at ff_cold
+   (cell 8), against 0.3996 and 0.4101 T for the one-cell walk in the whole sign-off run. The crowbar charge
+   reads 0.90 and 1.75 fC against 0.95 and 1.70 fC. The same deck with a 2 ps limit gave 0.3977 T and 0.90 fC
+   at tt in 7,825 steps and 321 seconds (scratch rerun of that tt deck), so the step limit accounts for
+   0.0002 T. The shortest pulse at tt is the first one of cell 24, in the period where all four walked cells
+   start together, and the other three read 0.3987 T in that period. ss_hot and ss_cold were not run.
 
 Layout of array_side
 --------------------

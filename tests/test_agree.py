@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -257,30 +258,45 @@ def test_last_period_and_its_change():
         agree.last_period(time[time < 1.5 * PERIOD], growing[time < 1.5 * PERIOD])
 
 
-def pwl_points(text):
-    words = text.split()
-    assert words[-1] == "r=0"
-    values = [float(word.rstrip("p")) for word in words[:-1]]
-    return np.array(values[0::2]) * 1e-12, np.array(values[1::2])
+def series_values(text, time):
+    """Values at time of a replay expression: a mean, then amplitude*cos(omega*time) and amplitude*sin(...) terms."""
+    words = text.replace("\n+", " ").split()
+    total = np.full_like(time, float(words[0]))
+    for word in words[1:]:
+        match = re.fullmatch(r"([-+][\d.e+-]+)\*(cos|sin)\(([\d.e+-]+)\*time\)", word)
+        assert match, word
+        amplitude, kind, omega = float(match.group(1)), match.group(2), float(match.group(3))
+        total += amplitude * (np.cos if kind == "cos" else np.sin)(omega * time)
+    return total
 
 
-def test_replay_keeps_the_corners_of_a_trapezoid():
+def test_replay_of_a_sine_is_one_harmonic():
+    phase = np.arange(200) * PERIOD / 200
+    samples = 0.9 + 0.8 * np.sin(OMEGA * phase - 0.3)
+    spectrum = agree.fourier(samples, 0.001)
+    assert len(spectrum) == 2
+    assert spectrum[0].real == pytest.approx(0.9)
+    assert 2 * abs(spectrum[1]) == pytest.approx(0.8)
+    later = np.linspace(0, 3 * PERIOD, 601)
+    assert series_values(agree.replay(samples, 0.001), later) == pytest.approx(0.9 + 0.8 * np.sin(OMEGA * later - 0.3),
+                                                                               abs=1e-5)
+
+
+def test_replay_keeps_a_trapezoid_within_the_tolerance():
     phase = np.arange(200) * PERIOD / 200
     trapezoid = np.interp(phase, [0, 50e-12, 100e-12, 150e-12, 200e-12, PERIOD], [0, 0, 1.8, 1.8, 0, 0])
-    time, level = pwl_points(agree.replay(trapezoid, 0.01))
-    # each corner falls between two samples, so it keeps the two samples around it
-    assert len(time) <= 10
-    assert time[0] == 0 and time[-1] == pytest.approx(PERIOD)
-    assert np.interp(phase, time, level) == pytest.approx(trapezoid, abs=0.01)
-    assert agree.crossings(time, level, 0.9, True)[0] == pytest.approx(75e-12, abs=1e-13)
+    loose, tight = agree.fourier(trapezoid, 0.05), agree.fourier(trapezoid, 0.01)
+    assert len(loose) < len(tight) < 100
+    values = series_values(agree.replay(trapezoid, 0.01), phase + 2 * PERIOD)
+    assert np.max(np.abs(values - trapezoid)) <= 0.01
+    assert agree.crossings(phase, values, 0.9, True)[0] == pytest.approx(75e-12, abs=1e-12)
 
 
-def test_corners_keep_every_point_within_the_tolerance():
-    time = np.linspace(0, 1, 501)
-    values = np.sin(2 * math.pi * time)
-    kept = agree.corners(time, values, 0.01)
-    assert 10 < len(kept) < 60
-    assert np.max(np.abs(np.interp(time, time[kept], values[kept]) - values)) <= 0.01
+def test_replay_fails_on_a_broken_waveform():
+    samples = np.sin(OMEGA * np.arange(200) * PERIOD / 200)
+    samples[50] = np.nan
+    with pytest.raises(BadInput, match="harmonic"):
+        agree.fourier(samples, 0.01)
 
 
 def test_hold_figures_split_driver_and_switch_current():

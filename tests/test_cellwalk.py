@@ -17,14 +17,15 @@ def trapezoid(time, start, width, edge=20e-12):
     return rise - fall
 
 
-def waveform(periods=40, width=0.5, short=None, runt=None, overlap=None):
+def cell_wave(time, periods, width, short=None, runt=None, overlap=None, silent=False):
     """Plate pulses of width T in every period; short = (period, width), runt = (period, height),
     overlap = {period: charge in fC} of both switches conducting 1 mA together."""
-    time = np.arange(0, periods * PERIOD, STEP)
     plate = np.zeros_like(time)
     i_pmos = np.zeros_like(time)
     i_nmos = np.zeros_like(time)
     for number in range(periods):
+        if silent:
+            break
         start = number * PERIOD + 50e-12
         if runt and number == runt[0]:
             plate += runt[1] * VDD * trapezoid(time, start, 60e-12)
@@ -35,8 +36,19 @@ def waveform(periods=40, width=0.5, short=None, runt=None, overlap=None):
             both = (time >= start) & (time < start + overlap[number] * 1e-12)
             i_pmos[both] = 1e-3
             i_nmos[both] = 1e-3
+    return plate, i_pmos, i_nmos
+
+
+def waveform(periods=40, width=0.5, cells=None):
+    """Every walked cell pulsing as cell_wave, with the keywords of cells[K] for cell K."""
+    cells = cells or {}
+    time = np.arange(0, periods * PERIOD, STEP)
     ph = VDD * trapezoid(np.mod(time, PERIOD), 0.0, 0.5 * PERIOD)
-    return {"time": time, "ph": ph, "plate": plate, "vdd_cell": np.full_like(time, VDD), "i_pmos": i_pmos, "i_nmos": i_nmos}
+    wave = {"time": time, "ph": ph, "vdd_cell": np.full_like(time, VDD)}
+    for cell in cellwalk.CELLS:
+        plate, i_pmos, i_nmos = cell_wave(time, periods, width, **cells.get(cell, {}))
+        wave.update({f"plate_{cell}": plate, f"i_pmos_{cell}": i_pmos, f"i_nmos_{cell}": i_nmos})
+    return wave
 
 
 def write(folder, wave, columns=None, log=LOG):
@@ -53,59 +65,97 @@ def figures(folder):
     return {name: float(value) for name, value in (line.split(" = ") for line in cellwalk.figures(folder))}
 
 
+def test_columns_follow_the_cells():
+    assert cellwalk.CELLS == [0, 8, 16, 24]
+    assert cellwalk.COLUMNS[:5] == ["ph", "vdd_cell", "plate_0", "i_pmos_0", "i_nmos_0"]
+    assert cellwalk.COLUMNS[-3:] == ["plate_24", "i_pmos_24", "i_nmos_24"]
+
+
 def test_even_pulses(tmp_path):
     write(tmp_path, waveform(width=0.47))
     values = figures(tmp_path)
     assert values["shortest_pulse_t"] == pytest.approx(0.47, abs=1e-3)
     assert values["crowbar_fc"] == pytest.approx(0.0, abs=1e-6)
-    assert values["pulses"] == 30
+    assert values["pulses"] == 4 * 30
     assert values["cpu_s"] == pytest.approx(412.5)
 
 
+@pytest.mark.parametrize("cell", [0, 16])
 @pytest.mark.parametrize("period", [10, 30])
-def test_one_short_pulse(tmp_path, period):
-    write(tmp_path, waveform(short=(period, 0.2)))
-    assert figures(tmp_path)["shortest_pulse_t"] == pytest.approx(0.2, abs=1e-3)
+def test_one_short_pulse(tmp_path, period, cell):
+    write(tmp_path, waveform(cells={cell: {"short": (period, 0.2)}}))
+    values = figures(tmp_path)
+    assert values["shortest_pulse_t"] == pytest.approx(0.2, abs=1e-3)
+    assert values["shortest_pulse_cell"] == cell
+
+
+@pytest.mark.parametrize("widths, worst", [({0: 0.2, 24: 0.3}, 0), ({0: 0.3, 24: 0.2}, 24)])
+def test_shortest_pulse_across_cells_in_either_order(tmp_path, widths, worst):
+    write(tmp_path, waveform(cells={cell: {"short": (20, width)} for cell, width in widths.items()}))
+    values = figures(tmp_path)
+    assert values["shortest_pulse_t"] == pytest.approx(0.2, abs=1e-3)
+    assert values["shortest_pulse_cell"] == worst
 
 
 def test_runt_counts_as_zero(tmp_path):
-    write(tmp_path, waveform(runt=(20, 0.35)))
-    assert figures(tmp_path)["shortest_pulse_t"] == 0.0
+    write(tmp_path, waveform(cells={8: {"runt": (20, 0.35)}}))
+    values = figures(tmp_path)
+    assert values["shortest_pulse_t"] == 0.0
+    assert values["shortest_pulse_cell"] == 8
 
 
 def test_small_ripple_is_no_runt(tmp_path):
-    write(tmp_path, waveform(runt=(20, 0.1)))
+    write(tmp_path, waveform(cells={8: {"runt": (20, 0.1)}}))
     assert figures(tmp_path)["shortest_pulse_t"] == pytest.approx(0.5, abs=1e-3)
 
 
 def test_pulses_before_settling_are_left_out(tmp_path):
-    write(tmp_path, waveform(short=(2, 0.2)))
+    write(tmp_path, waveform(cells={cell: {"short": (2, 0.2)} for cell in cellwalk.CELLS}))
     assert figures(tmp_path)["shortest_pulse_t"] == pytest.approx(0.5, abs=1e-3)
 
 
 @pytest.mark.parametrize("overlap", [{12: 3.0, 30: 7.0}, {12: 7.0, 30: 3.0}])
 def test_worst_crowbar_in_either_order(tmp_path, overlap):
-    write(tmp_path, waveform(overlap=overlap))
-    assert figures(tmp_path)["crowbar_fc"] == pytest.approx(7.0, rel=0.02)
+    write(tmp_path, waveform(cells={16: {"overlap": overlap}}))
+    values = figures(tmp_path)
+    assert values["crowbar_fc"] == pytest.approx(7.0, rel=0.02)
+    assert values["crowbar_cell"] == 16
+
+
+@pytest.mark.parametrize("charges, worst", [({0: 7.0, 24: 3.0}, 0), ({0: 3.0, 24: 7.0}, 24)])
+def test_crowbar_across_cells_in_either_order(tmp_path, charges, worst):
+    write(tmp_path, waveform(cells={cell: {"overlap": {15: charge}} for cell, charge in charges.items()}))
+    values = figures(tmp_path)
+    assert values["crowbar_fc"] == pytest.approx(7.0, rel=0.02)
+    assert values["crowbar_cell"] == worst
 
 
 def test_too_short_run(tmp_path):
-    write(tmp_path, waveform(periods=20))
+    write(tmp_path, waveform(periods=30))
     with pytest.raises(BadInput, match="too short"):
         cellwalk.figures(tmp_path)
 
 
-def test_plate_that_never_switches(tmp_path):
-    wave = waveform()
-    wave["plate"] = np.zeros_like(wave["time"])
-    write(tmp_path, wave)
-    with pytest.raises(BadInput, match="plate pulses"):
+@pytest.mark.parametrize("cell", [0, 24])
+def test_cell_that_never_switches(tmp_path, cell):
+    write(tmp_path, waveform(cells={cell: {"silent": True}}))
+    with pytest.raises(BadInput, match=f"cell {cell}: 0 plate pulses"):
         cellwalk.figures(tmp_path)
 
 
-def test_missing_column(tmp_path):
-    write(tmp_path, waveform(), columns=["time", "ph", "plate", "vdd_cell", "i_pmos"])
-    with pytest.raises(BadInput, match="i_nmos"):
+def test_cell_with_too_few_pulses(tmp_path):
+    wave = waveform()
+    settled = wave["time"] >= (cellwalk.SETTLE_PERIODS + cellwalk.MIN_PULSES - 1) * PERIOD
+    wave["plate_8"][settled] = 0.0
+    write(tmp_path, wave)
+    with pytest.raises(BadInput, match=f"cell 8: {cellwalk.MIN_PULSES - 1} plate pulses"):
+        cellwalk.figures(tmp_path)
+
+
+def test_missing_column_of_one_cell(tmp_path):
+    columns = ["time"] + [name for name in cellwalk.COLUMNS if name != "i_nmos_16"]
+    write(tmp_path, waveform(), columns=columns)
+    with pytest.raises(BadInput, match="i_nmos_16"):
         cellwalk.figures(tmp_path)
 
 
