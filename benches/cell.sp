@@ -1,4 +1,4 @@
-coilpa unit cell: cell 0 of the positive side with its real gating, register, drivers and tank, at full code
+coilpa unit cell: cells 0 and 16 of each side with their real gating, registers, drivers and tank, at full code
 
 * package and bond wire
 vsup vdd_pkg 0 {vdd}
@@ -29,7 +29,7 @@ Cwire_ph_b_n ph_b_n 0 50f
 * every enable static and high
 ven en_src 0 {vdd}
 
-* positive side, cell 0 is the one measured
+* positive side, cells 0 and 16 are measured
 ren_p0 en_src en_p0 1k
 ren_p1 en_src en_p1 1k
 ren_p2 en_src en_p2 1k
@@ -96,7 +96,7 @@ xgate_p30 ph_a ph_a_n en_p30 gp_p30 gn_p30 vdd 0 cell_gating
 xgate_p31 ph_a ph_a_n en_p31 gp_p31 gn_p31 vdd 0 cell_gating
 xarray_p gp_p0 gp_p1 gp_p2 gp_p3 gp_p4 gp_p5 gp_p6 gp_p7 gp_p8 gp_p9 gp_p10 gp_p11 gp_p12 gp_p13 gp_p14 gp_p15 gp_p16 gp_p17 gp_p18 gp_p19 gp_p20 gp_p21 gp_p22 gp_p23 gp_p24 gp_p25 gp_p26 gp_p27 gp_p28 gp_p29 gp_p30 gp_p31 gn_p0 gn_p1 gn_p2 gn_p3 gn_p4 gn_p5 gn_p6 gn_p7 gn_p8 gn_p9 gn_p10 gn_p11 gn_p12 gn_p13 gn_p14 gn_p15 gn_p16 gn_p17 gn_p18 gn_p19 gn_p20 gn_p21 gn_p22 gn_p23 gn_p24 gn_p25 gn_p26 gn_p27 gn_p28 gn_p29 gn_p30 gn_p31 top_p vdd 0 array_side
 
-* negative side
+* negative side, cells 0 and 16 are measured
 ren_n0 en_src en_n0 1k
 ren_n1 en_src en_n1 1k
 ren_n2 en_src en_n2 1k
@@ -176,19 +176,38 @@ option bypass=1
 option gmin=1e-10
 set wr_singlescale
 set wr_vecnames
-save v(ph_a_n) v(xarray_p.xcell0.gp) v(xarray_p.xcell0.gn) v(vdd) @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vdd) v(ph_a_n) v(ph_b_n)
+save v(xarray_p.xcell0.gp) v(xarray_p.xcell0.gn) @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(xarray_p.xcell16.gp) v(xarray_p.xcell16.gn) @m.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(xarray_n.xcell0.gp) v(xarray_n.xcell0.gn) @m.xarray_n.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_n.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(xarray_n.xcell16.gp) v(xarray_n.xcell16.gn) @m.xarray_n.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_n.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * 20 lo periods, the last 4 measured; the start-up ringing of the supply at ss_hot lasts about 14
 * a 4 ps largest step, as in top: against 2 ps it moved the dead times by 0.1 ps and the crowbar charge by 6%
 tran 2p 8.19672n 0 4p
-* the cell's pulse is the low time of ph_a_n, written as its complement
-let ph = v(vdd) - v(ph_a_n)
-let gp = v(xarray_p.xcell0.gp)
-let gn = v(xarray_p.xcell0.gn)
+* each cell's pulse is the low time of its side's ph_n line, written as its complement
 let vdd_cell = v(vdd)
-let i_pmos = @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id]
-let i_nmos = @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
-wrdata cell.txt ph gp gn vdd_cell i_pmos i_nmos
+let ph_p0 = v(vdd) - v(ph_a_n)
+let gp_p0 = v(xarray_p.xcell0.gp)
+let gn_p0 = v(xarray_p.xcell0.gn)
+let i_pmos_p0 = @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id]
+let i_nmos_p0 = @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let ph_p16 = v(vdd) - v(ph_a_n)
+let gp_p16 = v(xarray_p.xcell16.gp)
+let gn_p16 = v(xarray_p.xcell16.gn)
+let i_pmos_p16 = @m.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id]
+let i_nmos_p16 = @m.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let ph_n0 = v(vdd) - v(ph_b_n)
+let gp_n0 = v(xarray_n.xcell0.gp)
+let gn_n0 = v(xarray_n.xcell0.gn)
+let i_pmos_n0 = @m.xarray_n.xcell0.xmps.msky130_fd_pr__pfet_01v8[id]
+let i_nmos_n0 = @m.xarray_n.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let ph_n16 = v(vdd) - v(ph_b_n)
+let gp_n16 = v(xarray_n.xcell16.gp)
+let gn_n16 = v(xarray_n.xcell16.gn)
+let i_pmos_n16 = @m.xarray_n.xcell16.xmps.msky130_fd_pr__pfet_01v8[id]
+let i_nmos_n16 = @m.xarray_n.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata cell.txt vdd_cell ph_p0 gp_p0 gn_p0 i_pmos_p0 i_nmos_p0 ph_p16 gp_p16 gn_p16 i_pmos_p16 i_nmos_p16 ph_n0 gp_n0 gn_n0 i_pmos_n0 i_nmos_n0 ph_n16 gp_n16 gn_n16 i_pmos_n16 i_nmos_n16
 let steps = length(time)
 echo "steps = $&steps"
 rusage time

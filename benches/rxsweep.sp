@@ -68,5 +68,6 @@ save v(rf_p) v(rf_n) i(vsup)
 tran 2p 9.836066n 6.5n 8p
 wrdata wave.txt v(rf_p) v(rf_n) i(vsup)
 rusage tranpoints
+rusage time
 .endc
 .end

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coilpa import budget, measure, model, probed
+from coilpa import budget, cores, measure, model, probed
 from coilpa.wave import BadInput, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,8 +50,10 @@ REPLAY_CHANGE = 0.01
 REPLAY_TOLERANCE = 0.001
 
 # largest time step of the block runs, as in the whole-circuit run: against 2 ps it moved the output of the switch
-# run by 0.003 dB at tt, and the model by 0.03 dB at ss_hot
+# run by 0.003 dB at tt, and the model by 0.03 dB at ss_hot. The pulse run, whose gating outputs are replayed as
+# smooth series, takes 8 ps: against 4 ps its pulse widths moved by 0.0006 T and the model by 0.001 dB
 BLOCK_STEP = "4p"
+PULSE_STEP = "8p"
 
 # the lo source of every bench: 600 mV pp trapezoid, rising through its mean at each period start
 LO_SOURCE = "vlo lo_src 0 pwl(0 0 25.625p 0.3 179.295p 0.3 230.545p -0.3 384.215p -0.3 409.836p 0) r=0"
@@ -217,8 +219,9 @@ class Failed(BadInput):
 
 # running ngspice
 
-# simulations under way, so that a failure elsewhere can stop them
+# simulations under way, so that a failure elsewhere can stop them, and the gate that spaces them
 RUNNING = set()
+GATE = cores.Gate(4)
 
 
 def ngspice(folder, deck, init=SPICEINIT):
@@ -226,7 +229,7 @@ def ngspice(folder, deck, init=SPICEINIT):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(init.format(root=ROOT))
     (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
+    with GATE, open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
         RUNNING.add(process)
@@ -239,6 +242,13 @@ def ngspice(folder, deck, init=SPICEINIT):
         raise Failed(f"ngspice failed in {folder}, see run.log")
     steps, seconds = run_cost(text, f"{folder}/run.log")
     return text, steps, seconds
+
+
+def stop_runs():
+    """Stops the simulations under way, and turns away those still waiting for a core."""
+    GATE.stop()
+    for process in list(RUNNING):
+        process.terminate()
 
 
 def run_cost(text, where):
@@ -399,7 +409,7 @@ def pulse_run(folder, header, netlist, vdd, rx, cunit):
     deck = PULSE_DECK.format(header=header, netlist=netlist, lo_source=LO_SOURCE, idle_a=IDLE_LOAD.format(side="a"),
                              idle_b=IDLE_LOAD.format(side="b"), idle_pins=" ".join(["0"] * (CELLS - 2)), rx=f"{rx:g}",
                              cunit=f"{cunit * 1e15:g}f", load=f"{LOAD:g}", columns=" ".join(PULSE_COLUMNS),
-                             stop=f"{PULSE_PERIODS * PERIOD * 1e9:.6f}n", step=BLOCK_STEP)
+                             stop=f"{PULSE_PERIODS * PERIOD * 1e9:.6f}n", step=PULSE_STEP)
     title, _, body = deck.partition("\n")
     _, steps, seconds = ngspice(folder, f"{title}\n{probed.expand(body, lines)}")
     table = read_table(folder / "pulse.txt", [probed.expand(name, lines).strip() for name in PULSE_COLUMNS])
@@ -751,21 +761,27 @@ def parameters(switch, part, pulse, hold, caps, network, vdd):
 def block_parameters(folder, header, netlist, vdd):
     """Model parameters from the block runs at the corner of header, with the runs' own figures.
 
-    Runs at most three at a time: the pulse run first, beside the short small-signal runs, then the three
-    runs that replay its gating outputs.
+    The pulse run goes first, with the short small-signal runs beside it, then the three runs that replay its
+    gating outputs; runs go side by side only as the gate lets them.
     """
     folder = Path(folder)
     rx, cunit = top_parameters()
     network = network_values(rx, cunit)
     with ThreadPoolExecutor(2) as pool:
-        caps_job = pool.submit(caps_run, folder / "caps", header, netlist, network)
-        mismatch_job = pool.submit(mismatch_run, folder / "mismatch", header, netlist)
-        pulse = pulse_run(folder / "pulse", header, netlist, vdd, rx, cunit)
-        part_job = pool.submit(switch_run, folder / f"switch{PART_CODE}", header, netlist, vdd, rx, cunit, pulse,
-                               PART_CODE)
-        hold_job = pool.submit(hold_run, folder / "hold", header, netlist, vdd, pulse)
-        switch = switch_run(folder / f"switch{CELLS}", header, netlist, vdd, rx, cunit, pulse)
-        caps, mismatch, part, hold = caps_job.result(), mismatch_job.result(), part_job.result(), hold_job.result()
+        try:
+            caps_job = pool.submit(caps_run, folder / "caps", header, netlist, network)
+            mismatch_job = pool.submit(mismatch_run, folder / "mismatch", header, netlist)
+            pulse = pulse_run(folder / "pulse", header, netlist, vdd, rx, cunit)
+            part_job = pool.submit(switch_run, folder / f"switch{PART_CODE}", header, netlist, vdd, rx, cunit,
+                                   pulse, PART_CODE)
+            hold_job = pool.submit(hold_run, folder / "hold", header, netlist, vdd, pulse)
+            switch = switch_run(folder / f"switch{CELLS}", header, netlist, vdd, rx, cunit, pulse)
+            caps, mismatch = caps_job.result(), mismatch_job.result()
+            part, hold = part_job.result(), hold_job.result()
+        except BaseException:
+            # the pool would otherwise wait for runs that no longer matter
+            stop_runs()
+            raise
     runs = {"pulse": pulse, "switch": switch, "part": part, "hold": hold, "caps": caps, "mismatch": mismatch}
     return parameters(switch, part, pulse, hold, caps, network, vdd), runs
 
@@ -871,8 +887,7 @@ def main():
                                      {code: circuit[code]["pout_dbm"] for code in codes})
     except (BadInput, measure.NotSteady, OSError, np.linalg.LinAlgError) as error:
         # the whole-circuit run would go on for minutes after a block run failed
-        for process in list(RUNNING):
-            process.terminate()
+        stop_runs()
         print(f"agree: {error}", file=sys.stderr)
         return 1
     finally:

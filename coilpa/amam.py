@@ -192,8 +192,7 @@ def main():
         sigma = spread(caps_p + caps_n)
     except (BadInput, measure.NotSteady) as error:
         # the other runs would go on for minutes after one failed
-        for process in list(agree.RUNNING):
-            process.terminate()
+        agree.stop_runs()
         print(f"amam: {error}", file=sys.stderr)
         return 1
     finally:

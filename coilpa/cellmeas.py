@@ -1,19 +1,22 @@
-"""Dead times, phase width, line swing and crowbar charge of one unit cell, from the cell testbench.
+"""Dead times, phase width, line swing and crowbar charge of four unit cells, from the cell testbench.
 
 The testbench writes cell.txt into its run folder, a wrdata table with the columns time,
-ph (vdd_cell minus the ph_n line at the cell, so high during the cell's pulse), gp and gn
-(PMOS and NMOS switch gates), vdd_cell (supply at the cell), and i_pmos and i_nmos
-(magnitudes of the PMOS and NMOS switch currents). The analysis time comes from the run's
-own log, run.log.
+vdd_cell (supply at the cells), and for each measured cell K in CELLS (p0 and p16 are cells
+0 and 16 of the positive side, n0 and n16 those of the negative side) ph_K (vdd_cell minus
+the ph_n line at the cell, ph_a_n on the positive side and ph_b_n on the negative, so high
+during the cell's pulse), gp_K and gn_K (PMOS and NMOS switch gates), and i_pmos_K and
+i_nmos_K (magnitudes of the PMOS and NMOS switch currents). The analysis time comes from
+the run's own log, run.log.
 
-Every level is taken at half of vdd_cell at the same instant. Each measured period
-runs from a quarter period before one rise of ph to a quarter period before the next, so
-that a gate edge a little ahead of its phase line still falls inside it, and a period
-that the supply's start-up ringing makes a little longer or shorter still holds each edge
-once. The last PERIODS whole periods of the run are measured, and the run must be long
-enough to settle first.
+Every level is taken at half of vdd_cell at the same instant. Each cell is measured on its
+own phase line. Each measured period runs from a quarter period before one rise of ph to a
+quarter period before the next, so that a gate edge a little ahead of its phase line still
+falls inside it, and a period that the supply's start-up ringing makes a little longer or
+shorter still holds each edge once. The last PERIODS whole periods of the run are measured
+in every cell, and the run must be long enough to settle first. A cell whose edges can't be
+measured fails the run.
 
-| Figure | Definition in each period |
+| Figure | Definition in each period of each cell |
 |---|---|
 | dead_rise_ps | gp falls (PMOS on) minus gn falls (NMOS off) |
 | dead_fall_ps | gn rises (NMOS on) minus gp rises (PMOS off) |
@@ -23,11 +26,15 @@ enough to settle first.
 | gate_edge_ps | slowest 10-90% edge of gp and gn |
 | cpu_s | analysis CPU seconds of the run (once) |
 
-The dead times and the phase width are printed twice, smallest then largest over the
-measured periods, because their limits bound both ends. The line swing is printed as the
-smallest, and the crowbar charge and the gate edge as the largest. Gate crossings at half
-supply do not show a short overlap of the two switches near their thresholds, which
-crowbar_fc measures directly.
+The dead times and the phase width are printed twice, smallest then largest over the four
+cells and their measured periods, because their limits bound both ends. The line swing is
+printed as the smallest, and the crowbar charge and the gate edge as the largest. Gate
+crossings at half supply do not show a short overlap of the two switches near their
+thresholds, which crowbar_fc measures directly.
+
+One more line, "worst cells: ...", names the cell of each worst value, such as
+dead_rise_min p16 or crowbar n0; it holds no "name = value" pair, so it is not read as a
+figure. On a tie the first cell of CELLS is named.
 """
 
 import re
@@ -43,8 +50,9 @@ PERIODS = 4
 SETTLE_PERIODS = 16
 LEAD = 0.25
 
-TRANSIENT_COLUMNS = ["ph", "gp", "gn", "vdd_cell", "i_pmos", "i_nmos"]
-
+CELLS = ["p0", "p16", "n0", "n16"]
+SIGNALS = ["ph", "gp", "gn", "i_pmos", "i_nmos"]
+TRANSIENT_COLUMNS = ["vdd_cell"] + [f"{signal}_{cell}" for cell in CELLS for signal in SIGNALS]
 
 
 def first_after(times, start, stop, what):
@@ -142,21 +150,48 @@ def analysis_seconds(log):
         raise BadInput(f"{log}: analysis time {found[0]} is not a number") from None
 
 
+def cell_wave(wave, cell):
+    """The columns of one measured cell under the names that measure() reads."""
+    columns = {signal: wave[f"{signal}_{cell}"] for signal in SIGNALS}
+    return {"time": wave["time"], "vdd_cell": wave["vdd_cell"], **columns}
+
+
 def figures(folder, periods=PERIODS):
     """Printed lines of the cell testbench figures for one run folder."""
     wave = read_table(Path(folder) / "cell.txt", TRANSIENT_COLUMNS)
-    per_period = measure(wave, periods)
+    per_cell = {}
+    for cell in CELLS:
+        try:
+            per_cell[cell] = measure(cell_wave(wave, cell), periods)
+        except BadInput as error:
+            raise BadInput(f"cell {cell}: {error}") from None
     seconds = analysis_seconds(Path(folder) / "run.log")
 
-    lines = []
+    def smallest(key):
+        cell = min(CELLS, key=lambda cell: np.min(per_cell[cell][key]))
+        return np.min(per_cell[cell][key]), cell
+
+    def largest(key):
+        cell = max(CELLS, key=lambda cell: np.max(per_cell[cell][key]))
+        return np.max(per_cell[cell][key]), cell
+
+    lines, worst = [], []
     for name, key, scale in [("dead_rise_ps", "dead_rise", 1e12), ("dead_fall_ps", "dead_fall", 1e12), ("phase_width_t", "phase_width", 1)]:
-        values = per_period[key] * scale
-        lines.append(f"{name} = {np.min(values):.4g}")
-        lines.append(f"{name} = {np.max(values):.4g}")
-    lines.append(f"line_swing = {np.min(per_period['line_swing']):.4g}")
-    lines.append(f"crowbar_fc = {np.max(per_period['crowbar']) * 1e15:.4g}")
-    lines.append(f"gate_edge_ps = {np.max(per_period['gate_edge']) * 1e12:.4g}")
+        low, low_cell = smallest(key)
+        high, high_cell = largest(key)
+        lines.append(f"{name} = {low * scale:.4g}")
+        lines.append(f"{name} = {high * scale:.4g}")
+        worst += [f"{key}_min {low_cell}", f"{key}_max {high_cell}"]
+
+    swing, swing_cell = smallest("line_swing")
+    crowbar, crowbar_cell = largest("crowbar")
+    edge, edge_cell = largest("gate_edge")
+    lines.append(f"line_swing = {swing:.4g}")
+    lines.append(f"crowbar_fc = {crowbar * 1e15:.4g}")
+    lines.append(f"gate_edge_ps = {edge * 1e12:.4g}")
     lines.append(f"cpu_s = {seconds:.4g}")
+    worst += [f"line_swing {swing_cell}", f"crowbar {crowbar_cell}", f"gate_edge {edge_cell}"]
+    lines.append("worst cells: " + ", ".join(worst))
     return lines
 
 

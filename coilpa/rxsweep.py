@@ -4,8 +4,8 @@ A command bench: signoff starts it from the project's root with SIGNOFF_HEADER (
 SIGNOFF_NETLIST (the leaf blocks), SIGNOFF_DIR and SIGNOFF_VDD set. Block runs of array_side give the switch
 on-resistance and the unit capacitance, which fix A, B and rx,opt by equations (4) and (10) of "Design
 optimization guidelines for a class of RF switched-capacitor power amplifiers", Section 3. The whole circuit
-then runs at full code for each rx, with L2, C3 and Cm recomputed inside output_network, at most four runs at a
-time, each on one thread in its own folder, from the deck benches/rxsweep.sp. Where the efficiency is
+then runs at full code for each rx, with L2, C3 and Cm recomputed inside output_network, each on one thread in
+its own folder, from the deck benches/rxsweep.sp, up to four side by side while cores are idle. Where the efficiency is
 highest at an end of the rx range, the error of that end is printed as a bound.
 """
 
@@ -13,12 +13,11 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from coilpa import budget, measure
+from coilpa import agree, budget, measure
 from coilpa.top_post import code_figures
 from coilpa.wave import BadInput
 
@@ -31,14 +30,6 @@ PARALLEL = 4
 ROOT = Path(__file__).resolve().parent.parent
 
 DECK = ROOT / "benches" / "rxsweep.sp"
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
 
 # array_side inputs: idle is both low (pmos off, nmos on); both high turns the pmos on and the nmos off
 BLOCK_DECK = """array_side switch impedance
@@ -53,29 +44,18 @@ itest 0 top dc 0 ac 1
 .control
 ac lin 1 {frequency} {frequency}
 print real(v(top)) imag(v(top))
+rusage time
 .endc
 .end
 """
-
-
-def ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-    text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", text, re.M):
-        raise BadInput(f"ngspice failed in {folder}, see run.log")
-    return text
 
 
 def switch_impedance(folder, header, netlist, gate):
     """Impedance a cell presents to the top node (r + 1/(j w C)), from the array's admittance."""
     deck = BLOCK_DECK.format(header=header, netlist=netlist, gate=gate, frequency=FREQUENCY,
                              gp_pins=" ".join(["gp"] * CELLS), gn_pins=" ".join(["gn"] * CELLS))
-    return cell_impedance(ngspice(folder, deck), f"{folder}/run.log")
+    text, _, _ = agree.ngspice(folder, deck)
+    return cell_impedance(text, f"{folder}/run.log")
 
 
 def cell_impedance(text, where):
@@ -112,12 +92,8 @@ def whole_deck(rx, cunit, header, netlist):
 
 
 def efficiency_at(folder, rx, cunit, header, netlist, vdd):
-    text = ngspice(folder, whole_deck(rx, cunit, header, netlist))
-    efficiency = code_figures(folder / "wave.txt", vdd)["efficiency_pct"]
-    points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
-    if not points:
-        raise BadInput(f"{folder}/run.log: no time-point count")
-    return efficiency, int(points[-1])
+    _, steps, _ = agree.ngspice(folder, whole_deck(rx, cunit, header, netlist))
+    return code_figures(folder / "wave.txt", vdd)["efficiency_pct"], steps
 
 
 def peak_error(points, efficiencies, optimum):
@@ -143,8 +119,13 @@ def main():
         capacitance = (c_low + c_high) / 2
         a, b, optimum = closed_form(r_on_n, r_on_p, capacitance)
         with ThreadPoolExecutor(PARALLEL) as pool:
-            runs = list(pool.map(lambda rx: efficiency_at(folder / f"rx{rx:g}", rx, capacitance, header, netlist, vdd),
-                                 RX_POINTS))
+            try:
+                runs = list(pool.map(lambda rx: efficiency_at(folder / f"rx{rx:g}", rx, capacitance, header, netlist,
+                                                              vdd), RX_POINTS))
+            except BaseException:
+                # the pool would otherwise wait for points that no longer matter
+                agree.stop_runs()
+                raise
         efficiencies = [run[0] for run in runs]
         peak, error_pct, at_end = peak_error(RX_POINTS, efficiencies, optimum)
     except (BadInput, measure.NotSteady) as error:

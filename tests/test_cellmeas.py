@@ -20,9 +20,10 @@ def ramp_pulse(time, low_at, high_at, edge, period=PERIOD):
 
 
 def waveform(nmos_off=80e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=245e-12, edge=30e-12, periods=20, overlap_current=0.0,
-             phase=0.36, swing=1.0, period=PERIOD):
-    """A cell with ph rising at 30 ps, gates at exact half-supply crossings and optional crowbar."""
-    time = np.arange(0, periods * PERIOD, STEP)
+             phase=0.36, swing=1.0, period=PERIOD, delay=0.0):
+    """A cell with ph rising at 30 ps after delay, gates at exact half-supply crossings and optional crowbar."""
+    run = np.arange(0, periods * PERIOD, STEP)
+    time = run - delay
     ph = VDD * (0.5 + swing * (ramp_pulse(time, 30e-12, 30e-12 + phase * PERIOD, 40e-12, period) - 0.5))
     gp = VDD * (1 - ramp_pulse(time, pmos_on, pmos_off, edge, period))
     gn = VDD * (1 - ramp_pulse(time, nmos_off, nmos_on, edge, period))
@@ -30,7 +31,7 @@ def waveform(nmos_off=80e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=245e-12,
     nmos = (1 - ramp_pulse(time, nmos_off, nmos_on, 1e-12, period)) * 1e-3
     both = np.minimum(pmos, nmos)
     return {
-        "time": time,
+        "time": run,
         "ph": ph,
         "gp": gp,
         "gn": gn,
@@ -38,6 +39,27 @@ def waveform(nmos_off=80e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=245e-12,
         "i_pmos": pmos - both + both * overlap_current,
         "i_nmos": nmos - both + both * overlap_current,
     }
+
+
+def cell_waveform(cell, **options):
+    """waveform() for one measured cell, the negative side half a period late."""
+    return waveform(delay=PERIOD / 2 if cell.startswith("n") else 0.0, **options)
+
+
+def cells(**changed):
+    """The four measured cells as one table, each a nominal waveform unless given."""
+    table = {}
+    for cell in cellmeas.CELLS:
+        wave = changed[cell] if cell in changed else cell_waveform(cell)
+        table["time"], table["vdd_cell"] = wave["time"], wave["vdd_cell"]
+        for signal in cellmeas.SIGNALS:
+            table[f"{signal}_{cell}"] = wave[signal]
+    return table
+
+
+def everywhere(**options):
+    """The four cells with the same waveform."""
+    return cells(**{cell: cell_waveform(cell, **options) for cell in cellmeas.CELLS})
 
 
 def write(folder, wave, columns=None, log="steps = 9965\nTotal analysis time (seconds) = 20.746\n"):
@@ -64,13 +86,18 @@ def splice(wave, other, names, late_first):
 def figures(folder):
     values = {}
     for line in cellmeas.figures(folder):
-        name, number = line.split(" = ")
-        values.setdefault(name, []).append(float(number))
+        if line.startswith("worst cells: "):
+            for item in line.removeprefix("worst cells: ").split(", "):
+                name, cell = item.split(" ")
+                values[f"{name}_cell"] = cell
+            continue
+        name, value = line.split(" = ")
+        values.setdefault(name, []).append(float(value))
     return values
 
 
 def test_dead_times_and_width(tmp_path):
-    write(tmp_path, waveform())
+    write(tmp_path, cells())
     values = figures(tmp_path)
     assert values["dead_rise_ps"] == pytest.approx([10.0, 10.0], abs=0.05)
     assert values["dead_fall_ps"] == pytest.approx([15.0, 15.0], abs=0.05)
@@ -85,14 +112,14 @@ def test_gate_edge_in_a_longer_period(tmp_path):
     # the supply's start-up ringing stretches the period by up to a few percent; with a
     # period 4% long the late nmos turn-on (10% at 345 ps, 90% at 369 ps of each period)
     # drifts across a quarter period before the next phase rise
-    write(tmp_path, waveform(pmos_off=342e-12, nmos_on=357e-12, phase=0.7, period=1.04 * PERIOD))
+    write(tmp_path, everywhere(pmos_off=342e-12, nmos_on=357e-12, phase=0.7, period=1.04 * PERIOD))
     values = figures(tmp_path)
     assert values["dead_fall_ps"] == pytest.approx([15.0, 15.0], abs=0.05)
     assert values["gate_edge_ps"] == pytest.approx([24.0], abs=0.1)
 
 
 def test_overlap_is_negative(tmp_path):
-    write(tmp_path, waveform(nmos_off=100e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=220e-12))
+    write(tmp_path, everywhere(nmos_off=100e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=220e-12))
     values = figures(tmp_path)
     assert values["dead_rise_ps"] == pytest.approx([-10.0, -10.0], abs=0.05)
     assert values["dead_fall_ps"] == pytest.approx([-10.0, -10.0], abs=0.05)
@@ -100,7 +127,7 @@ def test_overlap_is_negative(tmp_path):
 
 def test_crowbar_charge(tmp_path):
     # both switches carry 1 mA for 10 ps at each edge, so 20 fC a period
-    write(tmp_path, waveform(nmos_off=100e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=220e-12, overlap_current=1.0))
+    write(tmp_path, everywhere(nmos_off=100e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=220e-12, overlap_current=1.0))
     values = figures(tmp_path)
     assert values["crowbar_fc"] == pytest.approx([20.0], rel=0.02)
 
@@ -108,7 +135,7 @@ def test_crowbar_charge(tmp_path):
 @pytest.mark.parametrize("late_first", [True, False])
 def test_worst_periods_in_either_order(tmp_path, late_first):
     wave = splice(waveform(), waveform(pmos_on=95e-12, pmos_off=240e-12), ["gp", "i_pmos", "i_nmos"], late_first)
-    write(tmp_path, wave)
+    write(tmp_path, cells(p0=wave))
     values = figures(tmp_path)
     assert values["dead_rise_ps"] == pytest.approx([10.0, 15.0], abs=0.05)
     assert values["dead_fall_ps"] == pytest.approx([5.0, 15.0], abs=0.05)
@@ -120,7 +147,7 @@ def test_worst_crowbar_in_either_order(tmp_path, late_first):
     wide = waveform(nmos_off=100e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=220e-12, overlap_current=1.0)
     narrow = waveform(nmos_off=95e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=225e-12, overlap_current=1.0)
     wave = splice(narrow, wide, ["gp", "gn", "i_pmos", "i_nmos"], late_first)
-    write(tmp_path, wave)
+    write(tmp_path, cells(p0=wave))
     assert figures(tmp_path)["crowbar_fc"] == pytest.approx([20.0], rel=0.02)
 
 
@@ -128,42 +155,111 @@ def test_worst_crowbar_in_either_order(tmp_path, late_first):
 def test_slowest_gate_edge_in_either_order(tmp_path, late_first):
     # 10-90% of a linear edge is 0.8 of its 0-100% time
     wave = splice(waveform(edge=30e-12), waveform(edge=60e-12), ["gn"], late_first)
-    write(tmp_path, wave)
+    write(tmp_path, cells(p0=wave))
     assert figures(tmp_path)["gate_edge_ps"] == pytest.approx([48.0], abs=0.2)
 
 
 @pytest.mark.parametrize("late_first", [True, False])
 def test_phase_width_in_either_order(tmp_path, late_first):
     wave = splice(waveform(phase=0.45), waveform(phase=0.5), ["ph"], late_first)
-    write(tmp_path, wave)
+    others = {cell: cell_waveform(cell, phase=0.45) for cell in ["p16", "n0", "n16"]}
+    write(tmp_path, cells(p0=wave, **others))
     assert figures(tmp_path)["phase_width_t"] == pytest.approx([0.45, 0.5], abs=1e-4)
 
 
 def test_short_line_swing(tmp_path):
-    write(tmp_path, waveform(swing=0.8))
+    write(tmp_path, everywhere(swing=0.8))
     values = figures(tmp_path)
     assert values["line_swing"] == pytest.approx([0.8], abs=1e-3)
     assert values["phase_width_t"] == pytest.approx([0.36, 0.36], abs=1e-4)
 
 
+ORDERS = [("p0", "n16"), ("n16", "p0")]
+
+
+@pytest.mark.parametrize("first, second", ORDERS)
+def test_dead_times_across_cells(tmp_path, first, second):
+    # rising 5 ps and falling 10 ps in the first cell, 22 and 25 ps in the second, 10 and 15 ps elsewhere
+    short = cell_waveform(first, pmos_on=85e-12, nmos_on=240e-12)
+    long = cell_waveform(second, pmos_on=102e-12, nmos_on=255e-12)
+    write(tmp_path, cells(**{first: short, second: long}))
+    values = figures(tmp_path)
+    assert values["dead_rise_ps"] == pytest.approx([5.0, 22.0], abs=0.05)
+    assert values["dead_fall_ps"] == pytest.approx([10.0, 25.0], abs=0.05)
+    assert (values["dead_rise_min_cell"], values["dead_rise_max_cell"]) == (first, second)
+    assert (values["dead_fall_min_cell"], values["dead_fall_max_cell"]) == (first, second)
+
+
+@pytest.mark.parametrize("first, second", ORDERS)
+def test_crowbar_across_cells(tmp_path, first, second):
+    # 20 fC a period in the first cell against 10 fC in the second
+    wide = cell_waveform(first, nmos_off=100e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=220e-12, overlap_current=1.0)
+    narrow = cell_waveform(second, nmos_off=95e-12, pmos_on=90e-12, pmos_off=230e-12, nmos_on=225e-12, overlap_current=1.0)
+    write(tmp_path, cells(**{first: wide, second: narrow}))
+    values = figures(tmp_path)
+    assert values["crowbar_fc"] == pytest.approx([20.0], rel=0.02)
+    assert values["crowbar_cell"] == first
+
+
+@pytest.mark.parametrize("first, second", ORDERS)
+def test_gate_edge_across_cells(tmp_path, first, second):
+    write(tmp_path, cells(**{first: cell_waveform(first, edge=60e-12), second: cell_waveform(second, edge=45e-12)}))
+    values = figures(tmp_path)
+    assert values["gate_edge_ps"] == pytest.approx([48.0], abs=0.2)
+    assert values["gate_edge_cell"] == first
+
+
+@pytest.mark.parametrize("first, second", ORDERS)
+def test_phase_width_across_cells(tmp_path, first, second):
+    write(tmp_path, cells(**{first: cell_waveform(first, phase=0.3), second: cell_waveform(second, phase=0.5)}))
+    values = figures(tmp_path)
+    assert values["phase_width_t"] == pytest.approx([0.3, 0.5], abs=1e-4)
+    assert (values["phase_width_min_cell"], values["phase_width_max_cell"]) == (first, second)
+
+
+@pytest.mark.parametrize("first, second", ORDERS)
+def test_line_swing_across_cells(tmp_path, first, second):
+    write(tmp_path, cells(**{first: cell_waveform(first, swing=0.8), second: cell_waveform(second, swing=0.9)}))
+    values = figures(tmp_path)
+    assert values["line_swing"] == pytest.approx([0.8], abs=1e-3)
+    assert values["line_swing_cell"] == first
+
+
+def test_cell_names_are_not_figures(tmp_path):
+    write(tmp_path, cells())
+    lines = cellmeas.figures(tmp_path)
+    named = [line for line in lines if line.startswith("worst cells: ")]
+    assert len(named) == 1 and " = " not in named[0]
+    for line in lines:
+        if line not in named:
+            float(line.split(" = ")[1])
+    values = figures(tmp_path)
+    names = [name for name in values if name.endswith("_cell")]
+    assert sorted(names) == sorted(["dead_rise_min_cell", "dead_rise_max_cell", "dead_fall_min_cell",
+                                    "dead_fall_max_cell", "phase_width_min_cell", "phase_width_max_cell",
+                                    "line_swing_cell", "crowbar_cell", "gate_edge_cell"])
+    assert all(values[name] in cellmeas.CELLS for name in names)
+
+
 def test_missing_run_log(tmp_path):
-    write(tmp_path, waveform(), log=None)
+    write(tmp_path, cells(), log=None)
     with pytest.raises(BadInput, match="run.log"):
         cellmeas.figures(tmp_path)
 
 
 def test_garbled_run_log(tmp_path):
-    write(tmp_path, waveform(), log="Total analysis time (seconds) = fast\n")
+    write(tmp_path, cells(), log="Total analysis time (seconds) = fast\n")
     with pytest.raises(BadInput, match="not a number"):
         cellmeas.figures(tmp_path)
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    write(tmp_path, waveform())
+    write(tmp_path, cells())
     assert cellmeas.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "dead_rise_ps = 10" in out
     assert out.count("phase_width_t = ") == 2
+    assert out.count("cpu_s = ") == 1
 
 
 def test_main_fails_without_figures(tmp_path, capsys):
@@ -180,31 +276,32 @@ def test_empty_file(tmp_path):
 
 
 def test_nan_value(tmp_path):
-    wave = waveform()
-    wave["gp"][100] = math.nan
+    wave = cells()
+    wave["gp_n0"][100] = math.nan
     write(tmp_path, wave)
     with pytest.raises(BadInput):
         cellmeas.figures(tmp_path)
 
 
-def test_wrong_columns(tmp_path):
-    wave = waveform()
-    write(tmp_path, wave, ["time", "ph", "gp", "gn", "vdd_cell", "i_pmos"])
-    with pytest.raises(BadInput, match="i_nmos"):
+def test_missing_column_of_one_cell(tmp_path):
+    columns = ["time"] + [name for name in cellmeas.TRANSIENT_COLUMNS if name != "i_nmos_n16"]
+    write(tmp_path, cells(), columns)
+    with pytest.raises(BadInput, match="i_nmos_n16"):
         cellmeas.figures(tmp_path)
 
 
 def test_too_few_periods(tmp_path):
-    write(tmp_path, waveform(periods=6))
+    write(tmp_path, everywhere(periods=6))
     with pytest.raises(BadInput, match="periods"):
         cellmeas.figures(tmp_path)
 
 
-def test_gate_that_never_switches(tmp_path):
-    wave = waveform()
-    wave["gn"] = np.full_like(wave["time"], VDD)
+@pytest.mark.parametrize("cell", ["p16", "n0"])
+def test_one_gate_that_never_switches(tmp_path, cell):
+    wave = cells()
+    wave[f"gn_{cell}"] = np.full_like(wave["time"], VDD)
     write(tmp_path, wave)
-    with pytest.raises(BadInput, match="NMOS"):
+    with pytest.raises(BadInput, match=f"cell {cell}: .*NMOS"):
         cellmeas.figures(tmp_path)
 
 

@@ -150,19 +150,20 @@ remakes its switch tables from block runs of the switches (budget/switch.sp) at 
 
 Every bench drives the LO as a 600 mV peak-to-peak trapezoid with 41 ps edges from 50 ohm, starting at its mean
 on a rising edge, feeds the supply through 0.2 ohm and 1 nH, loads rf_p and rf_n with 100 ohm, and sets enables
-through 1 kohm. The whole-circuit runs use KLU with a pivot threshold of 0.1 and device bypass, and a 2 ps
-maximum step (4 ps in top and rxsweep, whose figures moved by under 0.1% against 2 ps at tt).
+through 1 kohm. The whole-circuit runs use KLU with a pivot threshold of 0.1, device bypass and a 4 ps
+maximum step (8 ps in rxsweep, which reads efficiency alone; the comparisons are in doc/design_notes.rst,
+"Benches and run time").
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | top | deck, FFT post script | the whole circuit at code 32, then code 16, 30 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct, and the supply power of each block from zero-volt monitors |
-| rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then benches/rxsweep.sp at 8 rx values from 8 to 49 ohm, 30 LO periods each, four at a time, one thread each; the peak from a parabola, or the error at the end of the range as a bound | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
+| rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then benches/rxsweep.sp at 8 rx values from 8 to 49 ohm, 24 LO periods each, one thread each, up to four side by side while cores are idle; the peak from a parabola, or the error at the end of the range as a bound | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
 | codestep | command (benches/codestep.sp) | the whole circuit stepping from code 16 to 32 and from 32 to 0 through the enable registers, 100 ps enable edges at an arbitrary LO phase, 45 periods | shortest_pulse_t, crowbar_fc, settle_up_periods |
 | startup | deck, post script | LO buffer and phase generator with their lines loaded by gating cells, from a 200 ns supply ramp, 1.2 us | startup_ns, phase widths and levels, lo_path_mw |
-| cell | command (benches/cell.sp) | both sides at full code with every gating cell, 20 periods, last 4 measured, 5 mismatch samples a corner | dead_rise_ps, dead_fall_ps, phase_width_t, line_swing, crowbar_fc, gate_edge_ps |
-| cellwalk | command (benches/cellwalk.sp) | the enable of one cell toggled 41 times, every two LO periods, its edge 10 ps later each time | shortest_pulse_t, crowbar_fc |
+| cell | command (benches/cell.sp) | both sides at full code with every gating cell, 20 periods, last 4 measured, cells 0 and 16 of each side, 3 mismatch samples a corner | dead_rise_ps, dead_fall_ps, phase_width_t, line_swing, crowbar_fc, gate_edge_ps |
+| cellwalk | command (benches/cellwalk.sp) | the enables of cells 0, 8, 16 and 24 of the positive side toggled 11 times each, every two LO periods, each cell 100 ps after the one before and each toggle 10 ps later, so that together they cover the LO period in 10 ps steps | shortest_pulse_t, crowbar_fc |
 | capmatch | deck | one side's 32 unit capacitors with the kit's mismatch, 5 samples | cap_sigma_pct |
-| agree | command | block runs of the arrays, the gating and the LO path at the corner for the model's parameters (large-signal on-resistance at the peak current, unit and parasitic capacitances, plate pulse width, driver, gating and LO currents, capacitor mismatch), the model at codes 8, 16 and 32, then the whole circuit at those codes in one transient | error_db, each code's pout from the model and the transistors |
+| agree | command | block runs of the arrays, the gating and the LO path at the corner for the model's parameters (large-signal on-resistance at the peak current, unit and parasitic capacitances, plate pulse width, driver, gating and LO currents, capacitor mismatch; the switch runs replay the gating outputs of the pulse run as harmonic series), the model at codes 8, 16 and 32, then the whole circuit at those codes in one transient | error_db, each code's pout from the model and the transistors |
 | amam | command | both arrays with the sample's mismatch, each unit's charge into its top node, then the model over all 33 codes, 5 samples a corner | dnl_lsb, inl_lsb against the endpoint line, on amplitude |
 | decoder | command, no corners | the self-checking Icarus bench of rtl/decoder.sv against the model, and the reset test | failures, reset_unknowns |
 | flow | command, no corners | rtl/decoder.sv through the stock OpenROAD flow for sky130hd, 62.5 ns clock, slow and fast Liberty, 5% derate | route_violations, setup and hold slack at each corner, cell_count, core_area_um2 |
@@ -183,7 +184,7 @@ On a fresh machine of the project's kind, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | Draws array_side and runs the whole circuit at the typical corner (`signoff sim signoff/coilpa.toml top --corner tt`), printing its figures. |
-| `make test` | Draws array_side, runs the unit tests, then `signoff run` on every configuration in signoff/, then prints the open items in signoff/pending. |
+| `make test` | Draws array_side, runs `signoff run` on every configuration in signoff/ with the unit tests beside it, prints the unit tests' log, then the open items in signoff/pending; it fails if either fails. |
 
 `bash .ci/run` installs what the tests use and calls `make test`. `make budget` prints the power budget, `make
 switch-tables` remakes the budget's switch tables, and `make results` rewrites the results table above from
