@@ -6,7 +6,6 @@ runs the three codes in one transient from benches/agree.sp.
 """
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -17,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from coilpa import budget, cores, measure, model, probed
-from coilpa.wave import BadInput, crossings, read_table
+from coilpa.wave import BadInput, command_environment, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "agree.sp"
@@ -868,10 +867,7 @@ def model_at_package(folder, params, codes, vdd):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = command_environment()
     except (KeyError, ValueError) as error:
         print(f"agree: environment incomplete: {error}", file=sys.stderr)
         return 2

@@ -1,5 +1,4 @@
 import csv
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from coilpa import agree, linearity, measure, model
-from coilpa.wave import BadInput, read_table
+from coilpa.wave import BadInput, command_environment, read_table
 
 CELLS = 32
 SLOT = 500e-12
@@ -165,10 +164,7 @@ def parameters(corner, caps_p, caps_n):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = command_environment()
     except (KeyError, ValueError) as error:
         print(f"amam: environment incomplete: {error}", file=sys.stderr)
         return 2

@@ -10,7 +10,6 @@ highest at an end of the rx range, the error of that end is printed as a bound.
 """
 
 import math
-import os
 import re
 import resource
 import sys
@@ -19,7 +18,7 @@ from pathlib import Path
 
 from coilpa import agree, budget, measure
 from coilpa.top_post import code_figures
-from coilpa.wave import BadInput
+from coilpa.wave import BadInput, command_environment
 
 FREQUENCY = 2.44e9
 CELLS = 32
@@ -106,10 +105,7 @@ def peak_error(points, efficiencies, optimum):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = command_environment()
     except (KeyError, ValueError) as error:
         print(f"rxsweep: environment incomplete: {error}", file=sys.stderr)
         return 2

@@ -70,6 +70,15 @@ def crossings(time, values, level, rising):
     return time[index] + (time[index + 1] - time[index]) * before / (before - after)
 
 
+def command_environment():
+    """The run folder, header and netlist paths and the supply that signoff gives a command bench.
+
+    Raises KeyError for a missing variable and ValueError for a supply that is not a number.
+    """
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            float(os.environ["SIGNOFF_VDD"]))
+
+
 def print_values(tool, compute, errors=(BadInput,)):
     """Print each figure that compute() returns as "name = value", or the error with exit status 1."""
     try:

@@ -144,7 +144,7 @@ simulated with array_side extracted from its layout in the same run (the other b
 junction areas and estimated wire loads), S one on schematics alone, M a figure of the real-number model
 with its parameters from block runs of that run, M/E the model against the transistors with the array
 extracted, RTL a figure of the decoder's Icarus bench, and flow one of the OpenROAD flow. A range is the
-spread over mismatch samples, "N of 5 runs" the spread over the runs that gave a figure where some gave
+spread over mismatch samples, "N of 3 runs" the spread over the runs that gave a figure where some gave
 none, and "open" a row with no figure in that run (see Known limits).
 
 .. figures begin
@@ -159,9 +159,9 @@ none, and "open" a row with no figure in that run (see Known limits).
    "efficiency_full", "≥ 20", "%", "21.77 E", "14.4 E", "14.69 E", "22.33 E"
    "supply_power_full", "≤ 90", "mW", "88.43 E", "–", "–", "–"
    "rx_peak", "≤ 30", "%", "54.79 E", "–", "–", "–"
-   "dnl", "≤ 0.5", "LSB", "0.1016 to 0.1304 M", "0.2009 to 0.2985 M", "0.2857 to 0.3803 M", "0.05655 to 0.06026 M"
-   "inl", "≤ 1", "LSB", "0.6905 to 0.8847 M", "1.345 to 1.947 M", "1.895 to 2.587 M", "0.4055 to 0.4401 M"
-   "model_agreement", "≤ 0.5", "dB", "0.02936 M/E", "0.4309 M/E", "0.2068 M/E", "0.0495 M/E"
+   "dnl", "≤ 0.5", "LSB", "0.1009 to 0.1301 M", "0.1993 to 0.2936 M", "0.2805 to 0.3751 M", "0.05607 to 0.06024 M"
+   "inl", "≤ 1", "LSB", "0.6853 to 0.8816 M", "1.331 to 1.914 M", "1.86 to 2.56 M", "0.4021 to 0.4401 M"
+   "model_agreement", "≤ 0.5", "dB", "0.02621 M/E", "0.4561 M/E", "0.2009 M/E", "0.04519 M/E"
    "startup", "≤ 1000", "ns", "153 E", "183.3 E", "187 E", "131.2 E"
    "decoder_bench", "≤ 0", "codes", "0 RTL", "–", "–", "–"
    "decoder_reset", "≤ 0", "outputs", "0 RTL", "–", "–", "–"
@@ -172,17 +172,17 @@ none, and "open" a row with no figure in that run (see Known limits).
    "flow_hold_fast", "≥ 0", "ns", "0.1548 flow", "–", "–", "–"
    "pout_stretch (stretch)", "≥ 10", "dBm", "12.84 E", "9.361 E", "9 E", "13.95 E"
    "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.52 E", "7.808 E", "8.126 E", "10.7 E"
-   "cell_walk_pulse", "≥ 0.4", "T", "0.3996 E", "0.2007 E", "0 E", "0.4101 E"
-   "cell_walk_crowbar", "≤ 5", "fC", "0.952 E", "0.7963 E", "0.01129 E", "1.703 E"
-   "codestep_pulse", "≥ 0.4", "T", "0.3461 E", "–", "0.1482 E", "–"
-   "codestep_crowbar", "≤ 5", "fC", "1.3 E", "–", "0.03161 E", "–"
+   "cell_walk_pulse", "≥ 0.4", "T", "0.3975 E", "0.1965 E", "0 E", "0.407 E"
+   "cell_walk_crowbar", "≤ 5", "fC", "0.9044 E", "0.8704 E", "0.01177 E", "1.746 E"
+   "codestep_pulse", "≥ 0.4", "T", "0.3457 E", "–", "0.1461 E", "–"
+   "codestep_crowbar", "≤ 5", "fC", "1.282 E", "–", "0.0293 E", "–"
    "codestep_settle", "≤ 12", "periods", "5 E", "–", "7 E", "–"
-   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "6.138 to 12.95 E, 5 of 5 runs", "6.53 to 15.93 E, 5 of 5 runs", "5.478 to 15 E, 3 of 5 runs", "6.018 to 10.31 E, 5 of 5 runs"
-   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "6.17 to 9.172 E, 5 of 5 runs", "12.14 to 23.53 E, 5 of 5 runs", "8.429 to 18.97 E, 3 of 5 runs", "4.502 to 5.752 E, 5 of 5 runs"
-   "cell_phase_width", "≥ 0.42 and ≤ 0.56", "T", "0.4716 to 0.4856 E, 5 of 5 runs", "0.4646 to 0.5127 E, 5 of 5 runs", "0.5208 to 0.5485 E, 3 of 5 runs", "0.4701 to 0.4771 E, 5 of 5 runs"
-   "cell_line_swing", "≥ 0.9", "vdd", "1.014 to 1.015 E, 5 of 5 runs", "0.9469 to 0.9634 E, 5 of 5 runs", "0.9443 to 0.9695 E, 3 of 5 runs", "1.031 to 1.032 E, 5 of 5 runs"
-   "cell_crowbar", "≤ 5", "fC", "0.7228 to 1.327 E, 5 of 5 runs", "0.2505 to 0.9541 E, 5 of 5 runs", "0.01147 to 0.2151 E, 3 of 5 runs", "0.8891 to 1.469 E, 5 of 5 runs"
-   "cell_gate_edge", "≤ 100", "ps", "63.15 to 64.31 E, 5 of 5 runs", "76.46 to 82.46 E, 5 of 5 runs", "71.21 to 76.12 E, 3 of 5 runs", "53.55 to 54.28 E, 5 of 5 runs"
+   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "11.62 to 12.92 E, 3 of 3 runs", "14.05 to 16.03 E, 2 of 3 runs", "22.67 E, 1 of 3 runs", "9.388 to 10.29 E, 3 of 3 runs"
+   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "7.939 to 9.231 E, 3 of 3 runs", "17.53 to 23.98 E, 2 of 3 runs", "20.73 E, 1 of 3 runs", "5.015 to 5.991 E, 3 of 3 runs"
+   "cell_phase_width", "≥ 0.42 and ≤ 0.56", "T", "0.4877 to 0.5114 E, 3 of 3 runs", "0.4636 to 0.5142 E, 2 of 3 runs", "0.5776 E, 1 of 3 runs", "0.4955 to 0.5081 E, 3 of 3 runs"
+   "cell_line_swing", "≥ 0.9", "vdd", "1.01 to 1.014 E, 3 of 3 runs", "0.9437 to 0.9634 E, 2 of 3 runs", "0.9112 E, 1 of 3 runs", "1.031 E, 3 of 3 runs"
+   "cell_crowbar", "≤ 5", "fC", "1.399 to 1.461 E, 3 of 3 runs", "0.5914 to 1.233 E, 2 of 3 runs", "0.2196 E, 1 of 3 runs", "2.467 to 2.909 E, 3 of 3 runs"
+   "cell_gate_edge", "≤ 100", "ps", "65.07 to 66.6 E, 3 of 3 runs", "77.86 to 81.66 E, 2 of 3 runs", "85.46 E, 1 of 3 runs", "54.62 to 55.19 E, 3 of 3 runs"
    "unit_cap_mismatch (stretch)", "≤ 1", "%", "0.07334 to 0.09625 S", "–", "–", "–"
    "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.612 E", "4.764 E", "4.633 E", "5.786 E"
 
@@ -257,21 +257,21 @@ best figure and the recorded attempts in runs/.
    * - step_linear
      - missed at every corner against 5.8 to 6.2 dB: tt 5.61, ss_hot 4.76, ss_cold 4.63, ff_cold 5.79 dB (E); best 5.80 dB at tt and 5.84 dB at ff_cold with the faster gating pull-up of runs/08 (E), which misses the 90 mW row; 3 recorded attempts (revision 2 as built, runs/08, runs/09)
    * - inl
-     - met at tt (0.69 to 0.88 LSB, M) and ff_cold (0.41 to 0.44 LSB, M); missed at ss_hot (1.34 to 1.95 LSB, M) and ss_cold (1.89 to 2.59 LSB, M) against 1 LSB, worst at codes 18 and 19; the model, within 0.43 dB of the transistors at codes 8, 16 and 32 at ss_hot (agree), carries the same compression that step_linear misses (4.74 and 4.62 dB from code 16 to 32 at the slow corners, E); 0 recorded attempts at this row, and 3 at step_linear (revision 2 as built, runs/08, runs/09), whose faster gating pull-up is the lever for both
+     - met at tt (0.69 to 0.88 LSB, M) and ff_cold (0.40 to 0.44 LSB, M); missed at ss_hot (1.33 to 1.91 LSB, M) and ss_cold (1.86 to 2.56 LSB, M) against 1 LSB, worst at codes 18 and 19; the model, within 0.46 dB of the transistors at codes 8, 16 and 32 at ss_hot (agree), carries the same compression that step_linear misses (4.76 and 4.63 dB from code 16 to 32 at the slow corners, E); 0 recorded attempts at this row, and 3 at step_linear (revision 2 as built, runs/08, runs/09), whose faster gating pull-up is the lever for both
    * - cell_dead_time_rise
-     - met in every sample that gives a figure: tt 6.1 to 13.0 ps, ss_hot 6.5 to 15.9 ps, ss_cold 5.5 to 15.0 ps, ff_cold 6.0 to 10.3 ps (E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
+     - cells 0 and 16 of each side in 3 samples a corner: met at tt (5.1 to 12.9 ps), ss_hot (4.9 to 16.0 ps) and ff_cold (5.3 to 10.3 ps) (E); missed at ss_cold sample 1 (5.1 to 22.7 ps, worst in cell 16 of the positive side) against 0 to 20 ps; ss_hot sample 2 (cell 0 of the negative side) and ss_cold samples 2 and 3 (cell 0 of the positive side) give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_dead_time_fall
-     - met at tt (6.2 to 9.2 ps), ff_cold (4.5 to 5.8 ps) and in ss_cold samples 1, 4 and 5 (8.4 to 19.0 ps) (E); missed at ss_hot (12.1 to 23.5 ps) against 0 to 20 ps; ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; the nominal corners lie within 4.5 to 12.9 ps, and mismatch spreads the slow corners by about 10 ps; 2 recorded attempts (runs/08, runs/09)
+     - cells 0 and 16 of each side in 3 samples a corner: met at tt (4.3 to 9.2 ps) and ff_cold (2.4 to 6.0 ps) (E); missed at ss_hot (11.2 to 24.0 ps) and ss_cold sample 1 (5.8 to 20.7 ps) against 0 to 20 ps; ss_hot sample 2 (cell 0 of the negative side) and ss_cold samples 2 and 3 (cell 0 of the positive side) give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; mismatch spreads the slow corners by about 10 ps; 2 recorded attempts (runs/08, runs/09)
    * - cell_phase_width
-     - met in every sample that gives a figure (0.465 to 0.549 T, E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
+     - cells 0 and 16 of each side in 3 samples a corner: met at tt (0.471 to 0.511 T), ss_hot (0.453 to 0.514 T) and ff_cold (0.470 to 0.508 T) (E); missed at ss_cold sample 1 (0.505 to 0.578 T, widest on the negative side's line) against 0.42 to 0.56 T; ss_hot sample 2 (cell 0 of the negative side) and ss_cold samples 2 and 3 (cell 0 of the positive side) give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_line_swing
-     - met in every sample that gives a figure (at least 0.944 of vdd, E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
+     - cells 0 and 16 of each side in 3 samples a corner: met in every run that gives a figure (at least 0.911 of vdd, ss_cold sample 1, E); ss_hot sample 2 (cell 0 of the negative side) and ss_cold samples 2 and 3 (cell 0 of the positive side) give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_crowbar
-     - met in every sample that gives a figure: at most 1.33 fC at tt, 0.95 fC at ss_hot, 0.22 fC at ss_cold and 1.47 fC at ff_cold (E, switch currents probed as the sum of the extracted fingers' magnitudes; the earlier probe cancelled them and read at most 0.04 fC); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
+     - cells 0 and 16 of each side in 3 samples a corner: met in every run that gives a figure: at most 1.46 fC at tt, 1.23 fC at ss_hot, 0.22 fC at ss_cold and 2.91 fC at ff_cold (E); ss_hot sample 2 (cell 0 of the negative side) and ss_cold samples 2 and 3 (cell 0 of the positive side) give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_gate_edge
-     - met in every sample that gives a figure: at most 64.3 ps at tt, 82.5 ps at ss_hot, 76.1 ps at ss_cold and 54.3 ps at ff_cold (E); ss_cold samples 2 and 3 give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period (sample 2 gave 101.3 ps in the run before device bypass); 2 recorded attempts (runs/08, runs/09)
+     - cells 0 and 16 of each side in 3 samples a corner: met in every run that gives a figure: at most 66.6 ps at tt, 81.7 ps at ss_hot, 85.5 ps at ss_cold and 55.2 ps at ff_cold (E); ss_hot sample 2 (cell 0 of the negative side) and ss_cold samples 2 and 3 (cell 0 of the positive side) give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_walk_pulse
-     - missed at tt (0.3996 T, E), ss_hot (0.201 T, E) and ss_cold (0, a runt, E) against 0.4 T; met at ff_cold (0.410 T, E); 0.400 T at tt before device bypass; the walk's crowbar charge is met at every corner (at most 1.70 fC); the plate's time above half supply also reads the loaded switch's drop, which is largest at the slow corners, and at tt the steady pulse sits at the limit; 0 recorded attempts
+     - walking cells 0, 8, 16 and 24 at once: missed at tt (0.3975 T, cell 24, E), ss_hot (0.197 T, E) and ss_cold (0, a runt, E) against 0.4 T; met at ff_cold (0.407 T, E); the one-cell walk gave 0.3996 T at tt and 0.410 T at ff_cold; the walk's crowbar charge is met at every corner (at most 1.75 fC); the plate's time above half supply also reads the loaded switch's drop, which is largest at the slow corners, and at tt the steady pulse sits at the limit; 0 recorded attempts
    * - codestep_pulse
      - missed at tt (0.346 T, E) and ss_cold (0.148 T, E) against 0.4 T; the plates of steadily enabled cells also spend less than 0.4 T above half supply, because the loaded switch drops part of the supply while it carries the tank current, so this measure reads the switch's drop as well as any runt; crowbar charge and settling are met (at most 1.30 fC, 5 and 7 periods); 0 recorded attempts
 

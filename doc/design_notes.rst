@@ -243,16 +243,15 @@ Whole run over the CI time
    at tt from 537 to 286 CPU seconds, and moved pout by 0.003 dB, efficiency by 0.01 points and supply power
    by 0.03 mW (scratch `signoff sim ... top --corner tt` runs, array extracted). 24 periods in place of 30
    met the steady-state check at tt, ss_hot and ff_cold but not at ss_cold, where the supply current still
-   moved by 1.6% between the last two 4-period windows, so top and rxsweep keep 30 periods. The cell, code-step, walk and
-   start-up benches keep their step limits, because dead times are read to tenths of a picosecond, and take
-   bypass alone: it moved the cell's dead times at tt by at most 0.1 ps and the start-up time by 0.4 ns, for
+   moved by 1.6% between the last two 4-period windows, so top kept 30 periods (rxsweep, run at tt alone, went
+   to 24 later). The cell, code-step, walk and start-up benches kept their 2 ps limits at first, because dead
+   times are read to tenths of a picosecond, and took bypass alone: it moved the cell's dead times at tt by at most 0.1 ps and the start-up time by 0.4 ns, for
    13% and 42% less CPU time. With bypass the walk's shortest plate pulse at tt reads 0.3996 T against
    0.400 T without, because that figure is the steady pulse of a loaded switch, which sits at the 0.4 T limit.
    A walk that toggled the enable once a period in place of every two (54 periods in place of 94) gave
    0.372 T at ff_cold against 0.410 T (whole sign-off run), with each enabled period both the first and the
    last of its run. No code sequence of the decoder holds an enable for a single LO period, so the walk keeps
    two periods between toggles.
-   The walk has since moved to four cells at once and a 4 ps limit (Enable walk on four cells, below).
 
 Crowbar charge read near zero on the extracted array
    The extracted array splits each switch into fingers, some drawn with the plate as drain and some as
@@ -264,18 +263,90 @@ Crowbar charge read near zero on the extracted array
    give 0.01 to 1.47 fC in the cell, 0.01 to 1.70 fC in the walk and 0.03 to 1.30 fC in the code step, all
    within the 5 fC rows (whole sign-off run of CI).
 
+Whole run still over the CI time after the first cuts
+   With bypass and the 4 ps limit in top and rxsweep, the whole run of CI still took 55.7 minutes (clean
+   clone, spec stage 38 minutes, fault stage 15). The costs, in CPU seconds of that run: the cell bench 20 x
+   about 200, the one-cell walk 4 x about 950, top 4 x about 570, amam 20 x about 180, whose block runs repeat
+   agree's at every sample, rxsweep 1,540 and agree 4 x about 350. The fault stage is as long as the amam
+   runs of the capacitor fault, which signoff runs two at a time. Each cut below was measured against the
+   bench before it at the same corner (scratch `signoff sim` runs, array extracted, unless named otherwise).
+
+   * The cell and code-step benches take a 4 ps step limit, as top does. Against 2 ps the cell's dead times
+     moved by at most 0.1 ps, its phase width by 0.0005 T and its crowbar charge from 1.33 to 1.40 fC (tt
+     samples 1 and 2); the code step's shortest pulse moved from 0.3461 to 0.3457 T and its crowbar charge
+     from 1.30 to 1.28 fC (tt). The cell run fell from 183 to 121 CPU seconds, and the code step took 261
+     against 477 in the whole run before.
+   * The walk toggles four cells at once (Enable walk on four cells, below).
+   * rxsweep runs 24 periods with an 8 ps limit, because it reads efficiency alone. Against 30 periods at 4 ps
+     no efficiency moved by more than 0.09 points and the peak stayed at the 49 ohm end (tt), for 748 CPU
+     seconds in place of about 1,070 at 24 periods and 4 ps.
+   * agree's and amam's block runs take device bypass, and the pulse run an 8 ps limit: against 4 ps its pulse
+     widths moved by at most 0.0006 T and agree's error at ss_hot by 0.001 dB, for 17 in place of 31 CPU
+     seconds.
+   * The switch and hold runs replay the gating outputs as harmonic series (Replayed gating outputs cut the
+     step, below).
+   * amam runs its step deck beside the block runs, and the runs of a command bench share the cores through a
+     gate (Simulations crowded onto the cores, below).
+   * The cell bench measures four cells a run in three samples (Cell bench on four cells, below).
+   * The unit tests run beside the sign-off in `make test`.
+
+   With every cut the whole run of CI took 26 minutes 11 seconds on a clean clone: spec stage 19.7 minutes,
+   fault stage 6.1 minutes, with the same verdicts and every fault caught.
+
+   Two cuts were tried and withdrawn. An 8 ps limit in top moved pout by at most 0.04 dB and efficiency by
+   0.07 points, but HD3 by 1.0 dB at tt, 0.7 dB at ss_cold and 1.3 dB at ff_cold, the worst corner, where it
+   read -37.3 against -36.0 dBc, in the direction that flatters the row; top keeps 4 ps. Code 16 run on from
+   the end of the code-32 run, 18 periods after the step in place of 30 from the start, missed the
+   steady-state check at tt: the supply current still moved by 2.05% between the last two 4-period windows.
+
 Enable walk on four cells
-   The walk now toggles the enables of cells 0, 8, 16 and 24 of the positive side, spread over the
-   common-centroid array, 11 times each, every two LO periods and 10 ps. Each cell runs 100 ps after the one
-   before, so the four together pass the same LO phases in 10 ps steps as one cell's 41 toggles did. The run is
-   34.2 periods in place of 94.2, with a 4 ps step limit in place of 2 ps. At tt it took 4,281 steps and 177 CPU
-   seconds, and at ff_cold 4,286 steps and 200 seconds (scratch `signoff sim ... cellwalk` runs, array
-   extracted), where the one-cell walk took 952 and 980 seconds in the whole sign-off run. The shortest plate pulse reads 0.3975 T at tt (cell 24) and 0.407 T at ff_cold
-   (cell 8), against 0.3996 and 0.4101 T for the one-cell walk in the whole sign-off run. The crowbar charge
-   reads 0.90 and 1.75 fC against 0.95 and 1.70 fC. The same deck with a 2 ps limit gave 0.3977 T and 0.90 fC
-   at tt in 7,825 steps and 321 seconds (scratch rerun of that tt deck), so the step limit accounts for
-   0.0002 T. The shortest pulse at tt is the first one of cell 24, in the period where all four walked cells
-   start together, and the other three read 0.3987 T in that period. ss_hot and ss_cold were not run.
+   The walk toggles the enables of cells 0, 8, 16 and 24 of the positive side, spread over the common-centroid
+   array, 11 times each, every two LO periods and 10 ps. Each cell runs 100 ps after the one before, so the
+   four together pass the same LO phases in 10 ps steps as one cell's 41 toggles did, in 34.2 periods in place
+   of 94.2, with a 4 ps step limit in place of 2 ps. At tt the run took 4,281 steps and 177 CPU seconds, and at
+   ff_cold 4,286 steps and 200 seconds, where the one-cell walk took 952 and 980 seconds in the whole sign-off
+   run. The shortest plate pulse reads 0.3975 T at tt (cell 24) and 0.407 T at ff_cold (cell 8), against
+   0.3996 and 0.4101 T for the one-cell walk in the whole sign-off run, and the crowbar charge 0.90 and
+   1.75 fC against 0.95 and 1.70 fC. The same deck with a 2 ps limit gave 0.3977 T at tt, so the step limit
+   accounts for 0.0002 T. The shortest pulse at tt is the first one of cell 24, in the period where all four
+   walked cells start together, and the other three read 0.3987 T in that period: four enables changing in
+   one period load the phase line and the supply more than one did.
+
+Replayed gating outputs cut the step
+   The switch and hold block runs replayed the pulse run's gating outputs as pwl sources kept within 1% of
+   vdd, about 20 corners a period on each of four sources. ngspice sets a breakpoint at every corner and cuts
+   its step tenfold after each, so a 6-period switch run took 1,818 steps where the 4 ps limit allows 615, for
+   28 CPU seconds. The outputs are now written as behavioural sources that sum as few harmonics as keep every
+   sample within 0.1% of vdd (5 to 20 harmonics), and the run takes 623 steps and 13 seconds (tt). The model
+   moved by 0.01 dB at tt and gained 0.04 dB at ss_hot, where agree's error went from 0.415 to 0.455 dB
+   against the 0.5 dB row (agree bench with bypass, ss_hot). A series within 1% of vdd gave 0.452 dB, so the
+   polyline's own error, which cut the corners of the gate edges, had lowered the model's drive; block runs
+   at a 2 ps limit gave 0.481 dB. The model's agreement at ss_hot therefore stands within about 0.05 dB of its
+   limit, and the numerical settings of the block runs move it by a few hundredths of a decibel.
+
+Simulations crowded onto the cores
+   signoff keeps every core busy with one run each, and rxsweep (four points side by side), agree (its
+   whole-circuit run beside up to three block runs) and amam (three) started more simulations beside their
+   own. In the first third of the whole run about 17 simulations shared the 8 cores, and each top run took
+   550 to 620 CPU seconds against 364 on a lightly loaded machine (clean-clone run of CI, and a scratch run at
+   tt). The command benches now start every simulation through a gate (coilpa/cores.py): one runs at any time,
+   and more only while fewer tasks are runnable than the machine has cores. Under the whole run their
+   simulations follow one another; in the fault stage, where the capacitor fault's amam runs go two at a
+   time, they go side by side.
+
+Cell bench on four cells
+   The cell bench measured cell 0 of the positive side in 5 samples a corner, although every cell's devices
+   carry their own draw in a sample. It now measures cells 0 and 16 of each side in every run, in 3 samples, so
+   a corner covers 12 cells' mismatch in 12 runs in place of 5 in 20. At tt sample 1 cell 0 of the positive
+   side gives the figures of the one-cell bench to the last digit (2,327 steps), and the other cells widen them:
+   the falling dead time reaches down to 4.26 ps (cell 16 of the positive side), the negative side's phase
+   width 0.511 T, the crowbar charge 1.46 fC and the gate edge 66.6 ps (cell 16 of the negative side). At
+   ss_hot sample 2 cell 0 of the negative side gives no figure: its PMOS gate is low for 0.27 T at half supply
+   and reaches only 10.2% of vdd on one edge, against the 10% mark, where the positive side's cell 0 is low for
+   0.32 to 0.34 T. The one-cell bench could not see this. A run takes 110 to 113 CPU seconds at tt (scratch runs
+   on a lightly loaded machine). In the whole run of CI the four cells also show two misses that cell 0 alone
+   did not: at ss_cold sample 1 the rising dead time of cell 16 of the positive side reaches 22.7 ps against
+   20 ps, and the negative side's phase width 0.578 T against 0.56 T.
 
 Layout of array_side
 --------------------

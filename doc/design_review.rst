@@ -60,9 +60,10 @@ plan and the test or run that now covers it. Severity is serious where a binding
      - serious
      - Dead time is made in the final drivers by break-before-make edges, each edge budgeted at 0 to 20 ps
        at ff_cold and ss_cold with mismatch.
-     - cell bench (dead time at both edges, crowbar charge) at every corner with 5 mismatch samples, and the
-       circuit fault tests/faults/cell_skew_reversed.patch, which gives falling dead times of -48 to -60 ps
-       on the cell bench and is caught by the top bench's supply power at tt (101.7 mW against 90 mW).
+     - cell bench (dead time at both edges, crowbar charge of cells 0 and 16 of each side) at every corner
+       with 3 mismatch samples, and the circuit fault tests/faults/cell_skew_reversed.patch, which gives
+       falling dead times of -48 to -60 ps on the cell bench and is caught by the top bench's supply power
+       at tt (101.7 mW against 90 mW).
    * - 7
      - A taper of 4 passes 170 ps pulses poorly at ss_cold, where FO4 edges are about 135 ps (20-80%), so
        pulses arrive as runts.
@@ -206,4 +207,5 @@ The project's row cell_pulse_width (0.32 to 0.40 T at the switch gates) leaves w
 is replaced by cell_phase_width, the low time of the cell's phase line, 0.42 to 0.56 T, because a near-square
 drive gives the largest fundamental for the supply power and the width no longer sets HD3. The line swing, the
 two dead times, the crowbar charge and the shortest plate pulse under a walking enable edge are rows of the
-project's own too, on the cell and cellwalk benches, at every corner and with 5 fixed-seed mismatch samples.
+project's own too, on the cell and cellwalk benches, at every corner; the cell bench measures cells 0 and 16 of
+each side in 3 fixed-seed mismatch samples.

@@ -39,9 +39,9 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 | efficiency_full | ≥ 20 | % | 21.77 E | 14.4 E | 14.69 E | 22.33 E |
 | supply_power_full | ≤ 90 | mW | 88.43 E | – | – | – |
 | rx_peak | ≤ 30 | % | 54.79 E | – | – | – |
-| dnl | ≤ 0.5 | LSB | 0.1016 to 0.1304 M | 0.2009 to 0.2985 M | 0.2857 to 0.3803 M | 0.05655 to 0.06026 M |
-| inl | ≤ 1 | LSB | 0.6905 to 0.8847 M | 1.345 to 1.947 M | 1.895 to 2.587 M | 0.4055 to 0.4401 M |
-| model_agreement | ≤ 0.5 | dB | 0.02936 M/E | 0.4309 M/E | 0.2068 M/E | 0.0495 M/E |
+| dnl | ≤ 0.5 | LSB | 0.1009 to 0.1301 M | 0.1993 to 0.2936 M | 0.2805 to 0.3751 M | 0.05607 to 0.06024 M |
+| inl | ≤ 1 | LSB | 0.6853 to 0.8816 M | 1.331 to 1.914 M | 1.86 to 2.56 M | 0.4021 to 0.4401 M |
+| model_agreement | ≤ 0.5 | dB | 0.02621 M/E | 0.4561 M/E | 0.2009 M/E | 0.04519 M/E |
 | startup | ≤ 1000 | ns | 153 E | 183.3 E | 187 E | 131.2 E |
 | decoder_bench | ≤ 0 | codes | 0 RTL | – | – | – |
 | decoder_reset | ≤ 0 | outputs | 0 RTL | – | – | – |
@@ -52,10 +52,10 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 | flow_hold_fast | ≥ 0 | ns | 0.1548 flow | – | – | – |
 | pout_stretch (stretch) | ≥ 10 | dBm | 12.84 E | 9.361 E | 9 E | 13.95 E |
 | efficiency_half_stretch (stretch) | ≥ 15 | % | 10.52 E | 7.808 E | 8.126 E | 10.7 E |
-| cell_walk_pulse | ≥ 0.4 | T | 0.3996 E | 0.2007 E | 0 E | 0.4101 E |
-| cell_walk_crowbar | ≤ 5 | fC | 0.952 E | 0.7963 E | 0.01129 E | 1.703 E |
-| codestep_pulse | ≥ 0.4 | T | 0.3461 E | – | 0.1482 E | – |
-| codestep_crowbar | ≤ 5 | fC | 1.3 E | – | 0.03161 E | – |
+| cell_walk_pulse | ≥ 0.4 | T | 0.3975 E | 0.1965 E | 0 E | 0.407 E |
+| cell_walk_crowbar | ≤ 5 | fC | 0.9044 E | 0.8704 E | 0.01177 E | 1.746 E |
+| codestep_pulse | ≥ 0.4 | T | 0.3457 E | – | 0.1461 E | – |
+| codestep_crowbar | ≤ 5 | fC | 1.282 E | – | 0.0293 E | – |
 | codestep_settle | ≤ 12 | periods | 5 E | – | 7 E | – |
 | cell_dead_time_rise | ≥ 0 and ≤ 20 | ps |  |  |  |  |
 | cell_dead_time_fall | ≥ 0 and ≤ 20 | ps |  |  |  |  |
@@ -76,38 +76,40 @@ CPU seconds of each bench in the coilpa run, summed over its mismatch samples (t
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| agree | 357 | 343 | 341 | 397 |
-| amam | 763 | 700 | 723 | 856 |
-| cell | 1037 | 982 | 973 | 1019 |
-| cellwalk | 952 | 912 | 911 | 980 |
-| codestep | 477 |  | 456 |  |
+| agree | 272 | 261 | 259 | 289 |
+| amam | 394 | 376 | 391 | 417 |
+| cell | 335 | 308 | 326 | 374 |
+| cellwalk | 196 | 192 | 184 | 206 |
+| codestep | 248 |  | 235 |  |
 | decoder | 0 |  |  |  |
-| flow | 187 |  |  |  |
-| rxsweep | 1538 |  |  |  |
-| startup | 212 | 196 | 197 | 259 |
-| top | 566 | 567 | 571 | 655 |
+| flow | 175 |  |  |  |
+| rxsweep | 799 |  |  |  |
+| startup | 177 | 146 | 169 | 210 |
+| top | 403 | 379 | 385 | 444 |
 
 <!-- results end -->
 The runs above are the whole `signoff run` of each configuration that `bash .ci/run` made on a clean clone of
-this revision, before the tables were rewritten from it, with nothing beside it and an empty HOME (coilpa
-verdict OPEN, array_side PASS; 55 minutes 39 seconds of wall time in all on 8 cores: unit tests 1.5 minutes, coilpa spec stage 38 minutes,
-its fault stage 15 minutes). Every transistor figure of the coilpa run is simulated with array_side extracted
-from its layout in the same run (E); the other blocks are schematics with junction areas and the floorplan's wire
-estimates. The model's figures (M) use parameters from block runs of the same run at the same corner, and for
-amam at the same mismatch sample. The cell rows are blank above because two of their twenty runs gave no figure:
-ss_cold samples 2 and 3, where a switch-gate edge does not pass both 10% and 90% of vdd within its period. Over
-the runs that gave figures:
+this revision's circuits and benches, before the tables were rewritten from it, with nothing beside it and an
+empty HOME (coilpa verdict OPEN, array_side PASS; 26 minutes 11 seconds of wall time in all on 8 cores: coilpa
+spec stage 19.7 minutes and fault stage 6.1 minutes, with the unit tests beside the sign-off). Every transistor
+figure of the coilpa run is simulated with array_side extracted from its layout in the same run (E); the other
+blocks are schematics with junction areas and the floorplan's wire estimates. The model's figures (M) use
+parameters from block runs of the same run at the same corner, and for amam at the same mismatch sample. The
+cell bench measures cells 0 and 16 of each side in 3 samples a corner. Its rows are blank above because three of
+their twelve runs gave no figure: ss_hot sample 2 (cell 0 of the negative side) and ss_cold samples 2 and 3 (cell
+0 of the positive side), where a switch-gate edge does not pass both 10% and 90% of vdd within its period. Over
+the runs that gave figures (ss_cold is sample 1 alone):
 
 | Cell row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| cell_dead_time_rise, ps | 6.1 to 13.0 E | 6.5 to 15.9 E | 5.5 to 15.0 E | 6.0 to 10.3 E |
-| cell_dead_time_fall, ps | 6.2 to 9.2 E | 12.1 to 23.5 E | 8.4 to 19.0 E | 4.5 to 5.8 E |
-| cell_phase_width, T | 0.472 to 0.486 E | 0.465 to 0.513 E | 0.521 to 0.549 E | 0.470 to 0.477 E |
-| cell_line_swing, of vdd | 1.014 E | 0.947 E | 0.944 E | 1.031 E |
-| cell_crowbar, fC | 0.72 to 1.33 E | 0.25 to 0.95 E | 0.01 to 0.22 E | 0.89 to 1.47 E |
-| cell_gate_edge, ps | 64.3 E | 82.5 E | 76.1 E | 54.3 E |
+| cell_dead_time_rise, ps | 5.1 to 12.9 E | 4.9 to 16.0 E | 5.1 to 22.7 E | 5.3 to 10.3 E |
+| cell_dead_time_fall, ps | 4.3 to 9.2 E | 11.2 to 24.0 E | 5.8 to 20.7 E | 2.4 to 6.0 E |
+| cell_phase_width, T | 0.471 to 0.511 E | 0.453 to 0.514 E | 0.505 to 0.578 E | 0.470 to 0.508 E |
+| cell_line_swing, of vdd | 1.010 E | 0.944 E | 0.911 E | 1.031 E |
+| cell_crowbar, fC | 1.40 to 1.46 E | 0.59 to 1.23 E | 0.22 E | 2.47 to 2.91 E |
+| cell_gate_edge, ps | 66.6 E | 81.7 E | 85.5 E | 55.2 E |
 
-The model agrees with the transistors within 0.03 dB at tt and 0.43 dB at worst (ss_hot, code 32), and its
+The model agrees with the transistors within 0.03 dB at tt and 0.46 dB at worst (ss_hot, code 32), and its
 AM-AM meets the DNL row at every corner (at most 0.38 LSB). Its INL, 1.3 to 2.6 LSB at the slow corners, shows the
 same compression as step_linear: the switch pulse there is shortened by the gating NOR's series pull-up
 (0.35 T at ss_cold against 0.40 T at tt: nominal devices, scratch cell-bench runs with the array extracted,
