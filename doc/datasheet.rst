@@ -257,7 +257,7 @@ best figure and the recorded attempts in runs/.
    * - step_linear
      - missed at every corner against 5.8 to 6.2 dB: tt 5.61, ss_hot 4.76, ss_cold 4.63, ff_cold 5.79 dB (E); best 5.80 dB at tt and 5.84 dB at ff_cold with the faster gating pull-up of runs/08 (E), which misses the 90 mW row; 3 recorded attempts (revision 2 as built, runs/08, runs/09)
    * - inl
-     - met at tt (0.69 to 0.88 LSB, M) and ff_cold (0.40 to 0.44 LSB, M); missed at ss_hot (1.33 to 1.91 LSB, M) and ss_cold (1.86 to 2.56 LSB, M) against 1 LSB, worst at codes 18 and 19; the model, within 0.46 dB of the transistors at codes 8, 16 and 32 at ss_hot (agree), carries the same compression that step_linear misses (4.76 and 4.63 dB from code 16 to 32 at the slow corners, E); 0 recorded attempts at this row, and 3 at step_linear (revision 2 as built, runs/08, runs/09), whose faster gating pull-up is the lever for both
+     - met at tt (0.69 to 0.88 LSB, M) and ff_cold (0.40 to 0.44 LSB, M); missed at ss_hot (1.33 to 1.91 LSB, M) and ss_cold (1.86 to 2.56 LSB, M) against 1 LSB, worst at codes 18 and 19; the model, within 0.46 dB of the transistors at codes 8, 16 and 32 at ss_hot (agree), carries the same compression that step_linear misses (4.76 and 4.63 dB from code 16 to 32 at the slow corners, E); best 0.54 to 0.81 LSB at ss_hot and 0.89 to 1.28 LSB at ss_cold (M, samples 1 and 2) with the wider gating NOR pull-up of runs/10, which takes 97.3 mW at tt against the 90 mW row; 1 recorded attempt (runs/10), and 3 at step_linear (revision 2 as built, runs/08, runs/09) with the same lever
    * - cell_dead_time_rise
      - cells 0 and 16 of each side in 3 samples a corner: met at tt (5.1 to 12.9 ps), ss_hot (4.9 to 16.0 ps) and ff_cold (5.3 to 10.3 ps) (E); missed at ss_cold sample 1 (5.1 to 22.7 ps, worst in cell 16 of the positive side) against 0 to 20 ps; ss_hot sample 2 (cell 0 of the negative side) and ss_cold samples 2 and 3 (cell 0 of the positive side) give no figure, because a switch-gate edge there does not pass both 10% and 90% of vdd within its period; 2 recorded attempts (runs/08, runs/09)
    * - cell_dead_time_fall

@@ -188,14 +188,17 @@ Extracted array slower and lossier at the slow corners
    ss_cold four of five cell-bench samples find no whole gate edge inside a period. The wiring was not the
    cause: the extracted gate nets carry only 1.4 to 2.4 fF. See the next entry.
 
-Switch pulse shortened by the gating pull-up (runs/08-gating-pull-up.md, runs/09-gating-trade.md)
+Switch pulse shortened by the gating pull-up (runs/08-gating-pull-up.md, runs/09-gating-trade.md, runs/10-nor-pull-up-inl.md)
    The switch turns on through the series PMOS pull-up of the gating NOR and off through its single NMOS
    pull-down, so every switch pulse is shorter than its phase by the difference of the two delays: 33 ps at tt
    and 69 ps at ss_cold (scratch cell-bench runs, array extracted). A 0.50 T phase left 0.32 to 0.35 T of PMOS
    pulse at ss_cold, too short for the gate to reach 10% of vdd in some periods. Widening the pull-up restored
    0.45 to 0.51 T at every corner and 20.4 to 21.4% efficiency at ss_hot, but the wider tt pulse and the
    heavier gating took 98 to 102 mW at tt against the 90 mW row. Not fixed: the installed cell keeps the first
-   pull-up, and efficiency_full stays open at the slow corners.
+   pull-up, and efficiency_full stays open at the slow corners. The same short pulse bows the model's AM-AM
+   curve at the slow corners (INL 1.3 to 2.6 LSB); the wider NOR pull-up alone brought it to 0.54 to 1.28 LSB
+   in mismatch samples 1 and 2 of ss_hot and ss_cold, for 97.3 mW at tt (scratch amam and top runs, array
+   extracted), so inl stays open too.
 
 Dead times and gate edge at the slow corners
    With XMNN 0.96 um (L = 0.3 um) and a 1.8 um NMOS-gate pull-up, the extracted array gave falling dead times of
@@ -245,9 +248,10 @@ Whole run over the CI time
    met the steady-state check at tt, ss_hot and ff_cold but not at ss_cold, where the supply current still
    moved by 1.6% between the last two 4-period windows, so top kept 30 periods (rxsweep, run at tt alone, went
    to 24 later). The cell, code-step, walk and start-up benches kept their 2 ps limits at first, because dead
-   times are read to tenths of a picosecond, and took bypass alone: it moved the cell's dead times at tt by at most 0.1 ps and the start-up time by 0.4 ns, for
-   13% and 42% less CPU time. With bypass the walk's shortest plate pulse at tt reads 0.3996 T against
-   0.400 T without, because that figure is the steady pulse of a loaded switch, which sits at the 0.4 T limit.
+   times are read to tenths of a picosecond, and took bypass alone: it moved the cell's dead times at tt by at
+   most 0.1 ps and the start-up time by 0.4 ns, for 13% and 42% less CPU time. With bypass the walk's shortest
+   plate pulse at tt read 0.3996 T against 0.400 T without, because that figure is the steady pulse of a
+   loaded switch, which sits at the 0.4 T limit.
    A walk that toggled the enable once a period in place of every two (54 periods in place of 94) gave
    0.372 T at ff_cold against 0.410 T (whole sign-off run), with each enabled period both the first and the
    last of its run. No code sequence of the decoder holds an enable for a single LO period, so the walk keeps
@@ -290,8 +294,10 @@ Whole run still over the CI time after the first cuts
    * The cell bench measures four cells a run in three samples (Cell bench on four cells, below).
    * The unit tests run beside the sign-off in `make test`.
 
-   With every cut the whole run of CI took 26 minutes 11 seconds on a clean clone: spec stage 19.7 minutes,
-   fault stage 6.1 minutes, with the same verdicts and every fault caught.
+   With every cut the whole run of CI took 26 minutes 11 seconds on a clean clone (spec stage 19.7 minutes,
+   fault stage 6.1 minutes), and 23 minutes 49 seconds in the next clean-clone run of the same benches (17.8
+   and 5.7 minutes), with the same figures and verdicts and every fault caught; the first shared the machine
+   with a two-minute run of the unit tests beside it.
 
    Two cuts were tried and withdrawn. An 8 ps limit in top moved pout by at most 0.04 dB and efficiency by
    0.07 points, but HD3 by 1.0 dB at tt, 0.7 dB at ss_cold and 1.3 dB at ff_cold, the worst corner, where it

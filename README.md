@@ -76,22 +76,22 @@ CPU seconds of each bench in the coilpa run, summed over its mismatch samples (t
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| agree | 272 | 261 | 259 | 289 |
-| amam | 394 | 376 | 391 | 417 |
-| cell | 335 | 308 | 326 | 374 |
-| cellwalk | 196 | 192 | 184 | 206 |
-| codestep | 248 |  | 235 |  |
+| agree | 248 | 245 | 255 | 278 |
+| amam | 352 | 341 | 347 | 362 |
+| cell | 336 | 296 | 309 | 355 |
+| cellwalk | 182 | 169 | 182 | 200 |
+| codestep | 234 |  | 245 |  |
 | decoder | 0 |  |  |  |
-| flow | 175 |  |  |  |
-| rxsweep | 799 |  |  |  |
-| startup | 177 | 146 | 169 | 210 |
-| top | 403 | 379 | 385 | 444 |
+| flow | 167 |  |  |  |
+| rxsweep | 734 |  |  |  |
+| startup | 168 | 166 | 142 | 196 |
+| top | 366 | 349 | 335 | 396 |
 
 <!-- results end -->
 The runs above are the whole `signoff run` of each configuration that `bash .ci/run` made on a clean clone of
-this revision's circuits and benches, before the tables were rewritten from it, with nothing beside it and an
-empty HOME (coilpa verdict OPEN, array_side PASS; 26 minutes 11 seconds of wall time in all on 8 cores: coilpa
-spec stage 19.7 minutes and fault stage 6.1 minutes, with the unit tests beside the sign-off). Every transistor
+this revision, before the tables were rewritten from it, with nothing beside it and an
+empty HOME (coilpa verdict OPEN, array_side PASS; 23 minutes 49 seconds of wall time in all on 8 cores: coilpa
+spec stage 17.8 minutes and fault stage 5.7 minutes, with the unit tests beside the sign-off). Every transistor
 figure of the coilpa run is simulated with array_side extracted from its layout in the same run (E); the other
 blocks are schematics with junction areas and the floorplan's wire estimates. The model's figures (M) use
 parameters from block runs of the same run at the same corner, and for amam at the same mismatch sample. The
@@ -115,7 +115,9 @@ same compression as step_linear: the switch pulse there is shortened by the gati
 (0.35 T at ss_cold against 0.40 T at tt: nominal devices, scratch cell-bench runs with the array extracted,
 runs/08-gating-pull-up.md). A faster pull-up meets efficiency_full and function at every corner but takes 98 to
 102 mW at tt against the 90 mW row (top bench, array extracted, runs/08-gating-pull-up.md); the points between
-(scratch cell-bench runs, extracted, runs/09-gating-trade.md) cost 3 to 12 mW at tt.
+(scratch cell-bench runs, extracted, runs/09-gating-trade.md) cost 3 to 12 mW at tt. The wider NOR pull-up
+alone brings the INL to 0.54 to 1.28 LSB at the slow corners (model, mismatch samples 1 and 2, scratch amam
+runs, runs/10-nor-pull-up-inl.md), for 97.3 mW at tt.
 
 The decoder meets its bench (410 checks, no failure) and its reset test (no unknown output), and routes in the
 stock OpenROAD flow with no violation, 195 cells on a 3,416 um² core, with setup slack of 47.5 and 49.0 ns and
