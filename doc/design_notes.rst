@@ -335,7 +335,7 @@ Simulations crowded onto the cores
    whole-circuit run beside up to three block runs) and amam (three) started more simulations beside their
    own. In the first third of the whole run about 17 simulations shared the 8 cores, and each top run took
    550 to 620 CPU seconds against 364 on a lightly loaded machine (clean-clone run of CI, and a scratch run at
-   tt). The command benches now start every simulation through a gate (coilpa/cores.py): one runs at any time,
+   tt). agree, amam and rxsweep now start every simulation through a gate (coilpa/cores.py): one runs at any time,
    and more only while fewer tasks are runnable than the machine has cores. Under the whole run their
    simulations follow one another; in the fault stage, where the capacitor fault's amam runs go two at a
    time, they go side by side.
