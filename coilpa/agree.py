@@ -237,9 +237,10 @@ def ngspice(folder, deck, init=SPICEINIT):
         finally:
             RUNNING.discard(process)
     text = (folder / "run.log").read_text(errors="replace")
-    if process.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", text, re.M):
+    if process.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.M):
         raise Failed(f"ngspice failed in {folder}, see run.log")
-    steps, seconds = run_cost(text, f"{folder}/run.log")
+    transient = re.search(r"^\s*tran\s", deck, re.M | re.I) is not None
+    steps, seconds = run_cost(text, f"{folder}/run.log", transient)
     return text, steps, seconds
 
 
@@ -250,12 +251,14 @@ def stop_runs():
         process.terminate()
 
 
-def run_cost(text, where):
+def run_cost(text, where, transient=False):
     """Time points (0 for an AC run) and analysis CPU seconds that rusage printed last in a log."""
     seconds = re.findall(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", text, re.M)
     if not seconds:
         raise Failed(f"{where}: no analysis time")
     points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
+    if transient and not points:
+        raise Failed(f"{where}: no time-point count")
     try:
         return (int(points[-1]) if points else 0), float(seconds[-1])
     except ValueError:

@@ -370,6 +370,9 @@ def test_run_cost_reads_the_last_totals():
     assert agree.run_cost("Total analysis time (seconds) = 0.2\n", "log") == (0, 0.2)
     with pytest.raises(BadInput, match="no analysis time"):
         agree.run_cost("Transient timepoints = 100\n", "log")
+    assert agree.run_cost(text, "log", transient=True) == (250, 3.25)
+    with pytest.raises(BadInput, match="no time-point count"):
+        agree.run_cost("Total analysis time (seconds) = 0.2\n", "log", transient=True)
 
 
 def test_top_parameters_of_the_design(tmp_path):
