@@ -117,7 +117,7 @@ runs/08-gating-pull-up.md). A faster pull-up meets efficiency_full and function 
 102 mW at tt against the 90 mW row (top bench, array extracted, runs/08-gating-pull-up.md); the points between
 (scratch cell-bench runs, extracted, runs/09-gating-trade.md) cost 3 to 12 mW at tt. The wider NOR pull-up
 alone brings the INL to 0.54 to 1.28 LSB at the slow corners (model, mismatch samples 1 and 2, scratch amam
-runs, runs/10-nor-pull-up-inl.md), for 97.3 mW at tt.
+runs, runs/10-nor-pull-up-inl.md), for 97.3 mW at tt (scratch top run, array extracted, same attempt).
 
 The decoder meets its bench (410 checks, no failure) and its reset test (no unknown output), and routes in the
 stock OpenROAD flow with no violation, 195 cells on a 3,416 um² core, with setup slack of 47.5 and 49.0 ns and
