@@ -1,15 +1,28 @@
 SIGNOFF ?= signoff
+
+# the project's Python packages live in a virtual environment under build/, because a system Python that Debian
+# manages refuses pip installs. Its bin folder leads PATH, so the benches' python3 is the same interpreter, also in
+# the copies that the fault stage builds.
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all top test unit signoff pending budget results plots clean layout switch-tables
+.PHONY: all top test unit signoff pending budget results plots clean layout switch-tables venv
 
 all: top
 
-top: layout
+venv: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check --no-cache-dir \
+	  pytest==9.2.0 numpy==2.4.6 klayout==0.30.12
+
+top: venv layout
 	$(SIGNOFF) sim signoff/coilpa.toml top --corner tt
 
 # the unit tests run beside the sign-off, which keeps every core busy for half an hour, and their log follows it
-test: layout
+test: venv layout
 	@mkdir -p build
 	@( $(PYTHON) -m pytest tests -q > build/unit.log 2>&1; echo $$? > build/unit.status ) & unit=$$!; \
 	$(MAKE) --no-print-directory signoff; signoff=$$?; \
@@ -18,7 +31,7 @@ test: layout
 	$(MAKE) --no-print-directory pending; \
 	test "$$(cat build/unit.status)" = 0 && test $$signoff = 0
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest tests -q
 
 signoff:
@@ -44,7 +57,9 @@ clean:
 results:
 	$(PYTHON) -m coilpa.results
 
-plots:
+plots: venv
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(VENV)/bin/python -m pip install -q --disable-pip-version-check \
+	  --no-cache-dir matplotlib==3.10.8
 	$(PYTHON) -m coilpa.plots
 
 switch-tables:

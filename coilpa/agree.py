@@ -8,14 +8,14 @@ runs the three codes in one transient from benches/agree.sp.
 import math
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from coilpa import budget, cores, measure, model, probed
+from coilpa import budget, measure, model, probed
+from coilpa.spicerun import SPICEINIT, Failed, ngspice, printed, stop_runs
 from coilpa.wave import BadInput, command_environment, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,13 +57,6 @@ PULSE_STEP = "8p"
 # the lo source of every bench: 600 mV pp trapezoid, rising through its mean at each period start
 LO_SOURCE = "vlo lo_src 0 pwl(0 0 25.625p 0.3 179.295p 0.3 230.545p -0.3 384.215p -0.3 409.836p 0) r=0"
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
 
 # idle gating inputs of 30 cells on a phase line, lumped by bias as benches/startup.sp lumps them: the register
 # clock pmos (xmr2, xmr4) with source and drain at vdd, the nor pmos (xmpp, xmpn) and the nmos (xmr6, xmr9,
@@ -88,9 +81,9 @@ vmon_off vdd vdd_off 0
 rlo lo_src lo_in 50
 xlo lo_in clk clk_b vdd_lo 0 lo_buffer
 xphase clk clk_b ph_a ph_a_n ph_b ph_b_n vdd_phase 0 phase_gen
-cwire_a ph_a 0 5f
+cwire_a ph_a 0 50f
 cwire_a_n ph_a_n 0 50f
-cwire_b ph_b 0 5f
+cwire_b ph_b 0 50f
 cwire_b_n ph_b_n 0 50f
 ren_on vdd en_on 1k
 ren_off en_off 0 1k
@@ -210,73 +203,6 @@ rusage time
 .endc
 .end
 """
-
-
-class Failed(BadInput):
-    """A simulation that failed or gave no figure."""
-
-
-# running ngspice
-
-# simulations under way, so that a failure elsewhere can stop them, and the gate that spaces them
-RUNNING = set()
-GATE = cores.Gate(4)
-
-
-def ngspice(folder, deck, init=SPICEINIT):
-    """Runs deck in folder on one thread; returns the log, its step count and analysis CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(init.format(root=ROOT))
-    (folder / "run.sp").write_text(deck)
-    with GATE, open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL)
-        RUNNING.add(process)
-        try:
-            process.wait()
-        finally:
-            RUNNING.discard(process)
-    text = (folder / "run.log").read_text(errors="replace")
-    if process.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.M):
-        raise Failed(f"ngspice failed in {folder}, see run.log")
-    transient = re.search(r"^\s*tran\s", deck, re.M | re.I) is not None
-    steps, seconds = run_cost(text, f"{folder}/run.log", transient)
-    return text, steps, seconds
-
-
-def stop_runs():
-    """Stops the simulations under way, and turns away those still waiting for a core."""
-    GATE.stop()
-    for process in list(RUNNING):
-        process.terminate()
-
-
-def run_cost(text, where, transient=False):
-    """Time points (0 for an AC run) and analysis CPU seconds that rusage printed last in a log."""
-    seconds = re.findall(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", text, re.M)
-    if not seconds:
-        raise Failed(f"{where}: no analysis time")
-    points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", text, re.M)
-    if transient and not points:
-        raise Failed(f"{where}: no time-point count")
-    try:
-        return (int(points[-1]) if points else 0), float(seconds[-1])
-    except ValueError:
-        raise Failed(f"{where}: unreadable analysis time {seconds[-1]}") from None
-
-
-def printed(text, name, where):
-    """The one value that ngspice printed as 'name = value'."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
-    if len(found) != 1:
-        raise Failed(f"{where}: expected one value of {name}, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise Failed(f"{where}: unreadable {name} = {found[0]}") from None
-    if not math.isfinite(value):
-        raise Failed(f"{where}: {name} is not finite")
-    return value
 
 
 # design values

@@ -1,4 +1,3 @@
-import csv
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -6,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coilpa import agree, linearity, measure, model
+from coilpa import agree, linearity, measure, model, spicerun
 from coilpa.wave import BadInput, command_environment, read_table
 
 CELLS = 32
@@ -25,7 +24,6 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 CHARGE_COLUMNS = ["v(charge_p)", "v(charge_n)"]
-CSV_COLUMNS = ["code", "amplitude_v", "pout_dbm", "supply_ma", "endpoint_v"]
 
 
 def step_times():
@@ -119,39 +117,6 @@ def table_rows(results):
             for code in range(linearity.CODES)]
 
 
-def write_csv(path, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(CSV_COLUMNS)
-        for row in rows:
-            writer.writerow([row["code"]] + [f"{row[name]:.9g}" for name in CSV_COLUMNS[1:]])
-
-
-def read_csv(path):
-    """Amplitudes of codes 0 to 32 from amam.csv; a missing column, code or number fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise BadInput(f"{path}: no such file")
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or [name.strip() for name in rows[0]] != CSV_COLUMNS:
-        raise BadInput(f"{path}: the header is not {','.join(CSV_COLUMNS)}")
-    pairs = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(CSV_COLUMNS):
-            raise BadInput(f"{path}:{number}: {len(row)} fields, expected {len(CSV_COLUMNS)}")
-        for name, field in zip(CSV_COLUMNS[1:], row[1:]):
-            try:
-                float(field)
-            except ValueError:
-                raise BadInput(f"{path}:{number}: {name} is not a number ({field})") from None
-        pairs.append((row[0], row[1]))
-    try:
-        return linearity.amplitudes_by_code(pairs)
-    except BadInput as error:
-        raise BadInput(f"{path}: {error}") from None
-
-
 def parameters(corner, caps_p, caps_n):
     """The corner's model parameters with each cell's own capacitance in place of the mean unit."""
     if len(caps_p) != CELLS or len(caps_n) != CELLS:
@@ -170,7 +135,7 @@ def main():
         return 2
     pool = ThreadPoolExecutor(1)
     try:
-        step_job = pool.submit(agree.ngspice, folder / "caps", step_deck(header, netlist, vdd), SPICEINIT)
+        step_job = pool.submit(spicerun.ngspice, folder / "caps", step_deck(header, netlist, vdd), SPICEINIT)
 
         # every other parameter from the block runs that agree makes at this corner
         corner, _ = agree.block_parameters(folder / "blocks", header, netlist, vdd)
@@ -183,12 +148,12 @@ def main():
         model.write_params(params, parameters(corner, caps_p, caps_n))
         results = model.evaluate(folder / "model", params, range(linearity.CODES), vdd)
         rows = table_rows(results)
-        write_csv(folder / "amam.csv", rows)
+        linearity.write_csv(folder / "amam.csv", rows)
         figures = linearity.figures([row["amplitude_v"] for row in rows])
         sigma = spread(caps_p + caps_n)
     except (BadInput, measure.NotSteady) as error:
         # the other runs would go on for minutes after one failed
-        agree.stop_runs()
+        spicerun.stop_runs()
         print(f"amam: {error}", file=sys.stderr)
         return 1
     finally:

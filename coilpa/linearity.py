@@ -1,9 +1,12 @@
+import csv
 import math
 import sys
+from pathlib import Path
 
 from coilpa.wave import BadInput
 
 CODES = 33
+CSV_COLUMNS = ["code", "amplitude_v", "pout_dbm", "supply_ma", "endpoint_v"]
 
 
 def amplitudes_by_code(rows):
@@ -71,12 +74,43 @@ def figures(amplitudes):
             "inl_worst_code": inl_code}
 
 
+def write_csv(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(CSV_COLUMNS)
+        for row in rows:
+            writer.writerow([row["code"]] + [f"{row[name]:.9g}" for name in CSV_COLUMNS[1:]])
+
+
+def read_csv(path):
+    """Amplitudes of codes 0 to 32 from amam.csv; a missing column, code or number fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or [name.strip() for name in rows[0]] != CSV_COLUMNS:
+        raise BadInput(f"{path}: the header is not {','.join(CSV_COLUMNS)}")
+    pairs = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(CSV_COLUMNS):
+            raise BadInput(f"{path}:{number}: {len(row)} fields, expected {len(CSV_COLUMNS)}")
+        for name, field in zip(CSV_COLUMNS[1:], row[1:]):
+            try:
+                float(field)
+            except ValueError:
+                raise BadInput(f"{path}:{number}: {name} is not a number ({field})") from None
+        pairs.append((row[0], row[1]))
+    try:
+        return amplitudes_by_code(pairs)
+    except BadInput as error:
+        raise BadInput(f"{path}: {error}") from None
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m coilpa.linearity AMAM_CSV", file=sys.stderr)
         return 2
-    from coilpa.amam import read_csv
-
     try:
         values = figures(read_csv(argv[1]))
     except BadInput as error:

@@ -16,7 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from coilpa import agree, budget, measure
+from coilpa import budget, measure, spicerun
 from coilpa.top_post import code_figures
 from coilpa.wave import BadInput, command_environment
 
@@ -53,7 +53,7 @@ def switch_impedance(folder, header, netlist, gate):
     """Impedance a cell presents to the top node (r + 1/(j w C)), from the array's admittance."""
     deck = BLOCK_DECK.format(header=header, netlist=netlist, gate=gate, frequency=FREQUENCY,
                              gp_pins=" ".join(["gp"] * CELLS), gn_pins=" ".join(["gn"] * CELLS))
-    text, _, _ = agree.ngspice(folder, deck)
+    text, _, _ = spicerun.ngspice(folder, deck)
     return cell_impedance(text, f"{folder}/run.log")
 
 
@@ -91,7 +91,7 @@ def whole_deck(rx, cunit, header, netlist):
 
 
 def efficiency_at(folder, rx, cunit, header, netlist, vdd):
-    _, steps, _ = agree.ngspice(folder, whole_deck(rx, cunit, header, netlist))
+    _, steps, _ = spicerun.ngspice(folder, whole_deck(rx, cunit, header, netlist))
     return code_figures(folder / "wave.txt", vdd)["efficiency_pct"], steps
 
 
@@ -120,7 +120,7 @@ def main():
                                                               vdd), RX_POINTS))
             except BaseException:
                 # the pool would otherwise wait for points that no longer matter
-                agree.stop_runs()
+                spicerun.stop_runs()
                 raise
         efficiencies = [run[0] for run in runs]
         peak, error_pct, at_end = peak_error(RX_POINTS, efficiencies, optimum)

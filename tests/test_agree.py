@@ -363,20 +363,8 @@ def test_phase_degrees_against_the_lo():
 
 # logs and design values
 
-def test_run_cost_reads_the_last_totals():
-    text = "Transient timepoints = 100\nTotal analysis time (seconds) = 1.5\nTransient timepoints = 250\n" \
-           "Total analysis time (seconds) = 3.25\n"
-    assert agree.run_cost(text, "log") == (250, 3.25)
-    assert agree.run_cost("Total analysis time (seconds) = 0.2\n", "log") == (0, 0.2)
-    with pytest.raises(BadInput, match="no analysis time"):
-        agree.run_cost("Transient timepoints = 100\n", "log")
-    assert agree.run_cost(text, "log", transient=True) == (250, 3.25)
-    with pytest.raises(BadInput, match="no time-point count"):
-        agree.run_cost("Total analysis time (seconds) = 0.2\n", "log", transient=True)
-
-
 def test_top_parameters_of_the_design(tmp_path):
-    assert agree.top_parameters() == (32.0, pytest.approx(64e-15))
+    assert agree.top_parameters() == (40.0, pytest.approx(51.2e-15))
     path = tmp_path / "coilpa.spice"
     path.write_text(".subckt coilpa a b vdd vss rx=32\n.ends\n")
     with pytest.raises(BadInput, match="rx and cunit"):

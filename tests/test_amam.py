@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coilpa import amam
+from coilpa import amam, linearity
 from coilpa.wave import BadInput
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -122,8 +122,8 @@ def model_results(amplitudes):
 def test_csv_round_trip(tmp_path):
     amplitudes = [0.004 + 0.05 * code + 0.001 * math.sin(code) for code in range(33)]
     rows = amam.table_rows(list(reversed(model_results(amplitudes))))
-    amam.write_csv(tmp_path / "amam.csv", rows)
-    assert amam.read_csv(tmp_path / "amam.csv") == pytest.approx(amplitudes, rel=1e-8)
+    linearity.write_csv(tmp_path / "amam.csv", rows)
+    assert linearity.read_csv(tmp_path / "amam.csv") == pytest.approx(amplitudes, rel=1e-8)
     lines = (tmp_path / "amam.csv").read_text().splitlines()
     assert lines[0] == "code,amplitude_v,pout_dbm,supply_ma,endpoint_v"
     assert len(lines) == 34
@@ -141,7 +141,7 @@ def test_csv_columns_hold_the_model_and_the_endpoint_line(tmp_path):
 
 
 def test_csv_of_the_bow_case():
-    amplitudes = amam.read_csv(CASES / "amam_bow.csv")
+    amplitudes = linearity.read_csv(CASES / "amam_bow.csv")
     assert amplitudes[16] - (amplitudes[0] + amplitudes[32]) / 2 == pytest.approx(0.8 * 0.05, rel=1e-6)
 
 
@@ -149,7 +149,7 @@ def test_csv_of_the_bow_case():
                                   "amam_wrong_header.csv", "amam_absent.csv"])
 def test_bad_csv_fails(name):
     with pytest.raises(BadInput):
-        amam.read_csv(CASES / name)
+        linearity.read_csv(CASES / name)
 
 
 def test_model_results_missing_a_code_fail():

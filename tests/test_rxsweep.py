@@ -143,4 +143,4 @@ def test_sweep_points_and_threads():
     assert len(rxsweep.RX_POINTS) == 8
     assert max(rxsweep.RX_POINTS) == 49.0
     assert rxsweep.PARALLEL <= 4
-    assert "set num_threads=1" in rxsweep.agree.SPICEINIT
+    assert "set num_threads=1" in rxsweep.spicerun.SPICEINIT
