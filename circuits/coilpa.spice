@@ -1,4 +1,4 @@
-.subckt coilpa lo_in en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 rf_p rf_n vdd vss rx=32 cunit=64f
+.subckt coilpa lo_in en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 rf_p rf_n vdd vss rx=40 cunit=51.2f
 
 * supply monitors
 * zero-volt sources split the supply current by block for the power breakdown
@@ -13,11 +13,11 @@ xlo lo_in clk clk_b vdd_lo vss lo_buffer
 xphase clk clk_b ph_a ph_a_n ph_b ph_b_n vdd_phase vss phase_gen
 
 * phase-line wire
-* ph_a_n and ph_b_n each run 400 um of metal 2 along one side's 32 gating cells (12 um pitch) at about
-* 0.1 fF/um, plus 100 um from the phase generator. ph_a and ph_b reach no cell.
-Cwire_ph_a ph_a vss 5f
+* each of the four lines runs 400 um of metal 2 along one side's 32 gating cells (12 um pitch) at about
+* 0.1 fF/um, plus 100 um from the phase generator
+Cwire_ph_a ph_a vss 50f
 Cwire_ph_a_n ph_a_n vss 50f
-Cwire_ph_b ph_b vss 5f
+Cwire_ph_b ph_b vss 50f
 Cwire_ph_b_n ph_b_n vss 50f
 
 * positive side, ph_a
