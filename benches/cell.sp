@@ -1,4 +1,4 @@
-coilpa unit cell: cells 0 and 16 of each side with their real gating, registers, drivers and tank, at full code
+coilpa unit cell: cells 0 and 16 of each side with their real gating, registers, drivers and tank, at full code, then the enable of cell 31 of each side toggled
 
 * package and bond wire
 vsup vdd_pkg 0 {vdd}
@@ -26,8 +26,10 @@ Cwire_ph_a_n ph_a_n 0 50f
 Cwire_ph_b ph_b 0 50f
 Cwire_ph_b_n ph_b_n 0 50f
 
-* every enable static and high
+* every enable static and high, but those of cell 31 of each side, which fall at 20.3 T and rise at
+* 22.3 T, 100 ps 10-90% edges, for the hold margin of its register
 ven en_src 0 {vdd}
+ven_hold en_hold 0 pwl(0 {vdd} 8.25700n {vdd} 8.38200n 0 9.07667n 0 9.20167n {vdd})
 
 * positive side, cells 0 and 16 are measured
 ren_p0 en_src en_p0 1k
@@ -61,7 +63,7 @@ ren_p27 en_src en_p27 1k
 ren_p28 en_src en_p28 1k
 ren_p29 en_src en_p29 1k
 ren_p30 en_src en_p30 1k
-ren_p31 en_src en_p31 1k
+ren_p31 en_hold en_p31 1k
 xgate_p0 ph_a ph_a_n en_p0 gp_p0 gn_p0 vdd 0 cell_gating
 xgate_p1 ph_a ph_a_n en_p1 gp_p1 gn_p1 vdd 0 cell_gating
 xgate_p2 ph_a ph_a_n en_p2 gp_p2 gn_p2 vdd 0 cell_gating
@@ -128,7 +130,7 @@ ren_n27 en_src en_n27 1k
 ren_n28 en_src en_n28 1k
 ren_n29 en_src en_n29 1k
 ren_n30 en_src en_n30 1k
-ren_n31 en_src en_n31 1k
+ren_n31 en_hold en_n31 1k
 xgate_n0 ph_b ph_b_n en_n0 gp_n0 gn_n0 vdd 0 cell_gating
 xgate_n1 ph_b ph_b_n en_n1 gp_n1 gn_n1 vdd 0 cell_gating
 xgate_n2 ph_b ph_b_n en_n2 gp_n2 gn_n2 vdd 0 cell_gating
@@ -176,38 +178,46 @@ option bypass=1
 option gmin=1e-10
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(ph_a_n) v(ph_b_n)
+save v(vdd) v(ph_a) v(ph_a_n) v(ph_b) v(ph_b_n) v(xgate_p31.en_q) v(xgate_n31.en_q)
 save v(xarray_p.xcell0.gp) v(xarray_p.xcell0.gn) @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 save v(xarray_p.xcell16.gp) v(xarray_p.xcell16.gn) @m.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 save v(xarray_n.xcell0.gp) v(xarray_n.xcell0.gn) @m.xarray_n.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_n.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 save v(xarray_n.xcell16.gp) v(xarray_n.xcell16.gn) @m.xarray_n.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_n.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
-* 20 lo periods, the last 4 measured; the start-up ringing of the supply at ss_hot lasts about 14
+* 24 lo periods: the 4 up to 20 measured at full code, since the start-up ringing of the supply at ss_hot
+* lasts about 14, then the hold cells' enables toggle
 * a 4 ps largest step, as in top: against 2 ps it moved the dead times by 0.1 ps and the crowbar charge by 6%
-tran 2p 8.19672n 0 4p
-* each cell's pulse is the low time of its side's ph_n line, written as its complement
+tran 2p 9.83607n 0 4p
 let vdd_cell = v(vdd)
-let ph_p0 = v(vdd) - v(ph_a_n)
+let ph_p0 = v(ph_a)
+let phn_p0 = v(ph_a_n)
 let gp_p0 = v(xarray_p.xcell0.gp)
 let gn_p0 = v(xarray_p.xcell0.gn)
 let i_pmos_p0 = @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id]
 let i_nmos_p0 = @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
-let ph_p16 = v(vdd) - v(ph_a_n)
+let ph_p16 = v(ph_a)
+let phn_p16 = v(ph_a_n)
 let gp_p16 = v(xarray_p.xcell16.gp)
 let gn_p16 = v(xarray_p.xcell16.gn)
 let i_pmos_p16 = @m.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id]
 let i_nmos_p16 = @m.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
-let ph_n0 = v(vdd) - v(ph_b_n)
+let ph_n0 = v(ph_b)
+let phn_n0 = v(ph_b_n)
 let gp_n0 = v(xarray_n.xcell0.gp)
 let gn_n0 = v(xarray_n.xcell0.gn)
 let i_pmos_n0 = @m.xarray_n.xcell0.xmps.msky130_fd_pr__pfet_01v8[id]
 let i_nmos_n0 = @m.xarray_n.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
-let ph_n16 = v(vdd) - v(ph_b_n)
+let ph_n16 = v(ph_b)
+let phn_n16 = v(ph_b_n)
 let gp_n16 = v(xarray_n.xcell16.gp)
 let gn_n16 = v(xarray_n.xcell16.gn)
 let i_pmos_n16 = @m.xarray_n.xcell16.xmps.msky130_fd_pr__pfet_01v8[id]
 let i_nmos_n16 = @m.xarray_n.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
-wrdata cell.txt vdd_cell ph_p0 gp_p0 gn_p0 i_pmos_p0 i_nmos_p0 ph_p16 gp_p16 gn_p16 i_pmos_p16 i_nmos_p16 ph_n0 gp_n0 gn_n0 i_pmos_n0 i_nmos_n0 ph_n16 gp_n16 gn_n16 i_pmos_n16 i_nmos_n16
+let hold_ph_p31 = v(ph_a)
+let hold_enq_p31 = v(xgate_p31.en_q)
+let hold_ph_n31 = v(ph_b)
+let hold_enq_n31 = v(xgate_n31.en_q)
+wrdata cell.txt vdd_cell ph_p0 phn_p0 gp_p0 gn_p0 i_pmos_p0 i_nmos_p0 ph_p16 phn_p16 gp_p16 gn_p16 i_pmos_p16 i_nmos_p16 ph_n0 phn_n0 gp_n0 gn_n0 i_pmos_n0 i_nmos_n0 ph_n16 phn_n16 gp_n16 gn_n16 i_pmos_n16 i_nmos_n16 hold_ph_p31 hold_enq_p31 hold_ph_n31 hold_enq_n31
 let steps = length(time)
 echo "steps = $&steps"
 rusage time

@@ -233,29 +233,33 @@ option pivrel=0.1
 option bypass=1
 set wr_singlescale
 set wr_vecnames
-save v(ph_a_n) v(vdd)
-save v(xarray_p.xcell0.plate) @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
-save v(xarray_p.xcell8.plate) @m.xarray_p.xcell8.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell8.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
-save v(xarray_p.xcell16.plate) @m.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
-save v(xarray_p.xcell24.plate) @m.xarray_p.xcell24.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell24.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(ph_a) v(vdd)
+save v(xarray_p.xcell0.gp) v(xarray_p.xcell0.plate) @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(xarray_p.xcell8.gp) v(xarray_p.xcell8.plate) @m.xarray_p.xcell8.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell8.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(xarray_p.xcell16.gp) v(xarray_p.xcell16.plate) @m.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(xarray_p.xcell24.gp) v(xarray_p.xcell24.plate) @m.xarray_p.xcell24.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_p.xcell24.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * 34.2 lo periods
 tran 2p 14.024588n 0 4p
-let ph = v(vdd) - v(ph_a_n)
+let ph = v(ph_a)
 let vdd_cell = v(vdd)
+let gp_0 = v(xarray_p.xcell0.gp)
 let plate_0 = v(xarray_p.xcell0.plate)
 let i_pmos_0 = @m.xarray_p.xcell0.xmps.msky130_fd_pr__pfet_01v8[id]
 let i_nmos_0 = @m.xarray_p.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let gp_8 = v(xarray_p.xcell8.gp)
 let plate_8 = v(xarray_p.xcell8.plate)
 let i_pmos_8 = @m.xarray_p.xcell8.xmps.msky130_fd_pr__pfet_01v8[id]
 let i_nmos_8 = @m.xarray_p.xcell8.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let gp_16 = v(xarray_p.xcell16.gp)
 let plate_16 = v(xarray_p.xcell16.plate)
 let i_pmos_16 = @m.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id]
 let i_nmos_16 = @m.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let gp_24 = v(xarray_p.xcell24.gp)
 let plate_24 = v(xarray_p.xcell24.plate)
 let i_pmos_24 = @m.xarray_p.xcell24.xmps.msky130_fd_pr__pfet_01v8[id]
 let i_nmos_24 = @m.xarray_p.xcell24.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
-wrdata walk.txt ph vdd_cell plate_0 i_pmos_0 i_nmos_0 plate_8 i_pmos_8 i_nmos_8 plate_16 i_pmos_16 i_nmos_16 plate_24 i_pmos_24 i_nmos_24
+wrdata walk.txt ph vdd_cell gp_0 plate_0 i_pmos_0 i_nmos_0 gp_8 plate_8 i_pmos_8 i_nmos_8 gp_16 plate_16 i_pmos_16 i_nmos_16 gp_24 plate_24 i_pmos_24 i_nmos_24
 let steps = length(time)
 echo "steps = $&steps"
 rusage time

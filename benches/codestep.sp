@@ -59,25 +59,29 @@ option pivrel=0.1
 option bypass=1
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) v(vdd) v(xpa.xarray_p.xcell16.plate) v(xpa.xarray_p.xcell31.plate) v(xpa.xarray_n.xcell16.plate) v(xpa.xarray_n.xcell31.plate) @m.xpa.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_p.xcell31.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_p.xcell31.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_n.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_n.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_n.xcell31.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_n.xcell31.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(rf_p) v(rf_n) v(vdd) v(xpa.xarray_p.xcell16.gp) v(xpa.xarray_p.xcell16.plate) v(xpa.xarray_p.xcell31.gp) v(xpa.xarray_p.xcell31.plate) v(xpa.xarray_n.xcell16.gp) v(xpa.xarray_n.xcell16.plate) v(xpa.xarray_n.xcell31.gp) v(xpa.xarray_n.xcell31.plate) @m.xpa.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_p.xcell31.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_p.xcell31.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_n.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_n.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpa.xarray_n.xcell31.xmps.msky130_fd_pr__pfet_01v8[id] @m.xpa.xarray_n.xcell31.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * 45 periods: 16 at code 16, 16 at code 32, 13 at code 0
 * a 4 ps largest step, as in top: against 2 ps it moved the shortest pulse by 0.0005 T and the crowbar charge by 2%
 tran 2p 18.44262n 0 4p
+let gp_p16 = v(xpa.xarray_p.xcell16.gp)
 let plate_p16 = v(xpa.xarray_p.xcell16.plate)
 let ip_p16 = @m.xpa.xarray_p.xcell16.xmps.msky130_fd_pr__pfet_01v8[id]
 let in_p16 = @m.xpa.xarray_p.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let gp_p31 = v(xpa.xarray_p.xcell31.gp)
 let plate_p31 = v(xpa.xarray_p.xcell31.plate)
 let ip_p31 = @m.xpa.xarray_p.xcell31.xmps.msky130_fd_pr__pfet_01v8[id]
 let in_p31 = @m.xpa.xarray_p.xcell31.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let gp_n16 = v(xpa.xarray_n.xcell16.gp)
 let plate_n16 = v(xpa.xarray_n.xcell16.plate)
 let ip_n16 = @m.xpa.xarray_n.xcell16.xmps.msky130_fd_pr__pfet_01v8[id]
 let in_n16 = @m.xpa.xarray_n.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
+let gp_n31 = v(xpa.xarray_n.xcell31.gp)
 let plate_n31 = v(xpa.xarray_n.xcell31.plate)
 let ip_n31 = @m.xpa.xarray_n.xcell31.xmps.msky130_fd_pr__pfet_01v8[id]
 let in_n31 = @m.xpa.xarray_n.xcell31.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 let vdd_cell = v(vdd)
-wrdata codestep.txt v(rf_p) v(rf_n) vdd_cell plate_p16 ip_p16 in_p16 plate_p31 ip_p31 in_p31 plate_n16 ip_n16 in_n16 plate_n31 ip_n31 in_n31
+wrdata codestep.txt v(rf_p) v(rf_n) vdd_cell gp_p16 plate_p16 ip_p16 in_p16 gp_p31 plate_p31 ip_p31 in_p31 gp_n16 plate_n16 ip_n16 in_n16 gp_n31 plate_n31 ip_n31 in_n31
 rusage tranpoints
 rusage time
 .endc

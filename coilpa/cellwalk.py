@@ -1,22 +1,26 @@
-"""Shortest plate pulse and largest crowbar charge while the enables of four cells walk across the LO period.
+"""Shortest switch pulse and largest crowbar charge while the enables of four cells walk across the LO period.
 
 The walk testbench writes walk.txt into its run folder, a wrdata table with the columns time,
-ph (vdd_cell minus the ph_n line at the cell), vdd_cell, and for each walked cell K plate_K (the
-cell's bottom plate), i_pmos_K and i_nmos_K (the two switch currents, as in the cell testbench).
+ph (the pulse line at the cells), vdd_cell, and for each walked cell K gp_K (the PMOS switch
+gate), plate_K (the cell's bottom plate), i_pmos_K and i_nmos_K (the two switch currents, as in
+the cell testbench).
 
 | Figure | Definition |
 |---|---|
-| shortest_pulse_t | shortest time a walked plate spends above half of vdd_cell, over the LO period; a runt counts as 0 |
-| shortest_pulse_cell | the walked cell with that pulse |
+| shortest_pulse_t | shortest time a walked cell's PMOS gate spends below half of vdd_cell in one pulse, over the LO period; a partial pulse counts as 0 |
 | crowbar_fc | largest charge of any LO period carried by both switches of a walked cell at once |
-| crowbar_cell | the walked cell with that charge |
-| pulses | number of plate pulses measured, all walked cells together |
+| plate_pulse_t | shortest time a walked plate spends above half of vdd_cell, a runt counting as 0 (printed, not judged) |
+| pulses | number of gate pulses measured, all walked cells together |
 | cpu_s | analysis CPU seconds of the run |
 
-A runt is an excursion of the plate above RUNT_LEVEL of vdd_cell that never reaches half of it.
-Pulses are taken after SETTLE_PERIODS, and a pulse still open at the end of the run is left out.
-The run must last WALK_PERIODS beyond SETTLE_PERIODS, and each walked cell must give MIN_PULSES pulses.
-On a tie the lower cell number is printed.
+A gate pulse starts where the gate falls below GATE_LEAVE of vdd_cell; one that does not then
+reach GATE_REACH of vdd_cell is partial. A gate that stays high, a skipped pulse, is not counted.
+A plate runt rises above PLATE_RUNT of vdd_cell and falls back without reaching half of it.
+The plate's time above half supply also holds the loaded switch's drop, so it is printed beside
+the gate pulse and not judged. Pulses are taken after SETTLE_PERIODS, and a pulse still open at
+the end of the run is left out. The run must last WALK_PERIODS beyond SETTLE_PERIODS, and each
+walked cell must give MIN_PULSES gate pulses. A line "worst cells: ..." names the cell of each
+worst value (on a tie the lower cell number); it holds no "name = value" pair.
 """
 
 import sys
@@ -24,40 +28,28 @@ from pathlib import Path
 
 import numpy as np
 
-from coilpa.cellmeas import PERIOD, analysis_seconds, crossings
-from coilpa.wave import BadInput, folder_main, read_table
+from coilpa.cellmeas import PERIOD, analysis_seconds
+from coilpa.wave import BadInput, folder_main, low_pulses, read_table
 
 SETTLE_PERIODS = 10
 WALK_PERIODS = 22
-RUNT_LEVEL = 0.2
+GATE_LEAVE = 0.8
+GATE_REACH = 0.1
+PLATE_RUNT = 0.2
 MIN_PULSES = 8
 
 CELLS = [0, 8, 16, 24]
-COLUMNS = ["ph", "vdd_cell"] + [f"{name}_{cell}" for cell in CELLS for name in ("plate", "i_pmos", "i_nmos")]
+COLUMNS = ["ph", "vdd_cell"] + [f"{name}_{cell}" for cell in CELLS for name in ("gp", "plate", "i_pmos", "i_nmos")]
+
+
+def gate_pulses(time, gate, supply, start):
+    """Time below half supply of each PMOS-gate pulse after start, 0 for a partial one."""
+    return low_pulses(time, gate, supply, start, leave=GATE_LEAVE, reach=GATE_REACH)
 
 
 def plate_pulses(time, plate, supply, start):
-    """Widths of the plate pulses that rise after start, with 0 for each runt."""
-    ratio = plate / supply
-    rises = crossings(time, ratio, 0.5, rising=True)
-    falls = crossings(time, ratio, 0.5, rising=False)
-    widths = []
-    for rise in rises[rises >= start]:
-        later = falls[falls > rise]
-        if len(later):
-            widths.append(later[0] - rise)
-
-    # a runt leaves the low level and returns without crossing half supply
-    low_up = crossings(time, ratio, RUNT_LEVEL, rising=True)
-    low_down = crossings(time, ratio, RUNT_LEVEL, rising=False)
-    for up in low_up[low_up >= start]:
-        down = low_down[low_down > up]
-        if not len(down):
-            continue
-        inside = (time > up) & (time < down[0])
-        if not np.any(ratio[inside] >= 0.5):
-            widths.append(0.0)
-    return np.array(widths)
+    """Time above half supply of each plate pulse after start, 0 for a runt."""
+    return low_pulses(time, supply - plate, supply, start, leave=1 - PLATE_RUNT, reach=0.5)
 
 
 def crowbar_per_period(time, i_pmos, i_nmos, start):
@@ -84,24 +76,27 @@ def figures(folder):
     if time[-1] < start + WALK_PERIODS * PERIOD:
         raise BadInput(f"run covers {(time[-1] - time[0]) / PERIOD:.1f} periods, too short for the walk")
 
-    shortest, crowbar, pulses = {}, {}, 0
+    shortest, plate, crowbar, pulses = {}, {}, {}, 0
     for cell in CELLS:
-        widths = plate_pulses(time, wave[f"plate_{cell}"], supply, start)
+        widths = gate_pulses(time, wave[f"gp_{cell}"], supply, start)
         if len(widths) < MIN_PULSES:
-            raise BadInput(f"cell {cell}: {len(widths)} plate pulses after settling, needs at least {MIN_PULSES}")
+            raise BadInput(f"cell {cell}: {len(widths)} gate pulses after settling, needs at least {MIN_PULSES}")
+        plates = plate_pulses(time, wave[f"plate_{cell}"], supply, start)
         charges = crowbar_per_period(time, wave[f"i_pmos_{cell}"], wave[f"i_nmos_{cell}"], start)
         shortest[cell], crowbar[cell] = np.min(widths), np.max(charges)
+        plate[cell] = np.min(plates) if len(plates) else 0.0
         pulses += len(widths)
 
     shortest_cell = min(CELLS, key=lambda cell: shortest[cell])
+    plate_cell = min(CELLS, key=lambda cell: plate[cell])
     crowbar_cell = max(CELLS, key=lambda cell: crowbar[cell])
     return [
         f"shortest_pulse_t = {shortest[shortest_cell] / PERIOD:.4g}",
-        f"shortest_pulse_cell = {shortest_cell}",
         f"crowbar_fc = {crowbar[crowbar_cell] * 1e15:.4g}",
-        f"crowbar_cell = {crowbar_cell}",
+        f"plate_pulse_t = {plate[plate_cell] / PERIOD:.4g}",
         f"pulses = {pulses}",
         f"cpu_s = {seconds:.4g}",
+        f"worst cells: shortest_pulse {shortest_cell}, crowbar {crowbar_cell}, plate_pulse {plate_cell}",
     ]
 
 

@@ -1,6 +1,10 @@
-"""Figures of the code-step bench: plate pulses and crowbar charge of the changing cells, and settling.
+"""Figures of the code-step bench: switch pulses and crowbar charge of the changing cells, and settling.
 
 Runs in the bench's folder (SIGNOFF_DIR) after benches/codestep.sp, which writes codestep.txt.
+shortest_pulse_t is the shortest time a changing cell's PMOS gate spends below half supply in one
+pulse, a partial pulse (one that never reaches 10% of vdd) counting as 0 and a skipped one not
+counted, as in the enable walk. plate_pulse_t, the shortest time a changing plate spends above
+half supply with a runt as 0, holds the loaded switch's drop too, and is printed, not judged.
 """
 
 import os
@@ -11,7 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from coilpa import measure
-from coilpa.wave import BadInput, crossings, print_values, read_table
+from coilpa.cellwalk import gate_pulses, plate_pulses
+from coilpa.wave import BadInput, print_values, read_table
 
 PERIOD = 409.836e-12
 STEP_UP = 16.37 * PERIOD
@@ -21,19 +26,6 @@ FINAL_PERIODS = 4
 SETTLE_DB = 0.1
 SILENT = 0.01
 CHANGE_PERIODS = (-1, 3)
-
-
-def plate_pulses(time, plate, supply):
-    """Width of every whole pulse of plate above half supply."""
-    rises = crossings(time, plate, supply / 2, rising=True)
-    falls = crossings(time, plate, supply / 2, rising=False)
-    widths = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later) == 0:
-            break
-        widths.append(later[0] - rise)
-    return widths
 
 
 def crowbar(time, i_pmos, i_nmos, start, stop):
@@ -63,7 +55,7 @@ def settle_periods(levels, final, within):
 def figures(folder):
     columns = ["v(rf_p)", "v(rf_n)", "vdd_cell"]
     for cell in CELLS:
-        columns += [f"plate_{cell}", f"ip_{cell}", f"in_{cell}"]
+        columns += [f"gp_{cell}", f"plate_{cell}", f"ip_{cell}", f"in_{cell}"]
     wave = read_table(Path(folder) / "codestep.txt", columns)
     time = wave["time"]
     if time[-1] < STEP_DOWN + 8 * PERIOD:
@@ -71,11 +63,12 @@ def figures(folder):
     supply = wave["vdd_cell"]
     output = wave["v(rf_p)"] - wave["v(rf_n)"]
 
-    widths = []
+    widths, plates = [], []
     for cell in CELLS:
-        widths += plate_pulses(time, wave[f"plate_{cell}"], supply)
-    if not widths:
-        raise BadInput("no plate pulse in the changing cells")
+        widths += list(gate_pulses(time, wave[f"gp_{cell}"], supply, time[0]))
+        plates += list(plate_pulses(time, wave[f"plate_{cell}"], supply, time[0]))
+    if not widths or not plates:
+        raise BadInput("no gate or plate pulse in the changing cells")
 
     charges = []
     for step in (STEP_UP, STEP_DOWN):
@@ -94,6 +87,7 @@ def figures(folder):
 
     return {
         "shortest_pulse_t": min(widths) / PERIOD,
+        "plate_pulse_t": min(plates) / PERIOD,
         "crowbar_fc": 1e15 * max(charges),
         "settle_up_periods": settle_up,
         "settle_down_periods": settle_down,

@@ -70,6 +70,34 @@ def crossings(time, values, level, rising):
     return time[index] + (time[index + 1] - time[index]) * before / (before - after)
 
 
+def low_pulses(time, values, supply, start=-math.inf, leave=0.8, reach=0.1):
+    """Time below half supply of each pulse in which values drops from the supply, over the whole run.
+
+    A pulse starts where values falls through leave of the supply, after start, and ends where it rises back
+    through it; one still open at the end of the run is left out. A pulse that never reaches reach of the
+    supply is partial and counts as 0. A pulse that never leaves the supply is skipped and not counted.
+    The time below half supply runs from the first fall through half to the last rise through it.
+    """
+    ratio = values / supply
+    leaves = crossings(time, ratio, leave, rising=False)
+    returns = crossings(time, ratio, leave, rising=True)
+    falls = crossings(time, ratio, 0.5, rising=False)
+    rises = crossings(time, ratio, 0.5, rising=True)
+    widths = []
+    for down in leaves[leaves >= start]:
+        back = returns[returns > down]
+        if len(back) == 0:
+            continue
+        inside = (time >= down) & (time <= back[0])
+        if np.min(ratio[inside]) > reach:
+            widths.append(0.0)
+            continue
+        first = falls[(falls > down) & (falls < back[0])]
+        last = rises[(rises > down) & (rises < back[0])]
+        widths.append(last[-1] - first[0] if len(first) and len(last) else 0.0)
+    return np.array(widths)
+
+
 def command_environment():
     """The run folder, header and netlist paths and the supply that signoff gives a command bench.
 

@@ -17,26 +17,30 @@ def trapezoid(time, start, width, edge=20e-12):
     return rise - fall
 
 
-def cell_wave(time, periods, width, short=None, runt=None, overlap=None, silent=False):
-    """Plate pulses of width T in every period; short = (period, width), runt = (period, height),
+def cell_wave(time, periods, width, short=None, partial=None, skip=None, runt=None, overlap=None, silent=False):
+    """Gate and plate pulses of width T in every period; short = (period, width), partial = (period, lowest gate
+    level over vdd), skip = a period with no pulse, runt = (period, plate height) on a whole gate pulse,
     overlap = {period: charge in fC} of both switches conducting 1 mA together."""
+    gate = np.full_like(time, VDD)
     plate = np.zeros_like(time)
     i_pmos = np.zeros_like(time)
     i_nmos = np.zeros_like(time)
     for number in range(periods):
-        if silent:
-            break
+        if silent or number == skip:
+            continue
         start = number * PERIOD + 50e-12
+        length = short[1] if short and number == short[0] else width
+        depth = partial[1] if partial and number == partial[0] else 0.0
+        gate -= (1 - depth) * VDD * trapezoid(time, start, length * PERIOD)
         if runt and number == runt[0]:
             plate += runt[1] * VDD * trapezoid(time, start, 60e-12)
-            continue
-        length = short[1] if short and number == short[0] else width
-        plate += VDD * trapezoid(time, start, length * PERIOD)
+        elif depth == 0.0:
+            plate += VDD * trapezoid(time, start, length * PERIOD)
         if overlap and number in overlap:
             both = (time >= start) & (time < start + overlap[number] * 1e-12)
             i_pmos[both] = 1e-3
             i_nmos[both] = 1e-3
-    return plate, i_pmos, i_nmos
+    return gate, plate, i_pmos, i_nmos
 
 
 def waveform(periods=40, width=0.5, cells=None):
@@ -46,8 +50,8 @@ def waveform(periods=40, width=0.5, cells=None):
     ph = VDD * trapezoid(np.mod(time, PERIOD), 0.0, 0.5 * PERIOD)
     wave = {"time": time, "ph": ph, "vdd_cell": np.full_like(time, VDD)}
     for cell in cellwalk.CELLS:
-        plate, i_pmos, i_nmos = cell_wave(time, periods, width, **cells.get(cell, {}))
-        wave.update({f"plate_{cell}": plate, f"i_pmos_{cell}": i_pmos, f"i_nmos_{cell}": i_nmos})
+        gate, plate, i_pmos, i_nmos = cell_wave(time, periods, width, **cells.get(cell, {}))
+        wave.update({f"gp_{cell}": gate, f"plate_{cell}": plate, f"i_pmos_{cell}": i_pmos, f"i_nmos_{cell}": i_nmos})
     return wave
 
 
@@ -62,19 +66,29 @@ def write(folder, wave, columns=None, log=LOG):
 
 
 def figures(folder):
-    return {name: float(value) for name, value in (line.split(" = ") for line in cellwalk.figures(folder))}
+    values = {}
+    for line in cellwalk.figures(folder):
+        if line.startswith("worst cells: "):
+            for item in line.removeprefix("worst cells: ").split(", "):
+                name, cell = item.split(" ")
+                values[f"{name}_cell"] = int(cell)
+            continue
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
 
 
 def test_columns_follow_the_cells():
     assert cellwalk.CELLS == [0, 8, 16, 24]
-    assert cellwalk.COLUMNS[:5] == ["ph", "vdd_cell", "plate_0", "i_pmos_0", "i_nmos_0"]
-    assert cellwalk.COLUMNS[-3:] == ["plate_24", "i_pmos_24", "i_nmos_24"]
+    assert cellwalk.COLUMNS[:6] == ["ph", "vdd_cell", "gp_0", "plate_0", "i_pmos_0", "i_nmos_0"]
+    assert cellwalk.COLUMNS[-4:] == ["gp_24", "plate_24", "i_pmos_24", "i_nmos_24"]
 
 
 def test_even_pulses(tmp_path):
     write(tmp_path, waveform(width=0.47))
     values = figures(tmp_path)
     assert values["shortest_pulse_t"] == pytest.approx(0.47, abs=1e-3)
+    assert values["plate_pulse_t"] == pytest.approx(0.47, abs=1e-3)
     assert values["crowbar_fc"] == pytest.approx(0.0, abs=1e-6)
     assert values["pulses"] == 4 * 30
     assert values["cpu_s"] == pytest.approx(412.5)
@@ -97,16 +111,37 @@ def test_shortest_pulse_across_cells_in_either_order(tmp_path, widths, worst):
     assert values["shortest_pulse_cell"] == worst
 
 
-def test_runt_counts_as_zero(tmp_path):
-    write(tmp_path, waveform(cells={8: {"runt": (20, 0.35)}}))
+def test_partial_gate_pulse_counts_as_zero(tmp_path):
+    write(tmp_path, waveform(cells={8: {"partial": (20, 0.25)}}))
     values = figures(tmp_path)
     assert values["shortest_pulse_t"] == 0.0
     assert values["shortest_pulse_cell"] == 8
 
 
-def test_small_ripple_is_no_runt(tmp_path):
+def test_gate_pulse_that_just_reaches_ten_percent_is_whole(tmp_path):
+    write(tmp_path, waveform(cells={8: {"partial": (20, 0.05), "short": (20, 0.3)}}))
+    values = figures(tmp_path)
+    assert values["shortest_pulse_t"] == pytest.approx(0.3, abs=5e-3)
+
+
+def test_skipped_pulse_is_not_counted(tmp_path):
+    write(tmp_path, waveform(width=0.47, cells={8: {"skip": 20}}))
+    values = figures(tmp_path)
+    assert values["shortest_pulse_t"] == pytest.approx(0.47, abs=1e-3)
+    assert values["pulses"] == 4 * 30 - 1
+
+
+def test_plate_runt_is_printed_not_judged(tmp_path):
+    write(tmp_path, waveform(cells={8: {"runt": (20, 0.35)}}))
+    values = figures(tmp_path)
+    assert values["plate_pulse_t"] == 0.0
+    assert values["plate_pulse_cell"] == 8
+    assert values["shortest_pulse_t"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_small_plate_ripple_is_no_runt(tmp_path):
     write(tmp_path, waveform(cells={8: {"runt": (20, 0.1)}}))
-    assert figures(tmp_path)["shortest_pulse_t"] == pytest.approx(0.5, abs=1e-3)
+    assert figures(tmp_path)["plate_pulse_t"] == pytest.approx(0.5, abs=1e-3)
 
 
 def test_pulses_before_settling_are_left_out(tmp_path):
@@ -139,16 +174,16 @@ def test_too_short_run(tmp_path):
 @pytest.mark.parametrize("cell", [0, 24])
 def test_cell_that_never_switches(tmp_path, cell):
     write(tmp_path, waveform(cells={cell: {"silent": True}}))
-    with pytest.raises(BadInput, match=f"cell {cell}: 0 plate pulses"):
+    with pytest.raises(BadInput, match=f"cell {cell}: 0 gate pulses"):
         cellwalk.figures(tmp_path)
 
 
 def test_cell_with_too_few_pulses(tmp_path):
     wave = waveform()
     settled = wave["time"] >= (cellwalk.SETTLE_PERIODS + cellwalk.MIN_PULSES - 1) * PERIOD
-    wave["plate_8"][settled] = 0.0
+    wave["gp_8"][settled] = VDD
     write(tmp_path, wave)
-    with pytest.raises(BadInput, match=f"cell 8: {cellwalk.MIN_PULSES - 1} plate pulses"):
+    with pytest.raises(BadInput, match=f"cell 8: {cellwalk.MIN_PULSES - 1} gate pulses"):
         cellwalk.figures(tmp_path)
 
 

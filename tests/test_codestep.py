@@ -20,24 +20,33 @@ def envelope(time, before, after_up, after_down):
 
 
 def write_run(folder, widths=None, charges=None, up=(1.5, 1.9, 1.98, 2.0), down=(0.5, 0.05, 0.01, 0.0),
-              end_periods=45):
+              end_periods=45, partial=None):
     time = np.arange(0, end_periods * PERIOD + STEP / 2, STEP)
     output = envelope(time, 1.0, up, down) * np.sin(2 * np.pi * time / PERIOD + 0.3)
     columns = {"time": time, "v(rf_p)": 0.9 + output / 2, "v(rf_n)": 0.9 - output / 2,
                "vdd_cell": np.full_like(time, 1.8)}
     widths = widths or {}
     charges = charges or {}
+    partial = partial or {}
     for cell in codestep.CELLS:
         plate = np.zeros_like(time)
+        gate = np.full_like(time, 1.8)
         for k in range(17, 32):
             width = widths.get(cell, {}).get(k, 0.45)
             start = k * PERIOD
-            plate[(time >= start) & (time < start + width * PERIOD)] = 1.8
+            pulse = (time >= start) & (time < start + width * PERIOD)
+            depth = partial.get(cell, {}).get(k)
+            if depth is None:
+                plate[pulse] = 1.8
+                gate[pulse] = 0.0
+            else:
+                gate[pulse] = depth * 1.8
         current = np.zeros_like(time)
         if cell in charges:
             start = codestep.STEP_DOWN + 0.5 * PERIOD
             peak = 2 * charges[cell] * 1e-15 / 40e-12
             current = np.clip(peak * (1 - np.abs(time - start - 20e-12) / 20e-12), 0, None)
+        columns[f"gp_{cell}"] = gate
         columns[f"plate_{cell}"] = plate
         columns[f"ip_{cell}"] = current
         columns[f"in_{cell}"] = current
@@ -58,6 +67,7 @@ def test_known_step(tmp_path):
     assert figures["settle_up_periods"] == 2
     assert figures["settle_down_periods"] == 2
     assert figures["shortest_pulse_t"] == pytest.approx(0.45, abs=0.006)
+    assert figures["plate_pulse_t"] == pytest.approx(0.45, abs=0.006)
     assert figures["crowbar_fc"] == pytest.approx(2.0, rel=0.03)
     assert figures["steps"] == 9000 and figures["cpu_s"] == pytest.approx(300.5)
 
@@ -108,4 +118,12 @@ def test_missing_or_garbled_input_fails(tmp_path):
 def test_no_pulse_fails(tmp_path):
     write_run(tmp_path, widths={cell: {k: 0.0 for k in range(17, 32)} for cell in codestep.CELLS})
     code, figures, message = run_post(tmp_path)
-    assert code != 0 and "no plate pulse" in message
+    assert code != 0 and "no gate or plate pulse" in message
+
+
+def test_partial_gate_pulse_counts_as_zero(tmp_path):
+    write_run(tmp_path, partial={"p31": {17: 0.3}})
+    code, figures, message = run_post(tmp_path)
+    assert code == 0, message
+    assert figures["shortest_pulse_t"] == 0.0
+    assert figures["plate_pulse_t"] == pytest.approx(0.45, abs=0.006)
