@@ -3,7 +3,8 @@
 The closed forms are equations (1) to (10) of "Design optimization guidelines
 for a class of RF switched-capacitor power amplifiers", Section 3. The
 harmonic response is solved on the same half-circuit, driven by a bottom-plate
-pulse of width d T. Odd harmonics are differential and reach the load as
+pulse as long as the PMOS switch's on-time (the line width d T where a corner
+gives no on-time). Odd harmonics are differential and reach the load as
 RL/2. Even harmonics are common to both sides, so the load midpoint is open
 for them and they only circulate through the switches, the array, L1 and the
 series branch with Cm.
@@ -55,6 +56,20 @@ SEARCH_UNIT = [40e-15, 48e-15, 56e-15, 64e-15, 72e-15, 80e-15, 100e-15]
 SEARCH_SCALE = [0.5, 0.75, 1.0, 1.25, 1.5, 2.0]
 CHOICE_SCALE = [0.5, 0.625, 0.75, 0.875, 1.0, 1.125, 1.25, 1.375, 1.5]
 CHOICE_EDGE = [50e-12, 55e-12, 60e-12, 65e-12, 70e-12, 80e-12, 90e-12, 100e-12, 116e-12]
+
+# revision 3 search: N stays at 32, switch scale is against the [drive] widths
+STAGE_UNIT = [40e-15, 48e-15, 51.2e-15, 56e-15, 64e-15, 72e-15, 80e-15, 90e-15, 100e-15]
+STAGE_SCALE = [0.5, 0.625, 0.75, 0.875, 1.0, 1.125, 1.25, 1.5]
+STAGE_RX = [28.0, 32.0, 36.0, 40.0, 44.0]
+
+# top-bench figures a reference may give, with their units
+REFERENCE_FIGURES = {
+    "pout_dbm": "dBm",
+    "hd3_dbc": "dBc",
+    "efficiency_pct": "%",
+    "supply_mw": "mW",
+    "step_db": "dB",
+}
 
 # rows judged together, and the limit of the rx_peak row
 SUPPLY_LIMIT = 90e-3
@@ -312,6 +327,15 @@ CORNER_OPTIONAL = {
     "switch_drop": list,
     "pmos_current": list,
     "nmos_current": list,
+    "on_time": float,
+}
+STAGE_KEYS = {
+    "driver_width": float,
+    "gate_cap": float,
+    "gating_factor": float,
+    "nmos_fingers": int,
+    "failing_bin": list,
+    "rx_max": float,
 }
 
 
@@ -398,8 +422,59 @@ def _switches(values, where):
     values["nmos"] = Switch(drop, values["nmos_current"])
 
 
+def _stage(data, drive, design):
+    """The power stage's gating and constraint terms, or None without a [stage] table."""
+    if "stage" not in data:
+        return None
+    if drive is None:
+        raise BudgetError("[stage] needs a [drive] table")
+    stage = _table(data["stage"], STAGE_KEYS, {}, "stage")
+    _positive(stage, ["driver_width", "gate_cap", "gating_factor", "nmos_fingers", "rx_max"], "stage")
+    edges = [float(edge) for edge in stage["failing_bin"]]
+    if len(edges) != 2 or not 0 < edges[0] < edges[1]:
+        raise BudgetError(f"stage.failing_bin: expected two rising widths in um, got {edges}")
+    stage["failing_bin"] = tuple(edges)
+    if not stage["rx_max"] < design["RL"] / 2:
+        raise BudgetError(f"stage.rx_max: {stage['rx_max']} ohm is not below RL/2")
+    return stage
+
+
+def _reference(data):
+    """Top-bench figures of a named run at the design point, or None where none is given."""
+    if "reference" not in data:
+        return None
+    table = data["reference"]
+    if not isinstance(table, dict):
+        raise BudgetError("reference: expected a table")
+    run = table.get("run")
+    if run is None:
+        raise BudgetError("reference: missing key run (the folder of the top-bench run)")
+    if not isinstance(run, str) or not run.strip():
+        raise BudgetError(f"reference.run: expected the name of a run, got {run!r}")
+    figures = {}
+    for name, values in table.items():
+        if name == "run":
+            continue
+        where = f"reference.{name}"
+        if not isinstance(values, dict):
+            raise BudgetError(f"{where}: expected a table of top-bench figures")
+        figures[name] = _table(values, {}, dict.fromkeys(REFERENCE_FIGURES, float), where)
+        if not figures[name]:
+            raise BudgetError(f"{where}: no figure given")
+        for key, value in figures[name].items():
+            if value == 0:
+                raise BudgetError(f"{where}.{key}: 0 is not a measured figure, leave the key out instead")
+    if not figures:
+        raise BudgetError("reference: no [reference.CORNER] figures")
+    return {"run": run.strip(), "corners": figures}
+
+
 def read_input(path):
-    """Design, drive (None without a [drive] table) and corners of a budget input file, checked."""
+    """Design, drive and corners of a budget input file, checked.
+
+    drive is None without a [drive] table and holds the [stage] table as "stage" (None without one). The
+    design holds the top-bench reference as "reference" (None where none is given).
+    """
     path = Path(path)
     if not path.is_file():
         raise BudgetError(f"{path}: no such file")
@@ -407,7 +482,7 @@ def read_input(path):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BudgetError(f"{path}: not valid TOML ({error})") from None
-    unknown = sorted(set(data) - {"design", "drive", "corner"})
+    unknown = sorted(set(data) - {"design", "drive", "stage", "reference", "corner"})
     if unknown:
         raise BudgetError(f"{path}: unknown table {', '.join(unknown)}")
     if "design" not in data:
@@ -426,6 +501,10 @@ def read_input(path):
             _positive(drive, ["pmos_width", "nmos_width", "reference_width", "edge", "reference_edge",
                               "slow_edge_ratio", "slow_edge_limit"], "drive")
             _not_negative(drive, ["edge_exponent", "edge_loss_db"], "drive")
+        stage = _stage(data, drive, design)
+        if drive is not None:
+            drive["stage"] = stage
+        design["reference"] = _reference(data)
 
         corners = data.get("corner")
         if not isinstance(corners, dict) or not corners:
@@ -440,9 +519,18 @@ def read_input(path):
             _not_negative(values, ["driver_energy", "idle_energy", "lo_current", "switch_cap"], where)
             if not 0 < values["d"] < 1:
                 raise BudgetError(f"{where}.d: pulse width {values['d']} is outside (0, 1) of a period")
+            if stage is not None and "on_time" not in values:
+                raise BudgetError(f"{where}: missing key on_time (the PMOS-gate on-time, needed with [stage])")
+            if "on_time" in values and not 0 < values["on_time"] < 1:
+                raise BudgetError(f"{where}.on_time: {values['on_time']} is outside (0, 1) of a period")
             if values["cap"] not in MIM_CORNERS:
                 raise BudgetError(f"{where}.cap: expected one of {', '.join(MIM_CORNERS)}, got {values['cap']!r}")
             checked[name] = values
+        reference = design["reference"]
+        if reference is not None:
+            unknown = sorted(set(reference["corners"]) - set(checked))
+            if unknown:
+                raise BudgetError(f"reference: no corner {', '.join(unknown)} in the budget")
     except BudgetError as error:
         raise BudgetError(f"{path}: {error}") from None
     return design, drive, checked
@@ -509,6 +597,11 @@ class Sizing:
     edge: float = None
 
 
+def pulse_width(corner):
+    """Fraction of a period the plate is driven high: the PMOS-gate on-time where given, else the line width."""
+    return corner.get("on_time", corner["d"])
+
+
 def switch_state(design, corner, n, drive=None, sizing=Sizing()):
     """Network and switch resistances at their peak currents for n active cells a side.
 
@@ -529,7 +622,7 @@ def switch_state(design, corner, n, drive=None, sizing=Sizing()):
     r_on_p, r_on_n = small_p, small_n
     for _ in range(100):
         network = corner_network(design, corner, (r_on_p + r_on_n) / 2)
-        peak_p, peak_n = peak_currents(network, n, corner["vdd"], corner["d"], edge)
+        peak_p, peak_n = peak_currents(network, n, corner["vdd"], pulse_width(corner), edge)
         next_p, next_n = pmos.large_signal(peak_p, scale), nmos.large_signal(peak_n, scale)
         if abs(next_p - r_on_p) < 1e-4 * r_on_p and abs(next_n - r_on_n) < 1e-4 * r_on_n:
             break
@@ -555,10 +648,22 @@ def drive_terms(corner, drive, sizing):
     return energy, drive["edge_loss_db"] * edge / drive["reference_edge"]
 
 
+def gating_energy(corner, drive, sizing):
+    """Gating and register energy a cell and cycle (J), a multiple of the final drivers' input charge.
+
+    The final drivers scale with the switches, so this term scales with the stage.
+    """
+    stage = None if drive is None else drive.get("stage")
+    if stage is None:
+        return 0.0
+    capacitance = stage["gate_cap"] * stage["driver_width"] * sizing.scale
+    return stage["gating_factor"] * capacitance * corner["vdd"] ** 2
+
+
 def code_budget(design, corner, n, count=HARMONICS, drive=None, sizing=Sizing()):
     """Supply power terms (W), output power, HD3, efficiency and switch state for n active cells a side."""
     network, state = switch_state(design, corner, n, drive, sizing)
-    side = solve(network, n, corner["vdd"], corner["d"], count)
+    side = solve(network, n, corner["vdd"], pulse_width(corner), count)
     even = side["k"] % 2 == 0
     frequency = design["f"]
     vdd = corner["vdd"]
@@ -576,11 +681,12 @@ def code_budget(design, corner, n, count=HARMONICS, drive=None, sizing=Sizing())
         "even": 2 * float(np.sum(side["r_on"][even] + side["R1"][even] + side["R2"][even])),
         "array": 2 * float(np.sum(side["source"])),
         "drivers": 2 * n * energy * frequency,
+        "gating": 2 * n * gating_energy(corner, drive, sizing) * frequency,
         "idle": 2 * (design["N"] - n) * corner["idle_energy"] * frequency,
         "lo": corner["lo_current"] * vdd,
         "parasitics": 2 * n * sizing.scale * corner["switch_cap"] * vdd**2 * frequency,
     }
-    budget["total"] = sum(budget[key] for key in ["array", "drivers", "idle", "lo", "parasitics"])
+    budget["total"] = sum(budget[key] for key in ["array", "drivers", "gating", "idle", "lo", "parasitics"])
     budget["efficiency"] = budget["pout"] / budget["total"] if budget["total"] > 0 else 0.0
     third = side["load"][2]
     budget["hd3"] = 10 * math.log10(third / side["load"][0]) if third > 0 and side["load"][0] > 0 else -math.inf
@@ -628,15 +734,15 @@ def efficiency_over_rx(design, corner, points, drive=None, sizing=Sizing()):
 def peak_analysis(design, corner, drive=None, sizing=Sizing()):
     """Where total efficiency over rx peaks against rx,opt, and the fraction sqrt(p/(1+p)).
 
-    p is the power that does not move with rx (drivers, idle cells, LO path,
+    p is the power that does not move with rx (drivers, gating, idle cells, LO path,
     plate parasitics) over the available power of both sides' Thevenin sources.
     """
     a, b, quality, best = optimum(design, corner, drive, sizing)
     full = code_budget(design, corner, design["N"], drive=drive, sizing=sizing)
     _, gain = full["network"].thevenin(design["N"])
-    fundamental = abs(pulse_harmonics(corner["vdd"], corner["d"], 1)[1][0])
+    fundamental = abs(pulse_harmonics(corner["vdd"], pulse_width(corner), 1)[1][0])
     available = 2 * abs(gain * fundamental) ** 2 / (8 * a)
-    fixed = full["drivers"] + full["idle"] + full["lo"] + full["parasitics"]
+    fixed = full["drivers"] + full["gating"] + full["idle"] + full["lo"] + full["parasitics"]
     p = fixed / available
 
     fine, curve = efficiency_over_rx(design, corner, np.arange(4.0, design["RL"] / 2 - 0.5, 1.0), drive, sizing)
@@ -695,6 +801,68 @@ def search(design, drive, corners, typical="tt", slow="ss_hot"):
     return best[True], max(candidates, key=lambda point: point["efficiency"]) if candidates else None
 
 
+def finger_width(drive, scale):
+    """Width of each single-finger NMOS switch device at a switch scale (um)."""
+    return scale * drive["nmos_width"] / drive["stage"]["nmos_fingers"]
+
+
+def finger_legal(drive, scale):
+    low, high = drive["stage"]["failing_bin"]
+    width = finger_width(drive, scale)
+    return bool(width < low or width > high)
+
+
+def stage_search(design, drive, corners, typical="tt", slow="ss_hot", fast="ff_cold", cold="ss_cold"):
+    """Every point of unit C, switch scale and rx at N = 32, with the rows and bounds that judge it.
+
+    A point is legal when rx is at most rx_max and each NMOS finger lies outside the failing bin.
+    Returns the points, the best legal point that meets both rows, and the best of those with rx_peak met,
+    each by its smaller margin (None where there is none).
+    """
+    stage = drive["stage"]
+    points = []
+    for unit in STAGE_UNIT:
+        base = with_design(design, N=32, cunit_design=unit)
+        moved = {name: at_unit(corners[name], design, unit) for name in (typical, slow, fast, cold)}
+        for scale in STAGE_SCALE:
+            sizing = Sizing(scale=scale)
+            common = {"C": unit, "scale": scale, "finger": finger_width(drive, scale),
+                      "finger_legal": finger_legal(drive, scale)}
+            if not common["finger_legal"]:
+                points.append(dict(common, rx=None, reason="NMOS finger in the failing bin"))
+                continue
+            try:
+                _, _, _, rx_best = optimum(base, moved[typical], drive, sizing)
+            except Saturated:
+                points.append(dict(common, rx=None, reason="a switch runs past its table"))
+                continue
+            sweep = [_safe_budget(with_design(base, rx=rx), moved[typical], drive, sizing) for rx in RX_POINTS]
+            if any(run is None for run in sweep):
+                points.append(dict(common, rx=None, reason="a switch runs past its table in the rx sweep"))
+                continue
+            peak, at_end = measure.peak_or_end(RX_POINTS, [run["efficiency"] for run in sweep])
+            error = abs(peak - rx_best) / rx_best
+            for rx in STAGE_RX:
+                runs = {name: _safe_budget(with_design(base, rx=rx), moved[name], drive, sizing) for name in moved}
+                past = [name for name, run in runs.items() if run is None]
+                if past:
+                    points.append(dict(common, rx=rx, reason=f"a switch runs past its table at {', '.join(past)}"))
+                    continue
+                point = dict(common, rx=rx, reason=None, rx_opt=rx_best, peak=peak, at_end=at_end, error=error,
+                             supply=runs[typical]["total"], efficiency=runs[slow]["efficiency"],
+                             hd3=runs[fast]["hd3"], ratio=runs[cold]["r_on_p"] / runs[cold]["r_on_n"])
+                point["margin"] = worse_margin(point["supply"], point["efficiency"])
+                point["legal"] = rx <= stage["rx_max"]
+                points.append(point)
+
+    def best(condition):
+        chosen = [point for point in points if point["reason"] is None and point["legal"] and point["margin"] >= 0
+                  and condition(point)]
+        return max(chosen, key=lambda point: point["margin"]) if chosen else None
+
+    return points, best(lambda point: True), best(lambda point: point["error"] <= PEAK_LIMIT)
+
+
 def worse_margin(supply, efficiency):
     """Smaller of the two rows' relative margins, negative when either row fails."""
     return min(1 - supply / SUPPLY_LIMIT, efficiency / EFFICIENCY_LIMIT - 1)
@@ -736,9 +904,10 @@ ROWS = [
     ("loss in R2", "R2"),
     ("  r_on, R1, R2 at even harmonics", "even"),
     ("array", "array"),
-    ("drivers and gating", "drivers"),
+    ("switch drivers", "drivers"),
+    ("gating and registers", "gating"),
     ("idle cells", "idle"),
-    ("LO buffer and phase generator", "lo"),
+    ("LO buffer, phase generator, lines", "lo"),
     ("switch-node parasitics", "parasitics"),
     ("total", "total"),
 ]
@@ -756,7 +925,8 @@ def _corner_lines(name, design, drive, corner):
     lines = [
         "",
         f"corner {name}: vdd = {corner['vdd']:g} V, C = {network.C * 1e15:.2f} fF, Cm = {network.Cm * 1e12:.4f} pF"
-        + ("" if network.C3 is None else f", C3 = {network.C3 * 1e12:.4f} pF") + f", d = {corner['d']:g}",
+        + ("" if network.C3 is None else f", C3 = {network.C3 * 1e12:.4f} pF") + f", d = {corner['d']:g}"
+        + ("" if "on_time" not in corner else f", PMOS-gate on-time = {corner['on_time']:g} T"),
     ]
     if "pmos" in corner:
         lines += [
@@ -814,7 +984,12 @@ def _analysis_lines(design, drive, corners, typical="tt", slow="ss_hot"):
         f"  p = {analysis['p']:.3f}, sqrt(p/(1+p)) = {analysis['fraction']:.2f}",
         f"  rxsweep points give peak_error_pct = {100 * analysis['bench_error']:.1f}{bound}",
     ]
+    lines += _reference_lines(design, typical, slow)
     if drive is None:
+        return lines
+
+    if drive.get("stage") is not None:
+        lines += _stage_lines(design, drive, corners, typical, slow)
         return lines
 
     met, unbound = search(design, drive, corners, typical, slow)
@@ -843,6 +1018,77 @@ def _analysis_lines(design, drive, corners, typical="tt", slow="ss_hot"):
                  f"{1e12 * choice['edge']:.0f} ps edges at {typical}, {1e3 * choice['supply']:.1f} mW and "
                  f"{100 * choice['efficiency']:.2f}%, {verdict} (smaller margin {100 * choice['margin']:.1f}%)")
     return lines
+
+
+def _reference_lines(design, typical, slow):
+    reference = design.get("reference")
+    if reference is None:
+        return ["  top bench at this point: no reference run given"]
+    lines = [f"  top bench at this point, run {reference['run']}:"]
+    for name, figures in reference["corners"].items():
+        text = ", ".join(f"{key.rsplit('_', 1)[0].replace('_', ' ')} {value:g} {REFERENCE_FIGURES[key]}"
+                         for key, value in figures.items())
+        lines.append(f"    {name}: {text}")
+    return lines
+
+
+def _stage_lines(design, drive, corners, typical="tt", slow="ss_hot", fast="ff_cold"):
+    stage = drive["stage"]
+    points, best, met = stage_search(design, drive, corners, typical, slow, fast)
+    low, high = stage["failing_bin"]
+    lines = ["", f"search at N = 32 over unit C, switch scale (against PMOS {drive['pmos_width']:g} um, NMOS "
+             f"{stage['nmos_fingers']} x {drive['nmos_width'] / stage['nmos_fingers']:g} um) and rx; legal: rx at most "
+             f"{stage['rx_max']:g} ohm, NMOS fingers outside {low:g} to {high:g} um; {fast} HD3 with "
+             f"{corners[fast]['cap']} capacitors",
+             f"  {'C fF':>6s}{'scale':>7s}{'finger':>8s}{'rx':>6s}{typical + ' mW':>9s}{slow + ' %':>10s}"
+             f"{fast + ' HD3':>13s}{'rx,opt':>8s}{'peak err':>10s}  verdict"]
+    for point in points:
+        head = f"  {point['C'] * 1e15:6.1f}{point['scale']:7.3f}{point['finger']:8.2f}"
+        if point["reason"] is not None:
+            rx = "" if point["rx"] is None else f"{point['rx']:6g}"
+            lines.append(f"{head}{rx:>6s}  rejected: {point['reason']}")
+            continue
+        verdict = []
+        if not point["legal"]:
+            verdict.append(f"rx over {stage['rx_max']:g} ohm")
+        if point["supply"] > SUPPLY_LIMIT:
+            verdict.append("supply")
+        if point["efficiency"] < EFFICIENCY_LIMIT:
+            verdict.append("efficiency")
+        if point["error"] > PEAK_LIMIT:
+            verdict.append("rx_peak")
+        lines.append(f"{head}{point['rx']:6g}{1e3 * point['supply']:9.1f}{100 * point['efficiency']:10.2f}"
+                     f"{point['hd3']:13.2f}{point['rx_opt']:8.1f}{100 * point['error']:9.1f}" + ("b" if point["at_end"] else " ")
+                     + "  " + ("misses " + ", ".join(verdict) if verdict else "meets all"))
+    lines.append("  (b: the peak is at the end of the rxsweep points, so the error is a bound)")
+    for label, point in [("best point, rows met", best), ("best point with rx_peak met", met)]:
+        lines.append("")
+        if point is None:
+            lines.append(f"  {label}: none in the search")
+            continue
+        lines += _point_lines(label, design, drive, point, typical, slow, fast)
+    return lines
+
+
+def _point_lines(label, design, drive, point, typical, slow, fast):
+    scale = point["scale"]
+    values = design_values(with_design(design, N=32, cunit_design=point["C"], rx=point["rx"]))
+    density, edge = MIM_CORNERS["nom"]
+    side = math.sqrt(point["C"] / density) - edge
+    stage = drive["stage"]
+    return [
+        f"  {label}: C = {point['C'] * 1e15:g} fF ({side:.2f} um square), PMOS {scale * drive['pmos_width']:.2f} um, "
+        f"NMOS {stage['nmos_fingers']} x {point['finger']:.2f} um, rx = {point['rx']:g} ohm, switch drivers and "
+        f"gating at {scale:g} times",
+        f"    L1 = {values.L1 * 1e9:.3f} nH, L2 = {values.L2 * 1e9:.3f} nH, C3 = {values.C3 * 1e15:.0f} fF, "
+        f"Cm = {values.Cm * 1e15:.0f} fF" if values.C3 is not None else
+        f"    L1 = {values.L1 * 1e9:.3f} nH, L2 = {values.L2 * 1e9:.3f} nH, Cm = {values.Cm * 1e15:.0f} fF",
+        f"    {typical} supply {1e3 * point['supply']:.1f} mW, {slow} efficiency {100 * point['efficiency']:.2f}%, "
+        f"{fast} HD3 {point['hd3']:.1f} dBc, ss_cold r_p/r_n {point['ratio']:.2f} (switch tables)",
+        f"    rx,opt {point['rx_opt']:.1f} ohm, peak at {point['peak']:.1f} ohm"
+        + (" (end of the points)" if point["at_end"] else "") + f", error {100 * point['error']:.1f}%, "
+        f"smaller margin {100 * point['margin']:.1f}%",
+    ]
 
 
 def report(design, corners, drive=None):

@@ -1,7 +1,9 @@
 """Drop-against-current tables of the array's switches at each corner, for budget/coilpa.toml.
 
-Takes the switch devices (XMPS, XMNS) from circuits/array_side.spice, runs budget/switch.sp at each corner of
-signoff/coilpa.limits.toml with the kit's combined models, and prints the tables as TOML arrays.
+Runs budget/switch.sp, which holds the switches of the array's unit cell, at each corner of
+signoff/coilpa.limits.toml with the kit's combined models, and prints the tables as TOML arrays. A note on
+standard error names any difference between the deck's switches and those on the plate node of
+circuits/array_side.spice.
 
 Usage: python3 -m coilpa.switch_tables [FOLDER]   (default build/switch)
 """
@@ -20,6 +22,7 @@ from coilpa.wave import BadInput
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(sky130_fd_pr__[np]fet\S*)([^;\n]*)", re.M | re.I)
 
 
 def header(corner):
@@ -39,16 +42,43 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def switches(schematic):
-    """The switch lines of the array's unit cell, renamed onto the deck's nodes."""
+def _size(parameters, name, default=None):
+    match = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", parameters)
+    if match is None:
+        if default is None:
+            raise BadInput(f"no {name} in {parameters.strip()!r}")
+        return default
+    return float(match.group(1))
+
+
+def switches(text, nodes):
+    """Model, width and finger count of every MOSFET whose drain or source is one of nodes, sorted."""
+    found = []
+    for match in DEVICE.finditer(text):
+        _, drain, source, model, parameters = match.groups()
+        if drain.lower() in nodes or source.lower() in nodes:
+            found.append((model.lower(), _size(parameters, "w"), int(_size(parameters, "nf", 1))))
+    return sorted(found)
+
+
+def schematic_switches(schematic):
+    """Switches on the plate node of the array's unit cell."""
     text = Path(schematic).read_text()
-    found = {}
-    for name, nodes in (("XMPS", "pdrain pgate psource psource"), ("XMNS", "ndrain ngate 0 0")):
-        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\S+[^;$\n]*)", text, re.M | re.I)
-        if not match:
-            raise BadInput(f"{schematic}: no switch {name}")
-        found[name] = f"{name} {nodes} {match.group(1).strip()}"
-    return "\n".join(found.values()) + "\n"
+    unit = re.search(r"^\.subckt\s+array_side_unit\b.*?^\.ends", text, re.M | re.S | re.I)
+    if unit is None:
+        raise BadInput(f"{schematic}: no subcircuit array_side_unit")
+    found = switches(unit.group(0), {"plate"})
+    if not found:
+        raise BadInput(f"{schematic}: no switch on the plate node")
+    return found
+
+
+def deck_switches(deck):
+    found = switches(Path(deck).read_text(), {"pdrain", "ndrain"})
+    kinds = {model.split("__")[-1][:4] for model, _, _ in found}
+    if kinds != {"pfet", "nfet"}:
+        raise BadInput(f"{deck}: expected both a pfet and an nfet switch")
+    return found
 
 
 def table(path):
@@ -58,18 +88,18 @@ def table(path):
     return data[:, 0], data[:, 1]
 
 
-def run(folder, corner, devices):
+def run(folder, corner):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     (folder / "corner.spice").write_text(header(corner))
-    (folder / "switches.spice").write_text(devices)
     (folder / "switch.sp").write_text((ROOT / "budget" / "switch.sp").read_text())
     result = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=folder, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
         raise BadInput(f"ngspice failed in {folder}")
     drop, pmos = table(folder / "pmos.txt")
     _, nmos = table(folder / "nmos.txt")
+
     # the pmos current returns through its drop source from - to +, so ngspice gives it negative
     pmos, nmos = np.abs(pmos), np.abs(nmos)
     return drop, np.where(pmos < 1e-12, 0, pmos), np.where(nmos < 1e-12, 0, nmos)
@@ -80,15 +110,23 @@ def toml_array(name, values, fmt, per_line):
     return f"{name} = [\n" + "".join(f"    {row},\n" for row in rows) + "]"
 
 
+def describe(devices):
+    return ", ".join(f"{model.split('__')[-1]} w={width:g} nf={fingers}" for model, width, fingers in devices)
+
+
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "switch"
     limits = tomllib.loads((ROOT / "signoff" / "coilpa.limits.toml").read_text())
     try:
-        devices = switches(ROOT / "circuits" / "array_side.spice")
-        print("# generated by python3 -m coilpa.switch_tables from budget/switch.sp and circuits/array_side.spice")
-        print("# " + devices.strip().replace("\n", "\n# "))
+        deck = deck_switches(ROOT / "budget" / "switch.sp")
+        drawn = schematic_switches(ROOT / "circuits" / "array_side.spice")
+        if drawn != deck:
+            print(f"switch_tables: note: budget/switch.sp has {describe(deck)}, "
+                  f"circuits/array_side.spice has {describe(drawn)}", file=sys.stderr)
+        print("# generated by python3 -m coilpa.switch_tables from budget/switch.sp")
+        print(f"# {describe(deck)}")
         for corner in limits["corner"]:
-            drop, pmos, nmos = run(folder / corner["name"], corner, devices)
+            drop, pmos, nmos = run(folder / corner["name"], corner)
             print(f"\n[corner.{corner['name']}]")
             print(toml_array("switch_drop", np.round(drop, 4), "{:g}", 12))
             print(toml_array("pmos_current", pmos, "{:.4e}", 9))

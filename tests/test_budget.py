@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 FIRST_CUT = CASES / "budget_first_cut.toml"
 PAPER = CASES / "budget_paper.toml"
 TRAP = CASES / "budget_trap.toml"
+STAGE = CASES / "budget_stage.toml"
 
 
 def run(path):
@@ -433,6 +434,99 @@ def test_trap_case_command_line():
     assert "series branch at 3 f0 = 1797 ohm (30 times 3 wc L2)" in result.stdout
 
 
+# revision 3 stage
+
+def test_on_time_replaces_the_line_width():
+    design, drive, corners = budget.read_input(STAGE)
+    corner = corners["ss_hot"]
+    assert corner["on_time"] != corner["d"]
+    line = {key: value for key, value in corner.items() if key != "on_time"}
+    assert budget.pulse_width(line) == corner["d"]
+    given = budget.code_budget(design, corner, 32, drive=drive)
+    same = budget.code_budget(design, dict(line, d=corner["on_time"]), 32, drive=drive)
+    assert given["pout"] == pytest.approx(same["pout"], rel=1e-12)
+    assert given["peak_p"] == pytest.approx(same["peak_p"], rel=1e-12)
+    wider = budget.code_budget(design, line, 32, drive=drive)
+    assert wider["pout"] > given["pout"]
+
+
+@pytest.mark.parametrize("width,legal", [(2.9, True), (3.1, False), (4.08, False), (4.9, False), (5.2, True)])
+def test_finger_width_outside_the_failing_bin(width, legal):
+    _, drive, _ = budget.read_input(STAGE)
+    scale = width / 2.04
+    assert budget.finger_width(drive, scale) == pytest.approx(width, rel=1e-12)
+    assert budget.finger_legal(drive, scale) is legal
+
+
+def test_search_keeps_its_hard_constraints():
+    design, drive, corners = budget.read_input(STAGE)
+    points, best, met = budget.stage_search(design, drive, corners)
+    binned = [point for point in points if not point["finger_legal"]]
+    assert binned and all(point["reason"] == "NMOS finger in the failing bin" for point in binned)
+    assert {point["scale"] for point in binned} == {1.5}
+    for point in (best, met):
+        assert point is not None and point["legal"] and point["finger_legal"]
+        assert point["rx"] <= 40 and point["margin"] >= 0
+    assert met["error"] <= budget.PEAK_LIMIT
+    assert any(point["reason"] is None and point["rx"] == 44 and not point["legal"] for point in points)
+
+
+def test_ff_cold_hd3_rises_toward_half_the_load():
+    design, drive, corners = budget.read_input(STAGE)
+    assert corners["ff_cold"]["cap"] == "low"
+    hd3 = [budget.code_budget(budget.with_design(design, rx=rx), corners["ff_cold"], 32, drive=drive)["hd3"]
+           for rx in range(30, 49, 2)]
+    assert all(later > earlier for earlier, later in zip(hd3, hd3[1:]))
+    assert hd3[-1] - hd3[0] > 6
+
+
+@pytest.mark.parametrize("scale", [0.5, 0.8, 1.25])
+def test_gating_scales_with_the_stage(scale):
+    design, drive, corners = budget.read_input(STAGE)
+    tt = corners["tt"]
+    unit = budget.code_budget(design, tt, 32, drive=drive)
+    scaled = budget.code_budget(design, tt, 32, drive=drive, sizing=budget.Sizing(scale=scale))
+    assert scaled["gating"] == pytest.approx(scale * unit["gating"], rel=1e-12)
+    expected = 2 * 32 * 1.3 * 1.25e-15 * 10.04 * 1.8**2 * 2.44e9
+    assert unit["gating"] == pytest.approx(expected, rel=1e-12)
+    half = budget.code_budget(design, tt, 16, drive=drive)
+    assert half["gating"] == pytest.approx(unit["gating"] / 2, rel=1e-12)
+    assert unit["total"] == pytest.approx(sum(unit[key] for key in
+                                              ("array", "drivers", "gating", "idle", "lo", "parasitics")), rel=1e-12)
+
+
+def test_no_gating_term_without_a_stage():
+    design, drive, corners = budget.read_input(TRAP)
+    assert drive["stage"] is None
+    assert budget.code_budget(design, corners["tt"], 32, drive=drive)["gating"] == 0
+
+
+def test_reference_is_printed_or_said_to_be_missing(tmp_path):
+    result = run(STAGE)
+    assert result.returncode == 0, result.stderr
+    assert "no reference run given" in result.stdout
+    assert "best point with rx_peak met" in result.stdout
+    given = tmp_path / "budget.toml"
+    given.write_text(STAGE.read_text() + '\n[reference]\nrun = "top_ss_hot"\n\n[reference.ss_hot]\n'
+                     'efficiency_pct = 20.7\nsupply_mw = 61.1\n')
+    design, _, _ = budget.read_input(given)
+    assert design["reference"] == {"run": "top_ss_hot", "corners": {"ss_hot": {"efficiency_pct": 20.7, "supply_mw": 61.1}}}
+    result = run(given)
+    assert result.returncode == 0, result.stderr
+    assert "no reference run given" not in result.stdout
+    assert "run top_ss_hot:" in result.stdout
+    assert "ss_hot: efficiency 20.7 %, supply 61.1 mW" in result.stdout
+
+
+def test_design_input_reads():
+    design, drive, corners = budget.read_input(ROOT / "budget" / "coilpa.toml")
+    assert design["rx"] <= drive["stage"]["rx_max"]
+    assert budget.finger_legal(drive, 1.0)
+    for name, corner in corners.items():
+        assert corner["cunit"] == pytest.approx(budget.mim_at_corner(design["cunit_design"], corner["cap"]), rel=2e-3)
+        assert 0.4 < corner["on_time"] < 0.56, name
+
+
 # bad input
 
 @pytest.mark.parametrize(
@@ -457,6 +551,16 @@ def test_trap_case_command_line():
         ("both_switches", "give either r_on_n and r_on_p or the switch table"),
         ("drive_missing", "drive: missing key edge"),
         ("table_missing", "unknown key pmos_currents"),
+        ("on_time_missing", "corner.tt: missing key on_time"),
+        ("on_time_garbled", "corner.tt.on_time: expected a number"),
+        ("on_time_range", "corner.tt.on_time: 48.0 is outside (0, 1)"),
+        ("stage_missing", "stage: missing key gating_factor"),
+        ("stage_no_drive", "[stage] needs a [drive] table"),
+        ("failing_bin", "stage.failing_bin: expected two rising widths"),
+        ("fingers", "stage.nmos_fingers: expected a whole number"),
+        ("reference_zero", "reference.tt.supply_mw: 0 is not a measured figure"),
+        ("reference_run", "reference: missing key run"),
+        ("reference_corner", "reference: no corner tt_hot"),
     ],
 )
 def test_bad_input_fails(name, message):
