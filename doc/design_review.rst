@@ -209,3 +209,76 @@ drive gives the largest fundamental for the supply power and the width no longer
 two dead times, the crowbar charge and the shortest plate pulse under a walking enable edge are rows of the
 project's own too, on the cell and cellwalk benches, at every corner; the cell bench measures cells 0 and 16 of
 each side in 3 fixed-seed mismatch samples.
+
+Third round: revision 3
+-----------------------
+
+Revision 2 as built met every row at tt and ff_cold and lost efficiency, linearity and whole switch pulses at
+ss_hot and ss_cold. Its cell and enable-walk waveforms with the array extracted, and a transistor trial of the
+power stage scaled by s = 0.80 and 0.85, were read before revision 3 was planned. Revision 3 was then reviewed by
+reading and first-order arithmetic against those figures. It replaces the gating NOR with NAND(ph, en_q) and
+two skewed inverters, the dynamic enable register with a static master-slave register on a line of its own,
+and scales the power stage as a whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 20
+     - A gating budget of 8 mW at tt can't hold. The final drivers' inputs alone are 0.97 pF at s = 1, 7.7 mW,
+       and a stage of fan-out 3 adds about 4 mW. With whole pulses at s = 1 the total is near 89.5 mW.
+     - serious
+     - Gating is budgeted at 1.3 times the final drivers' input charge and scales with s with the rest of the
+       power stage.
+     - supply_power_full at tt, with the top bench's supply monitors split by block; `make budget` prints the
+       gating term and each other term.
+   * - 21
+     - A line of 0.42 to 0.56 T with a chain difference of ±20 ps gives a PMOS on-time of 0.37 to 0.61 T, and
+       break-before-make takes both dead times from it. At 0.37 T, ss_hot falls to 19.7 to 20.5%.
+     - serious
+     - The PMOS gate's own time below half supply is held at 0.45 to 0.55 T, the chain difference at 0 to
+       +20 ps and the pulse line at 0.45 to 0.56 T.
+     - cell bench rows cell_on_time and cell_phase_width (3 mismatch samples, every corner);
+       efficiency_full at ss_hot; the budget takes each corner's on-time.
+   * - 22
+     - Scaling every width puts the low-Vt NMOS switch into the 3 to 5 um bin that fails its parameter check
+       at ff_cold. Keeping 5.1 um against a smaller PMOS raises r_p/r_n to about 1.3, which costs about
+       0.14 dB of step at ss_cold, or 0.2 LSB of INL.
+     - serious
+     - The NMOS switch is two single-finger devices, as Magic extracts it, each outside the bin, and the
+       budget search takes the legal finger widths as a hard limit.
+     - every ff_cold row of the extracted array; tests/test_budget.py (a finger inside the bin is refused,
+       one on either side accepted); step_linear and inl at ss_cold.
+   * - 23
+     - HD3 at ff_cold rises as rx nears RL/2, about 4 dB worse at 38 ohm than at 32 and 8 dB at 43, and whole
+       pulses add up to 2.5 dB. The trial gave -27.0 dBc at 44 ohm and -29.6 dBc at 40.
+     - serious
+     - rx stays at or below 40 ohm, and the budget prints HD3 at ff_cold with low capacitors for every point
+       of its search.
+     - hd3_full at ff_cold; tests/test_budget.py (HD3 at ff_cold rises at every step from 30 to 48 ohm).
+   * - 24
+     - A register line with its own first stage on the NAND pair slows the loop by 15 to 20 ps at ss_hot, and
+       one that rises ahead of the stretched pulse line lets the registered enable change while the pulse is
+       still high, a runt with crowbar once the lead passes the register's clock-to-output.
+     - serious
+     - Both lines of a side are driven from the node after the stretching stage, the register line through
+       one stage more than the pulse line.
+     - cell bench row cell_hold_margin (at least 20 ps, cell 31 of each side with its enable toggled, 3
+       samples, every corner); cellwalk and codestep pulse and crowbar rows.
+
+Changes in revision 3
+~~~~~~~~~~~~~~~~~~~~~
+
+The pulse and walk rows read the switch gates, where the drive chain sets the pulse. cell_walk_pulse and
+codestep_pulse take the shortest time the PMOS gate spends below half supply in one pulse, and a pulse whose
+gate never reaches 10% of vdd counts as 0. The plate's time above half supply is printed beside them and not
+judged, because it also holds the drop of the loaded switch: at ss_cold in revision 2 it read 0.25 to 0.31 T in
+steady periods with no runt at all. cell_phase_width reads the pulse line's high time, 0.45 to 0.56 T. Three
+rows of the project's own join the cell bench: cell_on_time (0.45 to 0.55 T), cell_gate_swing (each switch gate
+within 5% of each rail in every measured period, printed as the largest gap so that a miss is a number) and
+cell_hold_margin.
