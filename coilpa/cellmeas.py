@@ -29,7 +29,7 @@ whose gate crossings can't be found fails the run.
 | gate_rail_gap | distance of the lowest and highest level of gp and of gn from their rails, over vdd_cell |
 | crowbar_fc | integral of the smaller of the two switch currents while both flow towards vss |
 | gate_edge_ps | slowest 10-90% edge of gp and gn |
-| hold_margin_ps | change of a hold cell's registered enable minus the nearest fall of its pulse line |
+| hold_margin_ps | change of a hold cell's registered enable minus the last fall of its pulse line before it |
 | cpu_s | analysis CPU seconds of the run (once) |
 
 The dead times, the on-time and the phase width are printed twice, smallest then largest over
@@ -40,7 +40,7 @@ half a period of its middle is printed as half a period, a bound that fails its 
 note line, so that a gate short of a rail still gives figures; gate_rail_gap says by how much.
 Gate crossings at half supply do not show a short overlap of the two switches near their
 thresholds, which crowbar_fc measures directly. A hold margin is negative when the enable
-changes while the pulse line is still high.
+changes while the pulse line is high, by the time left until that pulse ends.
 
 One more line, "worst cells: ...", names the cell of each worst value, such as
 dead_rise_min p16 or crowbar n0; it holds no "name = value" pair, so it is not read as a
@@ -174,7 +174,10 @@ def analysis_seconds(log):
 
 
 def hold_margins(time, supply, ph, enq, start=HOLD_START, changes=HOLD_CHANGES):
-    """Each change of the registered enable after start, minus the nearest fall of the pulse line."""
+    """Each change of the registered enable after start, less the last fall of the pulse line before it.
+
+    A change while the pulse line is high is negative: the time by which it comes ahead of that pulse's fall.
+    """
     changed = np.sort(np.concatenate([crossings(time, enq, supply / 2, rising=True),
                                       crossings(time, enq, supply / 2, rising=False)]))
     changed = changed[changed >= start]
@@ -184,10 +187,11 @@ def hold_margins(time, supply, ph, enq, start=HOLD_START, changes=HOLD_CHANGES):
     falls = crossings(time, ph, supply / 2, rising=False)
     margins = []
     for moment in changed:
-        near = falls[np.abs(falls - moment) <= PERIOD / 2]
-        if len(near) == 0:
-            raise BadInput(f"no fall of the pulse line within half a period of {moment * 1e9:.4f} ns")
-        margins.append(moment - near[np.argmin(np.abs(near - moment))])
+        high = np.interp(moment, time, ph) > np.interp(moment, time, supply) / 2
+        near = falls[falls > moment] if high else falls[falls <= moment]
+        if len(near) == 0 or abs(near[0 if high else -1] - moment) > PERIOD:
+            raise BadInput(f"no fall of the pulse line within a period of {moment * 1e9:.4f} ns")
+        margins.append(moment - near[0 if high else -1])
     return np.array(margins)
 
 

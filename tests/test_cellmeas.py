@@ -390,6 +390,12 @@ def test_enable_that_changes_with_the_pulse_high_is_negative(tmp_path):
     assert figures(tmp_path)["hold_margin_ps"] == pytest.approx([-30.0], abs=0.1)
 
 
+def test_enable_that_changes_in_the_next_pulse_is_negative(tmp_path):
+    # 0.7 T after the fall is 0.06 T into the next pulse, which ends 0.3 T later
+    write(tmp_path, cells(hold={"n31": hold_waveform("n31", margin=0.7 * PERIOD)}))
+    assert figures(tmp_path)["hold_margin_ps"] == pytest.approx([-0.3 * PERIOD * 1e12], abs=0.1)
+
+
 def test_enable_that_never_changes_fails(tmp_path):
     wave = cells()
     wave["hold_enq_n31"] = np.full_like(wave["time"], VDD)
