@@ -21,30 +21,35 @@ xbuffer lo_in clk clk_b vdd_lo 0 lo_buffer
 xphase clk clk_b ph_a ph_a_n ph_b ph_b_n vdd_lo 0 phase_gen
 
 * phase-line wire
-cwire_a ph_a 0 5f
+cwire_a ph_a 0 50f
 cwire_a_n ph_a_n 0 50f
-cwire_b ph_b 0 5f
+cwire_b ph_b 0 50f
 cwire_b_n ph_b_n 0 50f
 
-* gating inputs of each side, idle
-* one cell_gating a line is simulated whole, and the other 31 are lumped by bias into one device of each
-* kind at 31 times the width that ph_n drives in a cell: the register clock pmos with source and drain at
-* vdd (xmr2, xmr4), the nor pmos (xmpp, xmpn) and the nmos (xmr6, xmr9, xmnp) with theirs at ground.
-* xmnn has twice the length of the others and gets a lump of its own. m on a subcircuit call does not
-* reach the kit's devices, and 32 whole cells a line took about twenty times the CPU time. The lump must
-* follow any change to the devices that cell_gating has on ph_n.
+* gating cells of each side, idle
+* one cell_gating a side is simulated whole, and the other 31 are lumped by bias into devices of 31 times
+* the width that each line drives in a cell. On ph the nand's pmos and nmos both sit with source and drain
+* at vdd, since an idle cell holds its nand output high. On ph_n the register's clock inverter and pass
+* devices are split by the level of the nodes they join in an idle cell, whose master input is low
+* and slave input high.
+* m on a subcircuit call does not reach the kit's devices, and 32 whole cells a line took about twenty
+* times the CPU time. The lump must follow any change to the devices that cell_gating has on ph or ph_n.
 ren_a en_a 0 1k
 ren_b en_b 0 1k
 xgate_a ph_a ph_a_n en_a gp_a gn_a vdd 0 cell_gating
 xgate_b ph_b ph_b_n en_b gp_b gn_b vdd 0 cell_gating
-xidle_clock_a vdd ph_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
-xidle_nor_a 0 ph_a_n 0 vdd sky130_fd_pr__pfet_01v8 w=136.4 l=0.15 ad=39.556 as=39.556 pd=273.38 ps=273.38
-xidle_n_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=87.73 l=0.15 ad=25.4417 as=25.4417 pd=176.04 ps=176.04
-xidle_nlong_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=34.1 l=0.3 ad=9.889 as=9.889 pd=68.78 ps=68.78
-xidle_clock_b vdd ph_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
-xidle_nor_b 0 ph_b_n 0 vdd sky130_fd_pr__pfet_01v8 w=136.4 l=0.15 ad=39.556 as=39.556 pd=273.38 ps=273.38
-xidle_n_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=87.73 l=0.15 ad=25.4417 as=25.4417 pd=176.04 ps=176.04
-xidle_nlong_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=34.1 l=0.3 ad=9.889 as=9.889 pd=68.78 ps=68.78
+xidle_nand_n_a vdd ph_a vdd 0 sky130_fd_pr__nfet_01v8 w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
+xidle_nand_p_a vdd ph_a vdd vdd sky130_fd_pr__pfet_01v8 w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
+xidle_clock_p_a vdd ph_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
+xidle_clock_n_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
+xidle_pass_p_a 0 ph_a_n 0 vdd sky130_fd_pr__pfet_01v8 w=13.02 l=0.15 ad=3.7758 as=3.7758 pd=26.62 ps=26.62
+xidle_pass_n_a vdd ph_a_n vdd 0 sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=3.7758 as=3.7758 pd=26.62 ps=26.62
+xidle_nand_n_b vdd ph_b vdd 0 sky130_fd_pr__nfet_01v8 w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
+xidle_nand_p_b vdd ph_b vdd vdd sky130_fd_pr__pfet_01v8 w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
+xidle_clock_p_b vdd ph_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
+xidle_clock_n_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
+xidle_pass_p_b 0 ph_b_n 0 vdd sky130_fd_pr__pfet_01v8 w=13.02 l=0.15 ad=3.7758 as=3.7758 pd=26.62 ps=26.62
+xidle_pass_n_b vdd ph_b_n vdd 0 sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=3.7758 as=3.7758 pd=26.62 ps=26.62
 
 .control
 set wr_singlescale

@@ -19,21 +19,26 @@ XMP2 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 
 .subckt phase_gen_driver in ph ph_n vdd vss
 
-* first stage, stretches the phase
+* stretch stage
 * its weak nmos delays the end of each phase by more than its pmos delays the start. The stretch grows
 * at the slow corners, where the gap of the nand pair grows too.
-XMN1 x1 in vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02       ; weak, slow end of phase
+XMN1 x1 in vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18         ; weak, slow end of phase
 XMP1 x1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              ; light load on the nand output
 
-* ph_n taper
-XMN2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58          ; taper about 3
+* shared stage, feeds both lines
+XMN2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58          ; 9 um on x1, the load the stretch was set with
 XMP2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMN3 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMP3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
-XMN4 ph_n x3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58            ; 32 gating inputs and 50 ff of wire
-XMP4 ph_n x3 vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=0.15 ad=19.14 as=19.14 pd=132.58 ps=132.58      ; over 3 times the nmos, so the rise that ends a phase keeps up at ss_cold
 
-* ph, benches only
-XMN5 ph x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; minimum size
-XMP5 ph x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pulse line, 32 nand inputs and 50 ff of wire
+XMN3 ph x2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; ends the pulse
+XMP3 ph x2 vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58         ; over 3 times the nmos, so the high level holds at both slow corners
+
+* register line, one stage later than the pulse line
+* its rise, the register clock, must come after the pulse line's fall at every cell. x3 falls through
+* a wide nmos and ph_n rises through a wide pmos, so that edge stays quick and the low time of ph_n
+* stays near the pulse's at both slow corners.
+XMN4 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58          ; fast fall, starts the clock edge
+XMP4 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            ; 5 um, with an 8 um XMN5, left ph_b_n at 0.18 of vdd at ss_hot
+XMN5 ph_n x3 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58          ; 32 register clocks and 50 ff of wire
+XMP5 ph_n x3 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58         ; register clock edge
 .ends phase_gen_driver

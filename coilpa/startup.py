@@ -128,33 +128,59 @@ def line_figures(time, vdd, line, periods=SETTLED_PERIODS, period=PERIOD):
 
 
 def phase_shift(time, vdd, first, second, periods=SETTLED_PERIODS, period=PERIOD):
-    """Mean delay from each falling edge of first to the next falling edge of second, as a share of the
+    """Mean delay from each rising edge of first to the next rising edge of second, as a share of the
     period, over the last periods of the run."""
     time = np.asarray(time, dtype=float)
     half = np.asarray(vdd, dtype=float) / 2
     start = time[-1] - periods * period
-    first_falls = crossings(time, np.asarray(first, dtype=float), half, False)
-    second_falls = crossings(time, np.asarray(second, dtype=float), half, False)
-    delays = [second_falls[second_falls > edge][0] - edge for edge in first_falls[first_falls >= start]
-              if np.any(second_falls > edge)]
+    first_rises = crossings(time, np.asarray(first, dtype=float), half, True)
+    second_rises = crossings(time, np.asarray(second, dtype=float), half, True)
+    delays = [second_rises[second_rises > edge][0] - edge for edge in first_rises[first_rises >= start]
+              if np.any(second_rises > edge)]
     if len(delays) < periods - 2:
         raise BadInput(f"only {len(delays)} edge pairs in the last {periods} periods")
     return np.mean(delays) / period
 
 
+def register_lead(time, vdd, pulse, register, periods=SETTLED_PERIODS, period=PERIOD):
+    """Shortest delay in seconds from a falling edge of the pulse line to the nearest rising edge of its
+    register line, over the last periods of the run.
+
+    The nearest rise is taken whether it comes before or after the fall, so a register line that rises
+    ahead of the pulse line's fall gives a negative lead.
+    """
+    time = np.asarray(time, dtype=float)
+    half = np.asarray(vdd, dtype=float) / 2
+    start = time[-1] - periods * period
+    falls = crossings(time, np.asarray(pulse, dtype=float), half, False)
+    rises = crossings(time, np.asarray(register, dtype=float), half, True)
+    falls = falls[(falls >= start) & (falls <= time[-1] - period / 2)]
+    if len(falls) < periods - 2 or len(rises) == 0:
+        raise BadInput(f"only {len(falls)} pulse-line falls in the last {periods} periods")
+    leads = [rises[np.argmin(np.abs(rises - edge))] - edge for edge in falls]
+    return min(leads)
+
+
 def figures(table):
-    """Every figure that the bench prints, by name."""
+    """Every figure that the bench prints, by name.
+
+    The phase of a side is the high time of its pulse line, and the levels are the worst of all four lines.
+    """
     time, vdd = table["time"], table["v(vdd)"]
     seconds = startup_time(time, vdd, table["v(clk)"], [table[name] for name in LINES])
-    width_a, low_a, high_a = line_figures(time, vdd, table["v(ph_a_n)"])
-    width_b, low_b, high_b = line_figures(time, vdd, table["v(ph_b_n)"])
+    width_a, _, _ = line_figures(time, vdd, vdd - table["v(ph_a)"])
+    width_b, _, _ = line_figures(time, vdd, vdd - table["v(ph_b)"])
+    levels = [line_figures(time, vdd, table[name])[1:] for name in LINES]
+    lead = min(register_lead(time, vdd, table["v(ph_a)"], table["v(ph_a_n)"]),
+               register_lead(time, vdd, table["v(ph_b)"], table["v(ph_b_n)"]))
     return {
         "startup_ns": seconds * 1e9,
         "phase_a_t": width_a,
         "phase_b_t": width_b,
-        "phase_shift_t": phase_shift(time, vdd, table["v(ph_a_n)"], table["v(ph_b_n)"]),
-        "line_low_pct": 100 * max(low_a, low_b),
-        "line_high_pct": 100 * min(high_a, high_b),
+        "phase_shift_t": phase_shift(time, vdd, table["v(ph_a)"], table["v(ph_b)"]),
+        "line_low_pct": 100 * max(low for low, _ in levels),
+        "line_high_pct": 100 * min(high for _, high in levels),
+        "register_lead_ps": lead * 1e12,
     }
 
 

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coilpa.startup import COLUMNS, PERIOD, NeverSettles, figures, line_figures, phase_shift, startup_time
+from coilpa.startup import (COLUMNS, PERIOD, NeverSettles, figures, line_figures, phase_shift, register_lead,
+                            startup_time)
 from coilpa.wave import BadInput
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,11 +152,13 @@ def test_post_prints_nanoseconds(tmp_path):
     code, out, _ = run_post(tmp_path)
     assert code == 0
     printed = dict(line.split(" = ") for line in out.strip().splitlines())
-    assert list(printed) == ["startup_ns", "phase_a_t", "phase_b_t", "phase_shift_t", "line_low_pct", "line_high_pct"]
+    assert list(printed) == ["startup_ns", "phase_a_t", "phase_b_t", "phase_shift_t", "line_low_pct", "line_high_pct",
+                             "register_lead_ps"]
     assert float(printed["startup_ns"]) == pytest.approx(start_of(30) * 1e9, abs=5e-3)
     assert float(printed["phase_a_t"]) == pytest.approx(0.36, abs=2e-3)
     assert float(printed["phase_shift_t"]) == pytest.approx(0.5, abs=2e-3)
     assert float(printed["line_high_pct"]) == pytest.approx(100, abs=0.1)
+    assert float(printed["register_lead_ps"]) == pytest.approx(0, abs=0.5)
 
 
 def garble(path, how):
@@ -218,11 +221,18 @@ def active_low(time, width, offset, low=0.0, high=VDD, cycles=CYCLES):
     return high - (high - low) * unit
 
 
-def table_with(ph_a_n, ph_b_n):
+def active_high(time, width, offset, cycles=CYCLES):
+    """A pulse line that is high for width seconds a period from offset on, rail to rail."""
+    return VDD - active_low(time, width, offset, cycles=cycles)
+
+
+def table_with(ph_a_n, ph_b_n, ph_a=None, ph_b=None):
+    """The clean run with the lines given replaced; each is a function of time."""
     time, vdd, clk, lines = run()
     columns = dict(zip(COLUMNS, [vdd, clk] + lines))
-    columns["v(ph_a_n)"] = ph_a_n(time)
-    columns["v(ph_b_n)"] = ph_b_n(time)
+    for name, line in (("v(ph_a_n)", ph_a_n), ("v(ph_b_n)", ph_b_n), ("v(ph_a)", ph_a), ("v(ph_b)", ph_b)):
+        if line is not None:
+            columns[name] = line(time)
     columns["time"] = time
     return columns
 
@@ -236,9 +246,11 @@ def test_line_figures_of_a_clean_line():
 
 
 @pytest.mark.parametrize("width_a, width_b", [(0.42, 0.50), (0.50, 0.42)])
-def test_each_line_keeps_its_own_width(width_a, width_b):
+def test_each_side_keeps_its_own_width(width_a, width_b):
     table = table_with(lambda time: active_low(time, width_a * PERIOD, OFFSET),
-                       lambda time: active_low(time, width_b * PERIOD, OFFSET + PERIOD / 2))
+                       lambda time: active_low(time, width_b * PERIOD, OFFSET + PERIOD / 2),
+                       lambda time: active_high(time, width_a * PERIOD, OFFSET),
+                       lambda time: active_high(time, width_b * PERIOD, OFFSET + PERIOD / 2))
     values = figures(table)
     assert values["phase_a_t"] == pytest.approx(width_a, abs=2e-3)
     assert values["phase_b_t"] == pytest.approx(width_b, abs=2e-3)
@@ -291,3 +303,46 @@ def test_line_quiet_at_the_end_is_bad_input():
     line = np.where(time > time[-1] - 10 * PERIOD, VDD, lines[1])
     with pytest.raises(BadInput):
         line_figures(time, vdd, line)
+
+
+def test_phase_is_the_pulse_line_high_time():
+    table = table_with(lambda time: active_low(time, 0.40 * PERIOD, OFFSET),
+                       lambda time: active_low(time, 0.40 * PERIOD, OFFSET + PERIOD / 2),
+                       lambda time: active_high(time, 0.48 * PERIOD, OFFSET),
+                       lambda time: active_high(time, 0.48 * PERIOD, OFFSET + PERIOD / 2))
+    values = figures(table)
+    assert values["phase_a_t"] == pytest.approx(0.48, abs=2e-3)
+    assert values["phase_b_t"] == pytest.approx(0.48, abs=2e-3)
+
+
+@pytest.mark.parametrize("which", ["v(ph_a)", "v(ph_b)"])
+def test_levels_include_the_pulse_lines(which):
+    time, _, _, _ = run()
+    offset = OFFSET if which == "v(ph_a)" else OFFSET + PERIOD / 2
+    table = table_with(lambda time: active_low(time, 0.45 * PERIOD, OFFSET),
+                       lambda time: active_low(time, 0.45 * PERIOD, OFFSET + PERIOD / 2))
+    table[which] = 0.88 * active_high(time, 0.45 * PERIOD, offset)
+    assert figures(table)["line_high_pct"] == pytest.approx(88.0, abs=0.05)
+
+
+@pytest.mark.parametrize("delay", [25e-12, 0.0, -10e-12])
+def test_register_lead_from_pulse_fall_to_register_rise(delay):
+    time, vdd, _, _ = run()
+    pulse = active_high(time, 0.5 * PERIOD, OFFSET)
+    register = active_low(time, 0.5 * PERIOD, OFFSET + delay)
+    assert register_lead(time, vdd, pulse, register) == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_register_lead_takes_the_worse_side():
+    table = table_with(lambda time: active_low(time, 0.45 * PERIOD, OFFSET + 30e-12),
+                       lambda time: active_low(time, 0.45 * PERIOD, OFFSET + PERIOD / 2 + 12e-12),
+                       lambda time: active_high(time, 0.45 * PERIOD, OFFSET),
+                       lambda time: active_high(time, 0.45 * PERIOD, OFFSET + PERIOD / 2))
+    assert figures(table)["register_lead_ps"] == pytest.approx(12.0, abs=0.5)
+
+
+def test_pulse_line_quiet_at_the_end_is_bad_input():
+    time, vdd, _, lines = run()
+    pulse = np.where(time > time[-1] - 10 * PERIOD, 0.0, lines[0])
+    with pytest.raises(BadInput):
+        register_lead(time, vdd, pulse, lines[1])
