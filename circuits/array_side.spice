@@ -3,23 +3,24 @@
 .subckt array_side_unit gp_pre gn_pre top vdd vss
 
 * pmos switch gate driver
-XMPD gp gp_pre vdd vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.522 as=1.522 pd=11.08 ps=11.08   ; pmos turn-off, ahead of the nmos turn-on
-XMND gp gp_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58       ; pmos turn-on edge, also sets the rising dead time
+XMPD gp gp_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98         ; pmos turn-off, ahead of the nmos turn-on
+XMND gp gp_pre vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38         ; pmos turn-on edge, also sets the rising dead time
 
 * nmos switch gate driver
-XMPG gn gn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78   ; nmos turn-on, against the miller charge of the falling plate; 1.8 um gave 102 ps edges at ss_cold
-XMNG gn gn_pre vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18   ; turns the nmos off ahead of the pmos
+XMPG gn gn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.15 ad=0.6496 as=0.6496 pd=5.06 ps=5.06    ; nmos turn-on, against the miller charge of the falling plate
+XMNG gn gn_pre vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98       ; turns the nmos off ahead of the pmos
 
 * switches
-* at ss_hot and full code the pmos peaks at 1.22 mA and the nmos at 1.13 mA, and their large-signal
-* on-resistance (integral of v*i over integral of i^2) is 523 and 413 ohm. That figure includes the
-* plate transitions, so it is about twice the small-signal value. The nmos can't be narrower: a total
-* of 3 to 5 um falls in a bin of the low-vt model that fails its parameter check at ff_cold.
-XMPS plate gp vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.15 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34          ; four 3.6 um fingers
-XMNS plate gn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.1 l=0.15 nf=2 ad=0.7395 as=1.479 pd=5.68 ps=11.36       ; low vt, two 2.55 um fingers, total kept out of 3 to 5 um
+* the nmos is two single-finger devices because the extraction sees each finger alone, and a
+* low-vt device of 3 to 5 um falls in a model bin that fails its parameter check at ff_cold.
+* The pmos is held at 11.52 um, where its large-signal on-resistance is 1.7 to 2 times the nmos's.
+* A 23 um pmos balanced them, but its drive took the supply at tt to 103 mW against 90.
+XMPS plate gp vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=0.15 nf=4 ad=1.67 as=2.506 pd=12.68 ps=19.02   ; four 2.88 um fingers
+XMNS1 plate gn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=0.15 ad=0.5916 as=0.5916 pd=4.66 ps=4.66      ; low vt, one finger
+XMNS2 plate gn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=0.15 ad=0.5916 as=0.5916 pd=4.66 ps=4.66      ; low vt, one finger
 
-* unit capacitor, 64 fF at 2 fF/um^2 with 0.15 um added to each side
-XCU top plate sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51
+* unit capacitor, 51.2 fF at 2 fF/um^2 with 0.15 um added to each side
+XCU top plate sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
 
 .ends array_side_unit
 

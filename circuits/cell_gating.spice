@@ -1,37 +1,49 @@
-* gp_pre and gn_pre are both high during the pulse of an enabled cell and low
-* otherwise, so an idle cell holds gp_pre and gn_pre low. The pulse is the low
-* time of ph_n, and ph is left unconnected.
+* gp_pre and gn_pre are both high during the pulse of an enabled cell and low otherwise.
 
 .subckt cell_gating ph ph_n en gp_pre gn_pre vdd vss
 
-* enable register
-* a true single-phase clock flop on ph_n rising, the end of the cell's own pulse.
-* Its three inverting stages give en_b directly. en_b changes only while ph_n is
-* high, where it cannot reach the nor outputs, and holds on its own gate charge
-* while ph_n is low (at most 0.56 T).
-XMR1 r1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum
-XMR2 x ph_n r1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, light clock load
-XMR3 x en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum
-XMR4 y ph_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; precharge, a whole pulse to do it
-XMR5 y x r2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86      ; stack discharges y well ahead of en_b
-XMR6 r2 ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMR7 en_b y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; en_b carries the 6 um pull-up gate
-XMR8 en_b y r3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; pull-down stack as wide as XMR7
-XMR9 r3 ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* local register clock
+* ph_n carries 2.96 um of gate a cell: this inverter and the slave's two devices that must act at
+* the capturing edge itself. The other pass gates run on ck and ck_b, with pmos wide enough for the
+* slow corners.
+XMCKP ck_b ph_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; 5.3 um of local clock load
+XMCKN ck_b ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; ck_b falls first at the capturing edge
+XMCLP ck ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; ck follows within one short stage
+XMCLN ck ck_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   ; 1.3 um load
 
-* two nor(ph_n, en_b) gates sharing the enable pull-up
-XMPEN nor_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58     ; static, wide so the stack is set by the ph_n device
+* master latch, transparent while ph_n is low
+XMMIN m_in ck_b en vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   ; passes a falling enable
+XMMIP m_in ck en vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; passes a rising enable
+XMMAP m_out m_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; charges the slave through its pass gate, the slow edge at ss_cold
+XMMAN m_out m_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; drives the slave
+XMMBP m_back m_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, a keeper
+XMMBN m_back m_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, a keeper
+XMMFN m_in ck m_back vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum
+XMMFP m_in ck_b m_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum
 
-* pmos path
-XMPP gp_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38   ; drives the 8.25 um gp driver
-XMNP gp_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28   ; gp_pre falls ahead of gn_pre
-XMNPE gp_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static
+* slave latch, transparent while ph_n is high
+XMSIN s_in ph_n m_out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; starts an enable at ph_n itself, a stage ahead of ck
+XMSIP s_in ck_b m_out vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; ends an enable, the slow edge at ss_cold
+XMSAP en_q s_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; 2.74 um of nand gate, rises before the next pulse
+XMSAN en_q s_in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as XMSAP
+XMSBP s_back en_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, a keeper
+XMSBN s_back en_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, a keeper
+XMSFN s_in ck_b s_back vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum
+XMSFP s_in ph_n s_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, releases s_in at the capturing edge
 
-* nmos path, rises ahead of gp_pre and falls behind it
-* break-before-make comes from this skew. XMNN is long rather than narrow: a
-* narrow pull-down let the falling-edge skew grow fivefold from ff_cold to ss_hot.
-XMPN gn_pre ph_n nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 3.9 um load against 8.25 um, so gn_pre leads; 1.6 um gave -2.6 to 0.1 ps of rising dead time with a 2.4 um XMPG
-XMNN gn_pre ph_n vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 ad=0.319 as=0.319 pd=2.78 ps=2.78   ; weaker than XMNP, so gn_pre falls behind gp_pre; 0.96 um gave 22 to 40 ps of falling dead time at ss_hot
-XMNNE gn_pre en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; static
+* nand(ph, en_q)
+* the pulse starts through the nmos stack and ends through XMPA, one stage of similar strength either way
+XMNA nand ph nand_mid vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98     ; next to the output, light load on ph
+XMNB nand_mid en_q vss vss sky130_fd_pr__nfet_01v8 w=2.32 l=0.15 ad=0.6728 as=0.6728 pd=5.22 ps=5.22  ; static, wide so XMNA sets the stack
+XMPA nand ph vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98           ; ends the pulse
+XMPB nand en_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; static, holds an idle cell
+
+* gp_pre, falls ahead of gn_pre
+XMPP gp_pre nand vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98       ; 13.2 um driver load
+XMNP gp_pre nand vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98    ; ends the pmos pulse first
+
+* gn_pre, rises ahead of gp_pre and falls behind it
+XMPN gn_pre nand vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48    ; 3.44 um load, so it leads gp_pre
+XMNN gn_pre nand vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.3 ad=0.2088 as=0.2088 pd=2.02 ps=2.02    ; long and weak, so it trails gp_pre; three times a minimum device's area, against mismatch
 
 .ends cell_gating

@@ -9,13 +9,13 @@ from pathlib import Path
 import klayout.db as db
 
 # device sizes of circuits/array_side.spice, in um (width is the total over the fingers)
-PMOS_SWITCH = (14.4, 4)
-NMOS_SWITCH = (5.1, 2)
-PMOS_GP_DRIVER = 5.25
-NMOS_GP_DRIVER = 3.0
-PMOS_GN_DRIVER = 2.6
-NMOS_GN_DRIVER = 1.3
-CAP_SIDE = 5.51
+PMOS_SWITCH = (11.52, 4)
+NMOS_SWITCH = (4.08, 2)
+PMOS_GP_DRIVER = 4.2
+NMOS_GP_DRIVER = 2.4
+PMOS_GN_DRIVER = 2.24
+NMOS_GN_DRIVER = 1.2
+CAP_SIDE = 4.91
 GATE_LENGTH = 0.15
 
 PITCH = 12.0

@@ -45,3 +45,40 @@ def test_layout_written(tmp_path):
                 texts.add(shape.text_string)
     ports = {f"gp_pre{k}" for k in range(32)} | {f"gn_pre{k}" for k in range(32)} | {"top", "vdd", "vss"}
     assert texts == ports
+
+
+def schematic_widths():
+    """Width of each device of array_side_unit and the capacitor side, from the schematic."""
+    widths, side, inside = {}, None, False
+    for line in (ROOT / "circuits" / "array_side.spice").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words[:2] == [".subckt", "array_side_unit"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].upper().startswith("X"):
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            if "cap_mim" in line:
+                side = (float(values["w"]), float(values["l"]))
+            else:
+                widths[words[0].upper()] = (float(values["w"]), int(values.get("nf", 1)))
+    return widths, side
+
+
+def test_sizes_follow_schematic():
+    widths, side = schematic_widths()
+    assert side == (layout.CAP_SIDE, layout.CAP_SIDE)
+    assert widths["XMPS"] == pytest.approx(layout.PMOS_SWITCH)
+    nmos = [widths[name] for name in widths if name.startswith("XMNS")]
+    assert all(fingers == 1 for _, fingers in nmos)
+    assert len(nmos) == layout.NMOS_SWITCH[1]
+    assert sum(width for width, _ in nmos) == pytest.approx(layout.NMOS_SWITCH[0])
+    assert widths["XMPD"][0] == pytest.approx(layout.PMOS_GP_DRIVER)
+    assert widths["XMND"][0] == pytest.approx(layout.NMOS_GP_DRIVER)
+    assert widths["XMPG"][0] == pytest.approx(layout.PMOS_GN_DRIVER)
+    assert widths["XMNG"][0] == pytest.approx(layout.NMOS_GN_DRIVER)
+
+
+def test_low_vt_fingers_outside_failing_bin():
+    width, fingers = layout.NMOS_SWITCH
+    assert not 3.0 <= width / fingers <= 5.0
