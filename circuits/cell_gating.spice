@@ -24,7 +24,7 @@ XMMFP m_in ck_b m_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * slave latch, transparent while ph_n is high
 XMSIN s_in ph_n m_out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; starts an enable at ph_n itself, a stage ahead of ck
 XMSIP s_in ck_b m_out vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; ends an enable, the slow edge at ss_cold
-XMSAP en_q s_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; 2.74 um of nand gate, rises before the next pulse
+XMSAP en_q s_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; 2.02 um of nand gate, rises before the next pulse
 XMSAN en_q s_in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as XMSAP
 XMSBP s_back en_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, a keeper
 XMSBN s_back en_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, a keeper
@@ -34,16 +34,16 @@ XMSFP s_in ph_n s_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * nand(ph, en_q)
 * the pulse starts through the nmos stack and ends through XMPA, one stage of similar strength either way
 XMNA nand ph nand_mid vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98     ; next to the output, light load on ph
-XMNB nand_mid en_q vss vss sky130_fd_pr__nfet_01v8 w=2.32 l=0.15 ad=0.6728 as=0.6728 pd=5.22 ps=5.22  ; static, wide so XMNA sets the stack
+XMNB nand_mid en_q vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78    ; static, wider than XMNA
 XMPA nand ph vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98           ; ends the pulse
 XMPB nand en_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; static, holds an idle cell
 
-* gp_pre, falls ahead of gn_pre
-XMPP gp_pre nand vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98       ; 13.2 um driver load
-XMNP gp_pre nand vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98    ; ends the pmos pulse first
+* gp_pre, rises behind gn_pre and falls ahead of it
+XMPP gp_pre nand vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18       ; 6.6 um driver load, slow enough to trail gn_pre
+XMNP gp_pre nand vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18       ; ends the pmos pulse first
 
 * gn_pre, rises ahead of gp_pre and falls behind it
 XMPN gn_pre nand vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48    ; 3.44 um load, so it leads gp_pre
-XMNN gn_pre nand vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.3 ad=0.2088 as=0.2088 pd=2.02 ps=2.02    ; long and weak, so it trails gp_pre; three times a minimum device's area, against mismatch
+XMNN gn_pre nand vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.25 ad=0.2088 as=0.2088 pd=2.02 ps=2.02    ; long and weak, so it trails gp_pre; long against mismatch
 
 .ends cell_gating

@@ -6,19 +6,21 @@ differential antenna port at every corner of a 1.62 to 1.98 V supply and -40 to 
 code sets the output power. What was measured is in the results table below, with the run that made it.
 
 A self-biased inverter buffer squares the LO, and a cross-coupled NAND pair splits it into two phases half a
-period apart, one for each side, each driven onto its line by a buffer outside the pair's loop. Each side has 32
-unit cells. A cell registers its enable at the end of its own pulse, gates the phase with two NOR gates skewed
-for break-before-make, and drives a CMOS inverter switch on the bottom plate of a 64 fF MIM capacitor. The top
-plates of a side meet at one node, which a shunt coil L1 tunes at the carrier. A series branch of L2 in
+period apart, one for each side. Each side has two lines from the phase generator: a pulse line, high during the
+side's phase, into one NAND input a cell, and a register line, its complement one stage later, into the enable
+registers. Each side has 32 unit cells. A cell captures its enable in a static master-slave register at the end of
+its own pulse, gates the pulse line with NAND(ph, en_q), and takes it through two inverters skewed for
+break-before-make to the final drivers of a CMOS inverter switch on the bottom plate of a 51.2 fF MIM capacitor.
+The top plates of a side meet at one node, which a shunt coil L1 tunes at the carrier. A series branch of L2 in
 parallel with a trap capacitor C3, resonant at the third harmonic, and a shunt Cm transform the load to the
-termination rx. A disabled cell holds its plate at ground, so its capacitor stays in the array and the tank
-stays tuned at every code. The design method is that of "Design optimization guidelines for a class of RF
+termination rx of 40 ohm. A disabled cell holds its plate at ground, so its capacitor stays in the array and the
+tank stays tuned at every code. The design method is that of "Design optimization guidelines for a class of RF
 switched-capacitor power amplifiers" (Sections 2 and 3).
 
 ```
- lo_in ─ lo_buffer ─ clk, clk_b ─ phase_gen ─ ph_a_n ─ 32 × cell_gating ─ array_side (+) ─ top_p ─┐
- 50 ohm source                             └─ ph_b_n ─ 32 × cell_gating ─ array_side (−) ─ top_n ─┤
-                                                            ↑ en[31:0]                         output_network ─ rf_p, rf_n
+ lo_in ─ lo_buffer ─ clk, clk_b ─ phase_gen ─ ph_a, ph_a_n ─ 32 × cell_gating ─ array_side (+) ─ top_p ─┐
+ 50 ohm source                             └─ ph_b, ph_b_n ─ 32 × cell_gating ─ array_side (−) ─ top_n ─┤
+                                                                  ↑ en[31:0]                     output_network ─ rf_p, rf_n
                                                                           L1 to vss; L2 ∥ C3 in series; Cm to vss
 ```
 
@@ -162,10 +164,10 @@ maximum step (8 ps in rxsweep, which reads efficiency alone; the comparisons are
 |---|---|---|---|
 | top | deck, FFT post script | the whole circuit at code 32, then code 16, 30 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct, and the supply power of each block from zero-volt monitors |
 | rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then benches/rxsweep.sp at 8 rx values from 8 to 49 ohm, 24 LO periods each, one thread each, up to four side by side while cores are idle; the peak from a parabola, or the error at the end of the range as a bound | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
-| codestep | command (benches/codestep.sp) | the whole circuit stepping from code 16 to 32 and from 32 to 0 through the enable registers, 100 ps enable edges at an arbitrary LO phase, 45 periods | shortest_pulse_t, crowbar_fc, settle_up_periods |
-| startup | deck, post script | LO buffer and phase generator with their lines loaded by gating cells, from a 200 ns supply ramp, 1.2 us | startup_ns, phase widths and levels, lo_path_mw |
-| cell | command (benches/cell.sp) | both sides at full code with every gating cell, 20 periods, last 4 measured, cells 0 and 16 of each side, 3 mismatch samples a corner | dead_rise_ps, dead_fall_ps, phase_width_t, line_swing, crowbar_fc, gate_edge_ps |
-| cellwalk | command (benches/cellwalk.sp) | the enables of cells 0, 8, 16 and 24 of the positive side toggled 11 times each, every two LO periods, each cell 100 ps after the one before and each toggle 10 ps later, so that together they cover the LO period in 10 ps steps | shortest_pulse_t, crowbar_fc |
+| codestep | command (benches/codestep.sp) | the whole circuit stepping from code 16 to 32 and from 32 to 0 through the enable registers, 100 ps enable edges at an arbitrary LO phase, 45 periods | shortest_pulse_t (PMOS gate below half supply, a partial pulse as 0), plate_pulse_t (printed), crowbar_fc, settle_up_periods |
+| startup | deck, post script | LO buffer and phase generator with their four lines loaded by gating cells, from a 200 ns supply ramp, 1.2 us | startup_ns, pulse-line widths, levels of all four lines, register_lead_ps, lo_path_mw |
+| cell | command (benches/cell.sp) | both sides at full code with every gating cell, 24 periods: periods 16 to 20 measured in cells 0 and 16 of each side, then the enable of cell 31 of each side falls and rises once; 3 mismatch samples a corner | dead_rise_ps, dead_fall_ps, on_time_t, phase_width_t, line_swing, gate_rail_gap, crowbar_fc, gate_edge_ps, hold_margin_ps |
+| cellwalk | command (benches/cellwalk.sp) | the enables of cells 0, 8, 16 and 24 of the positive side toggled 11 times each, every two LO periods, each cell 100 ps after the one before and each toggle 10 ps later, so that together they cover the LO period in 10 ps steps | shortest_pulse_t (PMOS gate below half supply, a partial pulse as 0), plate_pulse_t (printed), crowbar_fc |
 | capmatch | deck | one side's 32 unit capacitors with the kit's mismatch, 5 samples | cap_sigma_pct |
 | agree | command | block runs of the arrays, the gating and the LO path at the corner for the model's parameters (large-signal on-resistance at the peak current, unit and parasitic capacitances, plate pulse width, driver, gating and LO currents, capacitor mismatch; the switch runs replay the gating outputs of the pulse run as harmonic series), the model at codes 8, 16 and 32, then the whole circuit at those codes in one transient | error_db, each code's pout from the model and the transistors |
 | amam | command | both arrays with the sample's mismatch, each unit's charge into its top node, then the model over all 33 codes, 5 samples a corner | dnl_lsb, inl_lsb against the endpoint line, on amplitude |
@@ -179,7 +181,11 @@ devices renumbered and split into fingers, so a switch's current is the sum of t
 on its plate (ngspice gives each finger's current in the direction it conducts, whichever terminal is named its
 drain). The rows named cell_*, step_linear and codestep_* are the project's own. Dead times are read at
 half-supply crossings of the switch gates, and the crowbar charge is the integral of the smaller of the two
-switch current magnitudes in each period.
+switch current magnitudes in each period. A switch pulse is read on the PMOS gate, where the drive chain sets
+it: its time below half supply, with a pulse whose gate never reaches 10% of vdd counted as 0. The plate's time
+above half supply also holds the loaded switch's drop, so it is printed beside it and not judged. The hold
+margin is the time from the pulse line's fall to the change of the registered enable, negative when the enable
+changes while the pulse line is high.
 
 ## Commands
 
@@ -190,7 +196,7 @@ On a fresh machine of the project's kind, from the repository's root:
 | `make` | Draws array_side and runs the whole circuit at the typical corner (`signoff sim signoff/coilpa.toml top --corner tt`), printing its figures. |
 | `make test` | Draws array_side, runs `signoff run` on every configuration in signoff/ with the unit tests beside it, prints the unit tests' log, then the open items in signoff/pending; it fails if either fails. |
 
-`bash .ci/run` installs what the tests use and calls `make test`. `make budget` prints the power budget, `make
+`bash .ci/run` installs the system packages that the tests use and calls `make test`. make creates a virtual environment in build/venv with the pinned Python packages on its first run, and puts it first on PATH, so that the benches' python3 is the same interpreter. `make budget` prints the power budget, `make
 switch-tables` remakes the budget's switch tables, and `make results` rewrites the results table above from
 the last `signoff run` of each configuration, together with the datasheet's table of figures, and `make plots`
 redraws the datasheet's plots from the same run.
@@ -205,8 +211,8 @@ redraws the datasheet's plots from the same run.
 | KLayout's Python module | layout/array_side.py draws the array, and layout/picture.py renders doc/array_side.png. |
 | Icarus Verilog 13 (iverilog, vvp) | The real-number model (model/), the decoder's bench and reset test. Debian's Icarus 12 can't compile the model. |
 | OpenROAD-flow-scripts under FLOW_HOME, with Yosys, OpenROAD and KLayout | The decoder from RTL to a routed block on sky130hd (flow/). |
-| Python 3.11 with numpy and pytest | Measurement code, the budget script, the command benches and the unit tests. |
-| matplotlib | The datasheet's plots (`make plots`); not used by the tests. |
+| Python 3.11 with numpy, pytest and klayout, in build/venv | Measurement code, the budget script, the command benches and the unit tests. |
+| matplotlib | The datasheet's plots (`make plots`, which installs it into build/venv); not used by the tests. |
 | GNU make | The commands above. |
 
 ## Layout of the repository
