@@ -26,10 +26,13 @@ Cwire_ph_a_n ph_a_n 0 50f
 Cwire_ph_b ph_b 0 50f
 Cwire_ph_b_n ph_b_n 0 50f
 
-* every enable static and high, but those of cell 31 of each side, which fall at 20.3 T and rise at
-* 22.3 T, 100 ps 10-90% edges, for the hold margin of its register
+* every enable static and high, but those of cell 31 of each side, which fall once and rise two periods
+* later, 100 ps 10-90% edges, for the hold margin of its register. Each changes about half a period from its
+* side's capturing edge at every corner (0.21 to 0.63 T into the period on the positive side, half a period
+* later on the negative), so that the register sees neither a setup nor a hold hazard there.
 ven en_src 0 {vdd}
-ven_hold en_hold 0 pwl(0 {vdd} 8.25700n {vdd} 8.38200n 0 9.07667n 0 9.20167n {vdd})
+ven_hold_p en_hold_p 0 pwl(0 {vdd} 8.52356n {vdd} 8.64856n 0 9.34324n 0 9.46824n {vdd})
+ven_hold_n en_hold_n 0 pwl(0 {vdd} 8.29815n {vdd} 8.42315n 0 9.11783n 0 9.24283n {vdd})
 
 * positive side, cells 0 and 16 are measured
 ren_p0 en_src en_p0 1k
@@ -63,7 +66,7 @@ ren_p27 en_src en_p27 1k
 ren_p28 en_src en_p28 1k
 ren_p29 en_src en_p29 1k
 ren_p30 en_src en_p30 1k
-ren_p31 en_hold en_p31 1k
+ren_p31 en_hold_p en_p31 1k
 xgate_p0 ph_a ph_a_n en_p0 gp_p0 gn_p0 vdd 0 cell_gating
 xgate_p1 ph_a ph_a_n en_p1 gp_p1 gn_p1 vdd 0 cell_gating
 xgate_p2 ph_a ph_a_n en_p2 gp_p2 gn_p2 vdd 0 cell_gating
@@ -130,7 +133,7 @@ ren_n27 en_src en_n27 1k
 ren_n28 en_src en_n28 1k
 ren_n29 en_src en_n29 1k
 ren_n30 en_src en_n30 1k
-ren_n31 en_hold en_n31 1k
+ren_n31 en_hold_n en_n31 1k
 xgate_n0 ph_b ph_b_n en_n0 gp_n0 gn_n0 vdd 0 cell_gating
 xgate_n1 ph_b ph_b_n en_n1 gp_n1 gn_n1 vdd 0 cell_gating
 xgate_n2 ph_b ph_b_n en_n2 gp_n2 gn_n2 vdd 0 cell_gating
@@ -184,10 +187,10 @@ save v(xarray_p.xcell16.gp) v(xarray_p.xcell16.gn) @m.xarray_p.xcell16.xmps.msky
 save v(xarray_n.xcell0.gp) v(xarray_n.xcell0.gn) @m.xarray_n.xcell0.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_n.xcell0.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 save v(xarray_n.xcell16.gp) v(xarray_n.xcell16.gn) @m.xarray_n.xcell16.xmps.msky130_fd_pr__pfet_01v8[id] @m.xarray_n.xcell16.xmns.msky130_fd_pr__nfet_01v8_lvt[id]
 
-* 24 lo periods: the 4 up to 20 measured at full code, since the start-up ringing of the supply at ss_hot
+* 25 lo periods: the 4 up to 20 measured at full code, since the start-up ringing of the supply at ss_hot
 * lasts about 14, then the hold cells' enables toggle
 * a 4 ps largest step, as in top: against 2 ps it moved the dead times by 0.1 ps and the crowbar charge by 6%
-tran 2p 9.83607n 0 4p
+tran 2p 10.24590n 0 4p
 let vdd_cell = v(vdd)
 let ph_p0 = v(ph_a)
 let phn_p0 = v(ph_a_n)

@@ -2,7 +2,7 @@
 
 * input coupling and self bias
 XCC lo_in bias sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                        ; 200 fF, about ten times the bias inverter input
-XRB bias x1 vss sky130_fd_pr__res_high_po w=0.35 l=21.5                                         ; about 20 kohm, bias corner far below the lo
+XRB bias x1 vss sky130_fd_pr__res_high_po w=0.35 l=7.5                                          ; about 7 kohm, bias corner at 110 MHz; 20 kohm let the clk duty settle over 20 periods at ss_hot
 * low-vt devices in both gain stages. With standard devices both sit near threshold at the trip point at
 * ss_cold (2 uA against 60 uA at tt), and the stage had too little gain to square the lo inside the whole circuit.
 XMN1 x1 bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; 30 uA at the ss_cold trip point
