@@ -62,15 +62,16 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) i(vsup) i(v.xpa.vmon_lo) i(v.xpa.vmon_phase) i(v.xpa.vmon_gate) i(v.xpa.vmon_array_p) i(v.xpa.vmon_array_n)
 
-* 30 periods, the last 8 kept
-tran 2p 12.29508n 9.016392n 4p
+* 32 periods, the last 8 kept: with 30 the supply current at ss_cold still moved 1.06% between the last two
+* 4-period windows
+tran 2p 13.11475n 9.836066n 4p
 wrdata code32.txt v(rf_p) v(rf_n) i(vsup)
 wrdata blocks32.txt i(v.xpa.vmon_lo) i(v.xpa.vmon_phase) i(v.xpa.vmon_gate) i(v.xpa.vmon_array_p) i(v.xpa.vmon_array_n)
 rusage tranpoints
 rusage time
 
 alter ven_high dc=0
-tran 2p 12.29508n 9.016392n 4p
+tran 2p 13.11475n 9.836066n 4p
 wrdata code16.txt v(rf_p) v(rf_n) i(vsup)
 rusage tranpoints
 rusage time

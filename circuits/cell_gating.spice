@@ -3,22 +3,20 @@
 .subckt cell_gating ph ph_n en gp_pre gn_pre vdd vss
 
 * local register clock
-* ph_n carries 2.96 um of gate a cell: this inverter and the slave's two devices that must act at
-* the capturing edge itself. The other pass gates run on ck and ck_b, with pmos wide enough for the
-* slow corners.
-XMCKP ck_b ph_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; 5.3 um of local clock load
+* ph_n carries 4.2 um of gate a cell: this inverter, the slave's two devices that act at the capturing edge
+* itself, and the master's pmos pass device and nmos feedback device. A second local inverter for those two
+* took 17 fJ a cycle in every cell, idle or not, about 2.6 mW for the 64 cells at tt.
+XMCKP ck_b ph_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; 4 um of local clock load
 XMCKN ck_b ph_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; ck_b falls first at the capturing edge
-XMCLP ck ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; ck follows within one short stage
-XMCLN ck ck_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   ; 1.3 um load
 
 * master latch, transparent while ph_n is low
 XMMIN m_in ck_b en vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86   ; passes a falling enable
-XMMIP m_in ck en vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; passes a rising enable
+XMMIP m_in ph_n en vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; passes a rising enable
 XMMAP m_out m_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; charges the slave through its pass gate, the slow edge at ss_cold
 XMMAN m_out m_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; drives the slave
 XMMBP m_back m_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, a keeper
 XMMBN m_back m_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, a keeper
-XMMFN m_in ck m_back vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum
+XMMFN m_in ph_n m_back vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum
 XMMFP m_in ck_b m_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum
 
 * slave latch, transparent while ph_n is high

@@ -60,14 +60,16 @@ LO_SOURCE = "vlo lo_src 0 pwl(0 0 25.625p 0.3 179.295p 0.3 230.545p -0.3 384.215
 
 # idle gating inputs of 30 cells on each line of a side, lumped by bias as benches/startup.sp lumps them: on
 # ph the nand's two devices with source and drain at vdd (an idle nand output is high); on ph_n the register's
-# clock inverter (xmckp at vdd, xmckn at vss) and its two slave devices, at vdd in an idle cell. The widths
-# must follow cell_gating's devices on ph and ph_n.
+# clock inverter (xmckp at vdd, xmckn at vss), its two slave devices, at vdd in an idle cell, and its two master
+# devices, at vss. The widths must follow cell_gating's devices on ph and ph_n.
 IDLE_LOAD = """xidle_nand_n_{side} vdd ph_{side} vdd 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xidle_nand_p_{side} vdd ph_{side} vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xidle_clock_p_{side} vdd ph_{side}_n vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xidle_clock_n_{side} 0 ph_{side}_n 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98
 xidle_pass_p_{side} vdd ph_{side}_n vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
 xidle_pass_n_{side} vdd ph_{side}_n vdd 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xidle_master_p_{side} 0 ph_{side}_n 0 vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98
+xidle_master_n_{side} 0 ph_{side}_n 0 0 sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
 """
 
 # an enabled and an idle gating cell on each phase line with the lo path; the enabled ones drive cells 0 and 1
