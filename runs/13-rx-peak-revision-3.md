@@ -42,20 +42,33 @@ to exceed 90 mW on transistors.
 
 ## Runs
 
-The point was set in a scratch copy of the work tree (circuits/array_side.spice, layout/array_side.py, rx and
-cunit in circuits/coilpa.spice, benches/cell.sp and benches/cellwalk.sp), `make layout` drew the array, and
-`signoff sim signoff/coilpa.toml rxsweep --corner tt` and `signoff sim signoff/coilpa.toml top --corner ss_hot`
-were run there with the array extracted.
+The point was set in a scratch copy of the work tree: circuits/array_side.spice and layout/array_side.py at the
+sizes above, rx = 28 ohm and cunit = 80 fF in circuits/coilpa.spice, `make layout` to draw the array. The cell
+chain and phase generator were those of the first revision 3 cut (the gating inverters sized for a larger
+PMOS-gate driver, the first-cut lines, the 20 kohm LO-buffer bias). Runs, all with the array extracted:
 
-Neither gave a figure. The rxsweep bench stopped with its steady-state check (supply current moved 89.5% between
-the last two 4-period windows). In its rx = 8 and 28 ohm transients the supply current settles at 4.1 mA and the
-differential output stays below 1 mV from the 21st period on, so no cell switched. The top run at ss_hot drew 5.0
-to 5.2 mA with under 0.5 mV of output at code 32 from 9.0 to 12.3 ns, and was stopped there. The phase generator
-in that tree still drives the pulse lines (ph_a, ph_b) with its minimum-size bench output, which cannot switch 32
-NAND inputs and the line wire, so the whole circuit cannot show this point yet.
+- `signoff sim signoff/coilpa.toml rxsweep --corner tt`;
+- `signoff sim signoff/coilpa.toml top --corner tt` and `--corner ss_hot`.
+
+## Figures
+
+| Figure | This point | Limit |
+|---|---|---|
+| small-signal r_on, NMOS / PMOS (rxsweep block runs) | 141.6 / 227.1 ohm | |
+| unit capacitance at the top plate | 83.9 fF | |
+| A, B, rx,opt at tt (equations (4) and (10)) | 73.8 ohm, 9.9 ohm, 76.9 ohm | |
+| total efficiency at rx = 8, 13, 18, 23, 28, 34, 41, 49 ohm | 9.2, 12.7, 15.1, 16.9, 18.1, 19.3, 19.5, 19.8% | |
+| rx_peak (peak_error_pct) | 36.3%, a bound: the peak is at the 49 ohm end | at most 30% |
+| top at tt: pout, efficiency, supply | 13.00 dBm, 18.7%, 106.9 mW | 20%, 90 mW |
+| top at ss_hot | no figure: the steady-state check rejected the run (supply current moved 5.5% between the last two 4-period windows, from the slow settling of the LO-buffer bias that the 7 kohm bias later removed) | |
+
+The error falls from revision 2's 54.8% to 36.3% as rx,opt comes down from 108 to 77 ohm, but the efficiency
+still rises to the end of the sweep. The point misses supply_power_full at tt by 17 mW and efficiency_full at tt,
+so it was not installed. The budget's 88.1 mW for it was 18 mW low, the same kind of gap as at the design point
+(the budget's gating and driver terms at 1.3 times the drivers' input charge against the first cut's measured
+gating of 21.3 mW).
 
 ## Status
 
-rx_peak stays open. The transistor runs of this point must be repeated once the phase generator drives both
-lines of each side. The point is installed only if efficiency_full at ss_hot and supply_power_full at tt still
-hold there.
+rx_peak stays open, with 4 recorded attempts (runs/04, runs/05, runs/07 and this one) and a best figure of
+36.3% as a bound. Only the specification's owner can mark it out of reach.
