@@ -42,6 +42,6 @@ XMNP gp_pre nand vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 
 
 * gn_pre, rises ahead of gp_pre and falls behind it
 XMPN gn_pre nand vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48    ; 3.44 um load, so it leads gp_pre
-XMNN gn_pre nand vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.25 ad=0.2088 as=0.2088 pd=2.02 ps=2.02    ; long and weak, so it trails gp_pre; long against mismatch
+XMNN gn_pre nand vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; weak, so gn_pre trails gp_pre; 0.72 um at l = 0.25 left gn low through the next pulse at ss_cold
 
 .ends cell_gating

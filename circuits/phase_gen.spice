@@ -37,8 +37,8 @@ XMP3 ph x2 vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 
 * its rise, the register clock, must come after the pulse line's fall at every cell. x3 falls through
 * a wide nmos and ph_n rises through a wide pmos, so that edge stays quick and the low time of ph_n
 * stays near the pulse's at both slow corners.
-XMN4 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58          ; fast fall, starts the clock edge
-XMP4 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            ; 5 um, with an 8 um XMN5, left ph_b_n at 0.18 of vdd at ss_hot
-XMN5 ph_n x3 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58          ; 32 register clocks and 50 ff of wire
-XMP5 ph_n x3 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58         ; register clock edge
+XMN4 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58          ; fast fall, starts the clock edge
+XMP4 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58          ; 5 um, with an 8 um XMN5, left ph_b_n at 0.18 of vdd at ss_hot
+XMN5 ph_n x3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58          ; 32 register clocks of 4.2 um and 50 ff of wire
+XMP5 ph_n x3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58            ; register clock edge; 22 um left the line at 0.79 of vdd at ss_cold
 .ends phase_gen_driver
