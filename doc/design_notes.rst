@@ -236,6 +236,65 @@ Cell bench run that did not finish
    of 1e-12 S, which moved no figure of tt sample 1 by more than 0.001 ps; the cell bench now sets it, and the
    sample gives dead times of 6.0 and 5.2 ps (scratch rerun of the whole run's deck).
 
+Revision 3 drive chain
+----------------------
+
+Every figure here is from a scratch `signoff sim` run at one corner with array_side extracted, or from the
+block run it names, all on schematics otherwise.
+
+Balanced switches cost 13 mW at tt
+   A 23.04 um PMOS switch with an 8.4/4.8 um driver held the large-signal r_p/r_n at 0.87 to 1.06 over the
+   corners (block runs of the array at code 32), but the top bench at tt took 103.0 mW (gating 20.2 mW, arrays
+   74.2 mW) for 12.58 dBm. The PMOS stays at 11.52 um with a 4.2/2.4 um driver, where r_p/r_n is 1.68 at tt and
+   1.98 at ss_cold. The cost is the step at ss_cold (5.43 dB against 5.8 dB), which step_linear and inl carry.
+
+Second local clock inverter in every register
+   The first static register made ck_b and ck locally, and its clocks took 33 fJ a cycle in an idle cell
+   (block run of one enabled and one idle cell on ideal lines at tt). The master now takes ph_n itself for its
+   PMOS pass device and NMOS feedback device, which halves that to 17 fJ and cuts the gating from 18.6 to
+   16.2 mW at tt. Efficiency at ss_hot went from 19.81% to 20.36%.
+
+Gating inverters sized for a larger driver
+   With the gp_pre and gn_pre inverters of the 8.4/4.8 um driver on the 4.2/2.4 um one, the rising dead time
+   was -25 to -19 ps and the crowbar charge 10 to 13 fC a period at tt (3 mismatch samples). A 1.3/1.3 um
+   gp_pre inverter and a weaker gn_pre pull-down brought them to 5.6 to 13.0 ps and 0.9 fC.
+
+LO bias that settled over 20 periods
+   With a 20 kohm self-bias resistor the clk duty at ss_hot drifted from 0.39 to 0.506 over 20 periods (LO
+   path block run at a steady supply), the phase lines followed it, and the top bench rejected every ss_hot run
+   (supply current moving 1 to 5.5% between its last two 4-period windows). At 7 kohm the duty settles within
+   6 periods. At ss_cold the supply still moved 1.06% with 30 periods, so the top bench runs 32.
+
+Register line short of its rail at ss_cold
+   Putting the master's two devices on ph_n raised the line's load to 4.2 um a cell, and its 9/22 um driver
+   then swung 0.79 of vdd at ss_cold. A 12/30 um driver with a 3.5/8.5 um stage before it gives 0.92.
+
+NMOS gate low through the next pulse at ss_cold
+   The gn_pre pull-down of 0.72 um at l = 0.25 um let gn rise so late at ss_cold that in one mismatch sample it
+   stayed low into the next pulse, and the NMOS switch skipped whole periods. 0.84 um at l = 0.2 um fixes it, with
+   falling dead times of -4.3 to 8.8 ps at ss_cold and -3.2 to 2.9 ps at ff_cold.
+
+Hold margin read at a setup hazard
+   The cell bench first toggled the hold cells' enables 20.3 periods in, which at ss_hot is 74 ps before the
+   positive side's capturing edge, so the register was caught mid-capture and its output moved half a period
+   late. Each side's enable now changes about half a period away from its own capturing edge at every corner.
+
+Registered enable late at ss_cold (open)
+   At ss_cold the register line rises 82 ps after the pulse line falls and the register takes 146 ps more, so
+   the registered enable changes 0.07 T into the next pulse (hold margin of -179 to -194 ps, samples 2 and 3).
+   A clocked-inverter slave cut the clock-to-output to 58 to 90 ps at tt but let a half-set master value through
+   when the enable changed at the capturing edge, and was not kept. Larger line drivers did not shorten the lag
+   without widening the pulse at the slow corners. The levers left are a register line driven one stage earlier,
+   which trades the lag for a lead that the register's own delay has to cover at ff_cold, and a slave that is
+   opened by the master's closing.
+
+Pulse lines unequal with mismatch at the slow corners (open)
+   With mismatch the LO buffer's clk duty splits to 0.480/0.520 at ss_hot, and the NAND pair and stretch stage
+   turn that into pulse lines 0.05 to 0.13 T apart in width between the sides (block runs, seed 1). In one
+   ss_cold sample the pulse width also moves from period to period (0.46 to 0.53 T), and the cell bench gives no
+   figure there because its phase edges are not one period apart. The clk duty is the lever, not the line
+   drivers.
+
 Benches and run time
 --------------------
 
