@@ -30,21 +30,21 @@ switched-capacitor power amplifiers" (Sections 2 and 3).
 
 Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. E marks a figure simulated with array_side extracted from its layout in the same run (the other blocks are schematics), S one simulated on schematics alone, M a figure of the real-number model (M/E: the model against the transistors with the array extracted), RTL one of the decoder's Icarus bench and flow one of the OpenROAD flow. A blank cell is a run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range the spread over mismatch samples or periods.
 
-`signoff run signoff/coilpa.toml`, verdict OPEN:
+`signoff run signoff/coilpa.toml`, verdict FAIL:
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_typical | ≥ 5 and ≤ 7 | dB | 5.612 E | – | – | – |
-| function | ≥ 5 and ≤ 7 | dB | 5.612 E | 4.764 E | 4.633 E | 5.786 E |
-| pout_full | ≥ 8 | dBm | 12.84 E | 9.361 E | 9 E | 13.95 E |
-| hd3_full | ≤ -25 | dBc | -53.34 E | -40.83 E | -36.6 E | -36 E |
-| efficiency_full | ≥ 20 | % | 21.77 E | 14.4 E | 14.69 E | 22.33 E |
-| supply_power_full | ≤ 90 | mW | 88.43 E | – | – | – |
-| rx_peak | ≤ 30 | % | 54.79 E | – | – | – |
-| dnl | ≤ 0.5 | LSB | 0.1009 to 0.1301 M | 0.1993 to 0.2936 M | 0.2805 to 0.3751 M | 0.05607 to 0.06024 M |
-| inl | ≤ 1 | LSB | 0.6853 to 0.8816 M | 1.331 to 1.914 M | 1.86 to 2.56 M | 0.4021 to 0.4401 M |
-| model_agreement | ≤ 0.5 | dB | 0.02621 M/E | 0.4561 M/E | 0.2009 M/E | 0.04519 M/E |
-| startup | ≤ 1000 | ns | 153 E | 183.3 E | 187 E | 131.2 E |
+| function_typical | ≥ 5 and ≤ 7 | dB | 5.831 E | – | – | – |
+| function | ≥ 5 and ≤ 7 | dB | 5.831 E | 5.881 E | 5.577 E | 5.822 E |
+| pout_full | ≥ 8 | dBm | 12.7 E | 11.13 E | 11.32 E | 13.2 E |
+| hd3_full | ≤ -25 | dBc | -43.02 E | -32.96 E | -35.83 E | -29.67 E |
+| efficiency_full | ≥ 20 | % | 22.16 E | 20.34 E | 22.11 E | 21.3 E |
+| supply_power_full | ≤ 90 | mW | 84.11 E | – | – | – |
+| rx_peak | ≤ 30 | % | 63.39 E | – | – | – |
+| dnl | ≤ 0.5 | LSB |  |  |  |  |
+| inl | ≤ 1 | LSB |  |  |  |  |
+| model_agreement | ≤ 0.5 | dB | 0.03775 M/E | 0.08289 M/E | 0.2369 M/E | 0.01993 M/E |
+| startup | ≤ 1000 | ns | 155 E | 184.9 E | 191.9 E | 134.9 E |
 | decoder_bench | ≤ 0 | codes | 0 RTL | – | – | – |
 | decoder_reset | ≤ 0 | outputs | 0 RTL | – | – | – |
 | flow_routing | ≤ 0 | violations | 0 flow | – | – | – |
@@ -52,103 +52,114 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 | flow_hold_slow | ≥ 0 | ns | 0.2849 flow | – | – | – |
 | flow_setup_fast | ≥ 0 | ns | 49.04 flow | – | – | – |
 | flow_hold_fast | ≥ 0 | ns | 0.1548 flow | – | – | – |
-| pout_stretch (stretch) | ≥ 10 | dBm | 12.84 E | 9.361 E | 9 E | 13.95 E |
-| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.52 E | 7.808 E | 8.126 E | 10.7 E |
-| cell_walk_pulse | ≥ 0.4 | T | 0.3975 E | 0.1965 E | 0 E | 0.407 E |
-| cell_walk_crowbar | ≤ 5 | fC | 0.9044 E | 0.8704 E | 0.01177 E | 1.746 E |
-| codestep_pulse | ≥ 0.4 | T | 0.3457 E | – | 0.1461 E | – |
-| codestep_crowbar | ≤ 5 | fC | 1.282 E | – | 0.0293 E | – |
-| codestep_settle | ≤ 12 | periods | 5 E | – | 7 E | – |
+| pout_stretch (stretch) | ≥ 10 | dBm | 12.7 E | 11.13 E | 11.32 E | 13.2 E |
+| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.48 E | 9.225 E | 10.91 E | 10.03 E |
+| cell_walk_pulse | ≥ 0.4 | T | 0.5089 E | 0 E | 0.3465 E | 0.4926 E |
+| cell_walk_crowbar | ≤ 5 | fC | 1.277 E | 0.9954 E | 0.05875 E | 1.872 E |
+| codestep_pulse | ≥ 0.4 | T | 0.5088 E | – | 0.4062 E | – |
+| codestep_crowbar | ≤ 5 | fC | 2.323 E | – | 0.04301 E | – |
+| codestep_settle | ≤ 12 | periods | 4 E | – | 11 E | – |
 | cell_dead_time_rise | ≥ 0 and ≤ 20 | ps |  |  |  |  |
 | cell_dead_time_fall | ≥ 0 and ≤ 20 | ps |  |  |  |  |
-| cell_phase_width | ≥ 0.42 and ≤ 0.56 | T |  |  |  |  |
+| cell_on_time | ≥ 0.45 and ≤ 0.55 | T |  |  |  |  |
+| cell_gate_swing | ≤ 0.05 | vdd |  |  |  |  |
+| cell_hold_margin | ≥ 20 | ps |  |  |  |  |
+| cell_phase_width | ≥ 0.45 and ≤ 0.56 | T |  |  |  |  |
 | cell_line_swing | ≥ 0.9 | vdd |  |  |  |  |
 | cell_crowbar | ≤ 5 | fC |  |  |  |  |
 | cell_gate_edge | ≤ 100 | ps |  |  |  |  |
-| unit_cap_mismatch (stretch) | ≤ 1 | % | 0.07334 to 0.09625 S | – | – | – |
-| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.612 E | 4.764 E | 4.633 E | 5.786 E |
+| unit_cap_mismatch (stretch) | ≤ 1 | % | 0.08203 to 0.1077 S | – | – | – |
+| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.831 E | 5.881 E | 5.577 E | 5.822 E |
 
 `signoff run signoff/array_side.toml`, verdict PASS:
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| array_unit_cap | ≥ 0.8 and ≤ 1.2 |  | 1.067 E | 1.047 E | – | 1.081 E |
+| array_unit_cap | ≥ 0.8 and ≤ 1.2 |  | 1.071 E | 1.049 E | – | 1.087 E |
 
 CPU seconds of each bench in the coilpa run, summed over its mismatch samples (the top bench runs two whole-circuit transients):
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| agree | 248 | 245 | 255 | 278 |
-| amam | 352 | 341 | 347 | 362 |
-| cell | 336 | 296 | 309 | 355 |
-| cellwalk | 182 | 169 | 182 | 200 |
-| codestep | 234 |  | 245 |  |
+| agree | 195 | 184 | 183 | 197 |
+| amam | 215 | 222 | 161 | 200 |
+| cell | 349 | 313 | 307 | 337 |
+| cellwalk | 161 | 153 | 155 | 170 |
+| codestep | 218 |  | 210 |  |
 | decoder | 0 |  |  |  |
-| flow | 167 |  |  |  |
-| rxsweep | 734 |  |  |  |
-| startup | 168 | 166 | 142 | 196 |
-| top | 366 | 349 | 335 | 396 |
+| flow | 79 |  |  |  |
+| rxsweep | 643 |  |  |  |
+| startup | 105 | 100 | 103 | 142 |
+| top | 416 | 398 | 402 | 432 |
 
 <!-- results end -->
 The runs above are the whole `signoff run` of each configuration that `bash .ci/run` made on a clean clone of
-this revision, before the tables were rewritten from it, with nothing beside it and an
-empty HOME (coilpa verdict OPEN, array_side PASS; 23 minutes 49 seconds of wall time in all on 8 cores: coilpa
-spec stage 17.8 minutes and fault stage 5.7 minutes, with the unit tests beside the sign-off). Every transistor
-figure of the coilpa run is simulated with array_side extracted from its layout in the same run (E); the other
-blocks are schematics with junction areas and the floorplan's wire estimates. The model's figures (M) use
-parameters from block runs of the same run at the same corner, and for amam at the same mismatch sample. The
-cell bench measures cells 0 and 16 of each side in 3 samples a corner. Its rows are blank above because three of
-their twelve runs gave no figure: ss_hot sample 2 (cell 0 of the negative side) and ss_cold samples 2 and 3 (cell
-0 of the positive side), where a switch-gate edge does not pass both 10% and 90% of vdd within its period. Over
-the runs that gave figures (ss_cold is sample 1 alone):
+this revision, beside the shared documents and with an empty HOME (CI_RUN_LINE). Every transistor figure of the
+coilpa run is simulated with array_side extracted from its layout in the same run (E); the other blocks are
+schematics with junction areas and the floorplan's wire estimates. The model's figures (M) use parameters from
+block runs of the same run at the same corner, and for amam at the same mismatch sample.
+
+Every binding row of the top bench is met at every corner: 11.13 dBm or more, HD3 at or below -29.7 dBc,
+efficiency of 20.34% (ss_hot) to 22.16%, and 84.1 mW at tt. At tt the supply splits into 1.11 mW for the LO
+buffer, 8.78 mW for the phase generator and its four lines, 16.21 mW for the 64 gating cells and 58.01 mW for both
+arrays with their final drivers, of which 18.6 mW reach the load. rx_peak is missed (63.4%, a bound), and the
+code step at ss_cold is 5.58 dB against the 5.8 dB of step_linear.
+
+The model agrees with the transistors within 0.24 dB (ss_cold). Its AM-AM meets the DNL row in every run that
+gives a figure (at most 0.15 LSB) and the INL row in every one too (0.97 LSB at worst, ss_cold sample 5); one
+amam sample at ss_cold gives no figure, because its pulse block run loses the switch pulse (signoff/pending).
+
+The cell rows are blank above because one of their twelve runs, ss_cold sample 1, gives no figure: its pulse
+width moves from period to period with 34 mV of supply ripple. The other runs gave (cells 0 and 16 of each side,
+3 mismatch samples a corner, ss_cold samples 2 and 3):
 
 | Cell row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| cell_dead_time_rise, ps | 5.1 to 12.9 E | 4.9 to 16.0 E | 5.1 to 22.7 E | 5.3 to 10.3 E |
-| cell_dead_time_fall, ps | 4.3 to 9.2 E | 11.2 to 24.0 E | 5.8 to 20.7 E | 2.4 to 6.0 E |
-| cell_phase_width, T | 0.471 to 0.511 E | 0.453 to 0.514 E | 0.505 to 0.578 E | 0.470 to 0.508 E |
-| cell_line_swing, of vdd | 1.010 E | 0.944 E | 0.911 E | 1.031 E |
-| cell_crowbar, fC | 1.40 to 1.46 E | 0.59 to 1.23 E | 0.22 E | 2.47 to 2.91 E |
-| cell_gate_edge, ps | 66.6 E | 81.7 E | 85.5 E | 55.2 E |
+| cell_dead_time_rise, ps | 2.8 to 11.6 E | 0.7 to 18.2 E | -6.1 to 16.1 E | 2.1 to 8.2 E |
+| cell_dead_time_fall, ps | -5.2 to 3.9 E | -7.4 to 9.8 E | -4.3 to 8.8 E | -3.2 to 2.9 E |
+| cell_on_time, T | 0.512 to 0.558 E | 0.369 to 0.684 E | 0.510 to 0.588 E | 0.497 to 0.526 E |
+| cell_gate_swing, of vdd | -0.017 E | 0.198 E | 0.016 E | -0.014 E |
+| cell_hold_margin, ps | 145.5 to 148.8 E | -203.4 to -192.8 E | -193.6 to -179.2 E | 106.2 to 111.6 E |
+| cell_phase_width, T | 0.514 to 0.553 E | 0.437 to 0.599 E | 0.507 to 0.526 E | 0.496 to 0.522 E |
+| cell_line_swing, of vdd | 1.014 E | 0.817 E | 0.923 E | 1.027 E |
+| cell_crowbar, fC | 1.53 to 1.81 E | 1.34 to 2.78 E | 0.09 to 0.23 E | 3.66 to 4.04 E |
+| cell_gate_edge, ps | 65.6 E | 204.9, a bound E | 83.3 E | 53.3 E |
 
-The model agrees with the transistors within 0.03 dB at tt and 0.46 dB at worst (ss_hot, code 32), and its
-AM-AM meets the DNL row at every corner (at most 0.38 LSB). Its INL, 1.3 to 2.6 LSB at the slow corners, shows the
-same compression as step_linear: the switch pulse there is shortened by the gating NOR's series pull-up
-(0.35 T at ss_cold against 0.40 T at tt: nominal devices, scratch cell-bench runs with the array extracted,
-runs/08-gating-pull-up.md). A faster pull-up meets efficiency_full and function at every corner but takes 98 to
-102 mW at tt against the 90 mW row (top bench, array extracted, runs/08-gating-pull-up.md); the points between
-(scratch cell-bench runs, extracted, runs/09-gating-trade.md) cost 3 to 12 mW at tt. The wider NOR pull-up
-alone brings the INL to 0.54 to 1.28 LSB at the slow corners (model, mismatch samples 1 and 2, scratch amam
-runs, runs/10-nor-pull-up-inl.md), for 97.3 mW at tt (scratch top run, array extracted, same attempt).
+At the slow corners the registered enable changes after the next pulse has started (negative hold margin): the
+register line rises 82 ps after the pulse line falls at ss_cold and the register takes 146 ps more. That is also
+why the enable walk gives a partial pulse at ss_hot. With mismatch the LO buffer's clk duty splits, and the NAND
+pair and stretch stage turn it into pulse lines of unequal width at the slow corners (ss_hot sample 1). Both are
+open in signoff/pending, with the attempts in runs/.
 
 The decoder meets its bench (410 checks, no failure) and its reset test (no unknown output), and routes in the
-stock OpenROAD flow with no violation, 195 cells on a 3,416 um² core, with setup slack of 47.5 and 49.0 ns and
-hold slack of 0.28 and 0.15 ns at the slow and fast libraries (flow bench of the run above).
+stock OpenROAD flow with no violation, with setup slack of 47.5 and 49.0 ns and hold slack of 0.28 and 0.15 ns at
+the slow and fast libraries (flow bench of the run above).
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
-| reversed break-before-make skew in cell_gating | tests/faults/cell_skew_reversed.patch | supply_power_full at tt (101.66 mW against 90 mW, fault stage of the run above); the cell bench gave falling dead times of -48 to -60 ps with it in earlier scratch runs |
-| one unit capacitor drawn three units wide in array_side | tests/faults/unit_cap_wrong_size.patch | dnl (amam): 1.84 to 2.07 LSB against 0.5 LSB at every corner and sample, fault stage of the run above |
-| off-by-one in the decoder's thermometer compare | tests/faults/decoder_off_by_one.patch | decoder_bench: 412 failures, fault stage of the run above |
+| reversed break-before-make skew in cell_gating | tests/faults/cell_skew_reversed.patch | aimed at cell_crowbar; not credited while that row has a sample with no figure (signoff/pending); dead times of -79 / -130 ps and 325 fC a period at tt in schematic block runs |
+| one unit capacitor drawn three units wide in array_side | tests/faults/unit_cap_wrong_size.patch | aimed at dnl; not credited while that row has a sample with no figure (signoff/pending) |
+| off-by-one in the decoder's thermometer compare | tests/faults/decoder_off_by_one.patch | decoder_bench, fault stage of the run above |
 | open bottom plate in the array's layout | tests/faults/layout_open_plate.patch | lvs of array_side, fault stage of the array_side run |
 
 ## Design values
 
 | Quantity | Value | Source |
 |---|---|---|
-| Cells per side, unit capacitor | N = 32, C = 64 fF (cap_mim_m3_1, 5.51 um square) | design; the extracted array's effective unit is 67.8 fF at tt (rxsweep block runs, extracted) |
-| Switches | PMOS pfet_01v8 14.4/0.15 um in four fingers, NMOS nfet_01v8_lvt 5.1/0.15 um in two | design; small-signal on-resistance 225.9 and 140.8 ohm at tt (rxsweep block runs, extracted) |
-| Large-signal on-resistance | PMOS 429 and NMOS 351 ohm at tt, at peaks of 1.73 and 1.45 mA | schematic, block runs of both arrays with the output network and clean phase lines (integral of v i over integral of i squared, so the plate transitions are included) |
-| Shunt coil | L1 = 2.08 nH, Q = 10 | equation (1) for 32 x 64 fF |
-| Termination and match | rx = 32 ohm, Cm = 0.98 pF, L2 = 1.39 nH (8/9 of equation (3)), C3 = 0.34 pF | chosen for the 90 mW row with the extracted array |
-| A, B, rx,opt at tt | 105.5, 9.4, 108.4 ohm | equations (4) and (10) from the block runs above, rxsweep bench of the whole sign-off run (extracted) |
-| Phase width at the cells | 0.46 to 0.55 T over the corners and mismatch samples where the cell bench gave a figure | cell bench of the whole sign-off run (extracted) |
-| Driver, gating and register energy | 166 fJ a cycle for each enabled cell at tt, before the NMOS-gate driver grew from 1.8 to 2.6 um | schematic, block runs with clean phase lines |
-| Transistors | 22 a cell (16 in cell_gating, 6 in array_side), 1,408 in the 64 cells, and the LO path | circuits/ |
+| Cells per side, unit capacitor | N = 32, C = 51.2 fF (cap_mim_m3_1, 4.91 um square) | design, revision 2 scaled by s = 0.80; the extracted array's effective unit is 54.4 fF at tt (rxsweep block runs, extracted) |
+| Switches | PMOS pfet_01v8 11.52/0.15 um in four fingers, NMOS two single-finger nfet_01v8_lvt of 2.04/0.15 um | design; small-signal on-resistance 284.1 and 175.8 ohm at tt (rxsweep block runs, extracted) |
+| Final drivers | PMOS gate 4.2/2.4 um, NMOS gate 2.24/1.2 um (P/N) | design |
+| Large-signal on-resistance | PMOS 580 and NMOS 419 ohm at tt, at peaks of 1.39 and 1.31 mA | agree block runs of the whole sign-off run (integral of v i over integral of i squared, so the plate transitions are included) |
+| Shunt coil | L1 = 2.60 nH, Q = 10 | equation (1) for 32 x 51.2 fF |
+| Termination and match | rx = 40 ohm, Cm = 0.652 pF, L2 = 1.16 nH (8/9 of equation (3)), C3 = 0.408 pF | rx at most 40 ohm for HD3 at ff_cold (design review, finding 23) |
+| A, B, rx,opt at tt | 130.8, 11.8, 133.8 ohm | equations (4) and (10) from the block runs above, rxsweep bench of the whole sign-off run (extracted) |
+| Pulse line at the cells | 0.44 to 0.60 T over the corners and mismatch samples that gave a figure | cell bench of the whole sign-off run (extracted) |
+| Gating energy | 96 fJ a cycle for an enabled cell and 17 fJ for an idle one at tt | schematic, block run of one cell on ideal lines with the final drivers as its load, with the gn_pre pull-down at 0.72 um before it grew to 0.84 um |
+| Transistors | 33 a cell (26 in cell_gating, 7 in array_side), 2,112 in the 64 cells, and the LO path | circuits/ |
 
 `make budget` prints the budget of the design (budget/coilpa.toml) by the half-circuit of "Design optimization
 guidelines for a class of RF switched-capacitor power amplifiers", Section 3, with the trap, large-signal
-switches and each corner's own phase width, at codes 32 and 16, with every term of the supply power, the
+switches and each corner's own PMOS-gate on-time, at codes 32 and 16, with every term of the supply power, the
 rx,opt and efficiency-peak analysis and a search over N, unit C, switch size and rx. `make switch-tables`
 remakes its switch tables from block runs of the switches (budget/switch.sp) at each corner.
 
@@ -162,11 +173,11 @@ maximum step (8 ps in rxsweep, which reads efficiency alone; the comparisons are
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| top | deck, FFT post script | the whole circuit at code 32, then code 16, 30 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct, and the supply power of each block from zero-volt monitors |
+| top | deck, FFT post script | the whole circuit at code 32, then code 16, 32 LO periods each, FFT of the last 8; a run whose last two 4-period windows differ by more than 1% in supply current or 0.05 dB in output is rejected with no figure | pout_dbm, hd3_dbc, efficiency_pct, supply_mw, step_db, efficiency_half_pct, and the supply power of each block from zero-volt monitors |
 | rxsweep | command | array_side at 2.44 GHz for the switch on-resistance and unit capacitance, A, B and rx,opt from equations (4) and (10), then benches/rxsweep.sp at 8 rx values from 8 to 49 ohm, 24 LO periods each, one thread each, up to four side by side while cores are idle; the peak from a parabola, or the error at the end of the range as a bound | rx_opt_ohm, rx_peak_ohm, peak_error_pct |
 | codestep | command (benches/codestep.sp) | the whole circuit stepping from code 16 to 32 and from 32 to 0 through the enable registers, 100 ps enable edges at an arbitrary LO phase, 45 periods | shortest_pulse_t (PMOS gate below half supply, a partial pulse as 0), plate_pulse_t (printed), crowbar_fc, settle_up_periods |
 | startup | deck, post script | LO buffer and phase generator with their four lines loaded by gating cells, from a 200 ns supply ramp, 1.2 us | startup_ns, pulse-line widths, levels of all four lines, register_lead_ps, lo_path_mw |
-| cell | command (benches/cell.sp) | both sides at full code with every gating cell, 24 periods: periods 16 to 20 measured in cells 0 and 16 of each side, then the enable of cell 31 of each side falls and rises once; 3 mismatch samples a corner | dead_rise_ps, dead_fall_ps, on_time_t, phase_width_t, line_swing, gate_rail_gap, crowbar_fc, gate_edge_ps, hold_margin_ps |
+| cell | command (benches/cell.sp) | both sides at full code with every gating cell, 25 periods: periods 16 to 20 measured in cells 0 and 16 of each side, then the enable of cell 31 of each side falls and rises once; 3 mismatch samples a corner | dead_rise_ps, dead_fall_ps, on_time_t, phase_width_t, line_swing, gate_rail_gap, crowbar_fc, gate_edge_ps, hold_margin_ps |
 | cellwalk | command (benches/cellwalk.sp) | the enables of cells 0, 8, 16 and 24 of the positive side toggled 11 times each, every two LO periods, each cell 100 ps after the one before and each toggle 10 ps later, so that together they cover the LO period in 10 ps steps | shortest_pulse_t (PMOS gate below half supply, a partial pulse as 0), plate_pulse_t (printed), crowbar_fc |
 | capmatch | deck | one side's 32 unit capacitors with the kit's mismatch, 5 samples | cap_sigma_pct |
 | agree | command | block runs of the arrays, the gating and the LO path at the corner for the model's parameters (large-signal on-resistance at the peak current, unit and parasitic capacitances, plate pulse width, driver, gating and LO currents, capacitor mismatch; the switch runs replay the gating outputs of the pulse run as harmonic series), the model at codes 8, 16 and 32, then the whole circuit at those codes in one transient | error_db, each code's pout from the model and the transistors |
