@@ -15,13 +15,7 @@ FIRST_STEP = 300e-12
 SETTLE = 50e-12
 CHARGE_SCALE = 1e-12
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=12
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
+SPICEINIT = spicerun.SPICEINIT.replace("numdgt=10", "numdgt=12")
 
 CHARGE_COLUMNS = ["v(charge_p)", "v(charge_n)"]
 

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from coilpa import linearity
 from coilpa.wave import BadInput
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +30,7 @@ def read_amam(path):
         raise BadInput(f"{path} is missing")
     with open(path, newline="") as handle:
         records = list(csv.DictReader(handle))
-    needed = ["code", "amplitude_v", "pout_dbm", "supply_ma", "endpoint_v"]
+    needed = linearity.CSV_COLUMNS
     if not records or any(name not in records[0] for name in needed):
         raise BadInput(f"{path} lacks one of the columns {', '.join(needed)}")
     try:
