@@ -281,4 +281,6 @@ judged, because it also holds the drop of the loaded switch: at ss_cold in revis
 steady periods with no runt at all. cell_phase_width reads the pulse line's high time, 0.45 to 0.56 T. Three
 rows of the project's own join the cell bench: cell_on_time (0.45 to 0.55 T), cell_gate_swing (each switch gate
 within 5% of each rail in every measured period, printed as the largest gap so that a miss is a number) and
-cell_hold_margin.
+cell_hold_margin. The planted cell fault, which reverses the skew of the two inverters, is aimed at
+cell_crowbar. signoff credits the catch only once that row gives a figure in every mismatch sample, which ss_cold
+sample 1 does not yet (signoff/pending).
