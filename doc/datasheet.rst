@@ -284,7 +284,7 @@ best figure and the recorded attempts in runs/.
    * - cell_gate_edge
      - met at tt (65.6 ps), ss_cold (83.3 ps) and ff_cold (53.3 ps); missed at ss_hot sample 1 (a gate that does not pass 10% and 90% of vdd within half a period, printed as 204.9 ps) against 100 ps (E); ss_cold sample 1 gives no figure; 1 recorded attempt (runs/17)
    * - unit_cap_wrong_size
-     - the fault is aimed at dnl, which has no figure at ss_cold sample 2 without the fault (see coilpa:spec:dnl), so signoff cannot credit the catch; in the run before the cell rows changed it gave 1.84 to 2.07 LSB against 0.5 LSB at every corner and sample
+     - the fault is aimed at dnl, which has no figure at ss_cold sample 2 without the fault (see coilpa:spec:dnl), so signoff cannot credit the catch; in revision 2's whole sign-off run it gave 1.84 to 2.07 LSB against 0.5 LSB at every corner and sample
    * - cell_skew_reversed
      - the fault is aimed at cell_crowbar, which has no figure at ss_cold sample 1 without the fault (see coilpa:spec:cell_crowbar), so signoff cannot credit the catch; in schematic block runs the patch gave dead times of -79 / -130 ps and 325 fC a period at tt, and 271 fC at ff_cold, against 5 fC
 

@@ -413,6 +413,14 @@ Cell bench on four cells
    did not: at ss_cold sample 1 the rising dead time of cell 16 of the positive side reaches 22.7 ps against
    20 ps, and the negative side's phase width 0.578 T against 0.56 T.
 
+CI time of revision 3
+   The whole CI on a clean clone took 30 minutes 33 seconds on 8 cores against revision 2's 22 to 24: the spec
+   stage 16.3 minutes and the fault stage 13.9. The spec stage stayed near revision 2's although the cell has 33
+   transistors against 22, the top bench 32 periods against 30 and the cell bench 25 against 20. The fault stage
+   grew because the cell fault now reruns the cell bench at every corner and sample (12 runs) where it reran one
+   top run at tt, beside the capacitor fault's 20 amam runs. Neither fault is credited while its row has a sample
+   with no figure, so both stages run to the end.
+
 Layout of array_side
 --------------------
 

@@ -30,7 +30,7 @@ switched-capacitor power amplifiers" (Sections 2 and 3).
 
 Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. E marks a figure simulated with array_side extracted from its layout in the same run (the other blocks are schematics), S one simulated on schematics alone, M a figure of the real-number model (M/E: the model against the transistors with the array extracted), RTL one of the decoder's Icarus bench and flow one of the OpenROAD flow. A blank cell is a run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range the spread over mismatch samples or periods.
 
-`signoff run signoff/coilpa.toml`, verdict FAIL:
+`signoff run signoff/coilpa.toml`, verdict OPEN:
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -81,20 +81,22 @@ CPU seconds of each bench in the coilpa run, summed over its mismatch samples (t
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| agree | 195 | 184 | 183 | 197 |
-| amam | 215 | 222 | 161 | 200 |
-| cell | 349 | 313 | 307 | 337 |
-| cellwalk | 161 | 153 | 155 | 170 |
-| codestep | 218 |  | 210 |  |
+| agree | 207 | 194 | 196 | 235 |
+| amam | 203 | 186 | 175 | 204 |
+| cell | 395 | 380 | 384 | 410 |
+| cellwalk | 176 | 178 | 177 | 189 |
+| codestep | 237 |  | 235 |  |
 | decoder | 0 |  |  |  |
-| flow | 79 |  |  |  |
-| rxsweep | 643 |  |  |  |
-| startup | 105 | 100 | 103 | 142 |
-| top | 416 | 398 | 402 | 432 |
+| flow | 83 |  |  |  |
+| rxsweep | 683 |  |  |  |
+| startup | 120 | 106 | 105 | 140 |
+| top | 370 | 372 | 368 | 402 |
 
 <!-- results end -->
 The runs above are the whole `signoff run` of each configuration that `bash .ci/run` made on a clean clone of
-this revision, beside the shared documents and with an empty HOME (CI_RUN_LINE). Every transistor figure of the
+this revision's design, beside the shared documents and with an empty HOME (coilpa verdict OPEN, array_side PASS;
+30 minutes 33 seconds of wall time in all on 8 cores: coilpa spec stage 16.3 minutes and fault stage 13.9
+minutes, with the 525 unit tests beside the sign-off). Every transistor figure of the
 coilpa run is simulated with array_side extracted from its layout in the same run (E); the other blocks are
 schematics with junction areas and the floorplan's wire estimates. The model's figures (M) use parameters from
 block runs of the same run at the same corner, and for amam at the same mismatch sample.
