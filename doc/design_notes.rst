@@ -191,14 +191,15 @@ Extracted array slower and lossier at the slow corners
 Switch pulse shortened by the gating pull-up (runs/08-gating-pull-up.md, runs/09-gating-trade.md, runs/10-nor-pull-up-inl.md)
    The switch turns on through the series PMOS pull-up of the gating NOR and off through its single NMOS
    pull-down, so every switch pulse is shorter than its phase by the difference of the two delays: 33 ps at tt
-   and 69 ps at ss_cold (scratch cell-bench runs, array extracted). A 0.50 T phase left 0.32 to 0.35 T of PMOS
-   pulse at ss_cold, too short for the gate to reach 10% of vdd in some periods. Widening the pull-up restored
+   and 69 ps at ss_cold (scratch cell-bench runs, array extracted). A 0.50 T phase left 0.26 to 0.38 T of PMOS
+   gate low time at ss_cold over mismatch samples 1 to 3, and in samples 2 and 3 the PMOS gate stopped 0.14 to
+   0.33 V above ground. Widening the pull-up restored
    0.45 to 0.51 T at every corner and 20.4 to 21.4% efficiency at ss_hot, but the wider tt pulse and the
    heavier gating took 98 to 102 mW at tt against the 90 mW row. Not fixed: the installed cell keeps the first
    pull-up, and efficiency_full stays open at the slow corners. The same short pulse bows the model's AM-AM
    curve at the slow corners (INL 1.3 to 2.6 LSB); the wider NOR pull-up alone brought it to 0.54 to 1.28 LSB
    in mismatch samples 1 and 2 of ss_hot and ss_cold, for 97.3 mW at tt (scratch amam and top runs, array
-   extracted), so inl stays open too.
+   extracted), so inl stays open too. Revision 3 replaced the NOR with NAND(ph, en_q) and two skewed inverters.
 
 Dead times and gate edge at the slow corners
    With XMNN 0.96 um (L = 0.3 um) and a 1.8 um NMOS-gate pull-up, the extracted array gave falling dead times of
