@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from coilpa import probed
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("array_side_layout", ROOT / "layout" / "array_side.py")
 layout = importlib.util.module_from_spec(SPEC)
@@ -49,19 +51,17 @@ def test_layout_written(tmp_path):
 
 def schematic_widths():
     """Width of each device of array_side_unit and the capacitor side, from the schematic."""
-    widths, side, inside = {}, None, False
-    for line in (ROOT / "circuits" / "array_side.spice").read_text().splitlines():
-        words = line.split(";")[0].split()
-        if words[:2] == [".subckt", "array_side_unit"]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0].upper().startswith("X"):
-            values = dict(word.split("=", 1) for word in words if "=" in word)
-            if "cap_mim" in line:
-                side = (float(values["w"]), float(values["l"]))
-            else:
-                widths[words[0].upper()] = (float(values["w"]), int(values.get("nf", 1)))
+    body = probed.subcircuit(probed.netlist_lines(ROOT / "circuits" / "array_side.spice"), "array_side_unit")
+    widths, side = {}, None
+    for words in body:
+        if not words[0].upper().startswith("X"):
+            continue
+        words = " ".join(words).split(";")[0].split()
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        if any("cap_mim" in word for word in words):
+            side = (float(values["w"]), float(values["l"]))
+        else:
+            widths[words[0].upper()] = (float(values["w"]), int(values.get("nf", 1)))
     return widths, side
 
 
