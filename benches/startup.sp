@@ -38,21 +38,21 @@ ren_a en_a 0 1k
 ren_b en_b 0 1k
 xgate_a ph_a ph_a_n en_a gp_a gn_a vdd 0 cell_gating
 xgate_b ph_b ph_b_n en_b gp_b gn_b vdd 0 cell_gating
-xidle_nand_n_a vdd ph_a vdd 0 sky130_fd_pr__nfet_01v8 w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
+xidle_nand_n_a vdd ph_a vdd 0 sky130_fd_pr__nfet_01v8_lvt w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
 xidle_nand_p_a vdd ph_a vdd vdd sky130_fd_pr__pfet_01v8 w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
 xidle_clock_p_a vdd ph_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
 xidle_clock_n_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
 xidle_pass_p_a vdd ph_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=13.02 l=0.15 ad=3.7758 as=3.7758 pd=26.62 ps=26.62
-xidle_pass_n_a vdd ph_a_n vdd 0 sky130_fd_pr__nfet_01v8 w=15.5 l=0.15 ad=4.495 as=4.495 pd=31.58 ps=31.58
-xidle_master_p_a 0 ph_a_n 0 vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.552 as=7.552 pd=52.66 ps=52.66
+xidle_pass_n_a vdd ph_a_n vdd 0 sky130_fd_pr__nfet_01v8 w=21.7 l=0.15 ad=6.293 as=6.293 pd=43.98 ps=43.98
+xidle_master_p_a 0 ph_a_n 0 vdd sky130_fd_pr__pfet_01v8 w=62 l=0.15 ad=17.98 as=17.98 pd=124.58 ps=124.58
 xidle_master_n_a 0 ph_a_n 0 0 sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=3.776 as=3.776 pd=26.62 ps=26.62
-xidle_nand_n_b vdd ph_b vdd 0 sky130_fd_pr__nfet_01v8 w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
+xidle_nand_n_b vdd ph_b vdd 0 sky130_fd_pr__nfet_01v8_lvt w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
 xidle_nand_p_b vdd ph_b vdd vdd sky130_fd_pr__pfet_01v8 w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
 xidle_clock_p_b vdd ph_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=37.2 l=0.15 ad=10.788 as=10.788 pd=74.98 ps=74.98
 xidle_clock_n_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=26.04 l=0.15 ad=7.5516 as=7.5516 pd=52.66 ps=52.66
 xidle_pass_p_b vdd ph_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=13.02 l=0.15 ad=3.7758 as=3.7758 pd=26.62 ps=26.62
-xidle_pass_n_b vdd ph_b_n vdd 0 sky130_fd_pr__nfet_01v8 w=15.5 l=0.15 ad=4.495 as=4.495 pd=31.58 ps=31.58
-xidle_master_p_b 0 ph_b_n 0 vdd sky130_fd_pr__pfet_01v8 w=26.04 l=0.15 ad=7.552 as=7.552 pd=52.66 ps=52.66
+xidle_pass_n_b vdd ph_b_n vdd 0 sky130_fd_pr__nfet_01v8 w=21.7 l=0.15 ad=6.293 as=6.293 pd=43.98 ps=43.98
+xidle_master_p_b 0 ph_b_n 0 vdd sky130_fd_pr__pfet_01v8 w=62 l=0.15 ad=17.98 as=17.98 pd=124.58 ps=124.58
 xidle_master_n_b 0 ph_b_n 0 0 sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=3.776 as=3.776 pd=26.62 ps=26.62
 
 .control

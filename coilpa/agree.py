@@ -21,6 +21,7 @@ from coilpa.wave import BadInput, command_environment, crossings, read_table
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "agree.sp"
 TOP = ROOT / "circuits" / "coilpa.spice"
+NETWORK = ROOT / "circuits" / "output_network.spice"
 
 FREQUENCY = 2.44e9
 PERIOD = 1 / FREQUENCY
@@ -62,13 +63,13 @@ LO_SOURCE = "vlo lo_src 0 pwl(0 0 25.625p 0.3 179.295p 0.3 230.545p -0.3 384.215
 # ph the nand's two devices with source and drain at vdd (an idle nand output is high); on ph_n the register's
 # clock inverter (xmckp at vdd, xmckn at vss), its two slave devices, at vdd in an idle cell, and its two master
 # devices, at vss. The widths must follow cell_gating's devices on ph and ph_n.
-IDLE_LOAD = """xidle_nand_n_{side} vdd ph_{side} vdd 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+IDLE_LOAD = """xidle_nand_n_{side} vdd ph_{side} vdd 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xidle_nand_p_{side} vdd ph_{side} vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xidle_clock_p_{side} vdd ph_{side}_n vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xidle_clock_n_{side} 0 ph_{side}_n 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98
 xidle_pass_p_{side} vdd ph_{side}_n vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xidle_pass_n_{side} vdd ph_{side}_n vdd 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xidle_master_p_{side} 0 ph_{side}_n 0 vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98
+xidle_pass_n_{side} vdd ph_{side}_n vdd 0 sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xidle_master_p_{side} 0 ph_{side}_n 0 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xidle_master_n_{side} 0 ph_{side}_n 0 0 sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
 """
 
@@ -227,10 +228,27 @@ def top_parameters(path=TOP):
     return rx, cunit
 
 
-def network_values(rx, cunit):
-    """L1, R1, L2, R2 and the drawn Cm and C3 of output_network, by equations (1) and (3) with the trap."""
+def shunt_scale(path=NETWORK):
+    """The factor l1_scale on equation (1) that output_network's subcircuit line sets for L1."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.subckt\s+output_network\s.*$", text, re.M | re.I)
+    if not match:
+        raise BadInput(f"{path}: no subcircuit output_network")
+    values = dict(re.findall(r"(\w+)=(\S+)", match.group(0)))
+    try:
+        scale = float(values["l1_scale"])
+    except (KeyError, ValueError):
+        raise BadInput(f"{path}: output_network has no l1_scale") from None
+    if not scale > 0:
+        raise BadInput(f"{path}: l1_scale {scale:g} is not positive")
+    return scale
+
+
+def network_values(rx, cunit, scale=1.0):
+    """L1, R1, L2, R2 and the drawn Cm and C3 of output_network: equation (1) times scale for L1, and
+    equation (3) with the trap."""
     omega = 2 * math.pi * FREQUENCY
-    shunt = budget.L1(CELLS, cunit, omega)
+    shunt = scale * budget.L1(CELLS, cunit, omega)
     match = budget.Cm(rx, LOAD, omega)
     series, r_series, trap = budget.trap(budget.L2(rx, LOAD, match), omega, QUALITY)
     return {"l_shunt": shunt, "r_shunt": omega * shunt / QUALITY, "l_series": series, "r_series": r_series,
@@ -699,7 +717,7 @@ def block_parameters(folder, header, netlist, vdd):
     """
     folder = Path(folder)
     rx, cunit = top_parameters()
-    network = network_values(rx, cunit)
+    network = network_values(rx, cunit, shunt_scale())
     with ThreadPoolExecutor(2) as pool:
         try:
             caps_job = pool.submit(caps_run, folder / "caps", header, netlist, network)

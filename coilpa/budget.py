@@ -299,7 +299,7 @@ def peak_currents(network, n, vdd, d, edge=0.0):
 # input
 
 DESIGN_KEYS = {"N": int, "f": float, "RL": float, "Q1": float, "Q2": float, "rx": float, "cunit_design": float}
-DESIGN_OPTIONAL = {"trap": bool}
+DESIGN_OPTIONAL = {"trap": bool, "l1_scale": float}
 DRIVE_KEYS = {
     "pmos_width": float,
     "nmos_width": float,
@@ -491,7 +491,8 @@ def read_input(path):
     try:
         design = _table(data["design"], DESIGN_KEYS, DESIGN_OPTIONAL, "design")
         design.setdefault("trap", False)
-        _positive(design, ["N", "f", "RL", "Q1", "Q2", "cunit_design"], "design")
+        design.setdefault("l1_scale", 1.0)
+        _positive(design, ["N", "f", "RL", "Q1", "Q2", "cunit_design", "l1_scale"], "design")
         if not 0 < design["rx"] < design["RL"] / 2:
             raise BudgetError(f"design.rx: {design['rx']} ohm is outside (0, RL/2) = (0, {design['RL'] / 2:g})")
 
@@ -553,7 +554,7 @@ class Design:
 
 def design_values(design):
     omega = 2 * math.pi * design["f"]
-    coil = L1(design["N"], design["cunit_design"], omega)
+    coil = design.get("l1_scale", 1.0) * L1(design["N"], design["cunit_design"], omega)
     match = Cm(design["rx"], design["RL"], omega)
     series = L2(design["rx"], design["RL"], match)
     values = Design(

@@ -9,16 +9,19 @@ equal capacitor steps.
 Description
 -----------
 
-A self-biased inverter buffer squares the LO, and a cross-coupled NAND pair splits it into two phases half a
-period apart, one for each side of the differential array. Each side has a pulse line, high during its phase,
-and a register line, its complement one stage later. Each side has 32 unit cells. A cell captures its enable in
-a static master-slave register at the end of its own pulse, gates the pulse line with a NAND, and drives a CMOS
-inverter switch on the bottom plate of a 51.2 fF MIM capacitor through two inverters skewed for
-break-before-make and a final driver. The top plates of a side meet at one node, which a shunt coil L1 tunes at
-the carrier. A series branch of L2 in parallel with a trap capacitor C3, resonant at the third harmonic, and a
-shunt Cm transform the load to the termination rx of 40 ohm. A disabled cell holds its plate at ground, so the
-tank stays tuned at every code and the output amplitude follows the number of enabled cells. The decoder turns
-the binary code into the 32 enables, one per cell pair, each from its own flip-flop.
+A self-biased inverter buffer squares the LO: two AC-coupled, self-biased inverter stages and a squaring
+inverter into two inverter chains for clk and clk_b. A cross-coupled NAND pair splits it into two phases half a
+period apart, one for each side of the differential array. Each phase reaches its lines through a first stage
+whose stacked pull-down repeats the NAND's fall, so that the pulse keeps about half a period. Each side has a
+pulse line, high during its phase, and a register line, its complement one stage later. Each side has 32 unit
+cells. A cell captures its enable in a static master-slave register at the end of its own pulse, gates the pulse
+line with a NAND, and drives a CMOS inverter switch on the bottom plate of a 51.2 fF MIM capacitor through two
+inverters skewed for break-before-make and a final driver. The top plates of a side meet at one node, with a
+shunt coil L1 to ground of 1.7 times the value that tunes the array's 32 units at the carrier. A series branch
+of L2 in parallel with a trap capacitor C3, resonant at the third harmonic, and a shunt Cm transform the load to
+the termination rx of 42 ohm. A disabled cell holds its plate at ground, so the tank sees the same capacitance
+at every code and the output amplitude follows the number of enabled cells. The decoder turns the binary code
+into the 32 enables, one per cell pair, each from its own flip-flop.
 
 The design method is that of "Design optimization guidelines for a class of RF switched-capacitor power
 amplifiers" (Sections 2 and 3).
@@ -69,7 +72,8 @@ characterized.
      - –
      - 600 mV pp
      - –
-     - 2.44 GHz, AC coupled and self-biased on chip, from a 50 ohm source
+     - 2.44 GHz trapezoid with 41 ps edges from a 50 ohm source, AC coupled and self-biased on chip; a sine of
+       the same level fails at ss_cold (see LO level)
    * - rf_p, rf_n
      - analog
      - output
@@ -135,7 +139,7 @@ Unless a figure says otherwise it is taken with vdd = 1.8 V at 27 C (corner tt),
 peak-to-peak trapezoid at 2.44 GHz with 41 ps edges from 50 ohm, the supply fed through 0.2 ohm and 1 nH of
 package, a 100 ohm differential load, and the enables held static. The other corners are ss at 1.62 V and
 125 C (ss_hot), ss at 1.62 V and -40 C (ss_cold), and ff at 1.98 V and -40 C (ff_cold), each with the kit's
-matching resistor and capacitor corner. rx is 40 ohm.
+matching resistor and capacitor corner. rx is 42 ohm.
 
 Figures
 -------
@@ -218,8 +222,12 @@ Decoupling
    needs the damping resistor recomputed near sqrt(L/C).
 
 LO level
-   lo_in is AC coupled through 200 fF into a self-biased inverter, so no bias is applied from outside. Every
-   bench drives 600 mV peak to peak from 50 ohm, and no other level was simulated.
+   lo_in is AC coupled through 200 fF into a self-biased inverter, so no bias is applied from outside. The
+   figures need the drive of every bench: a 600 mV peak-to-peak trapezoid with 41 ps edges (10 to 90%) from
+   50 ohm. No other level or edge was characterized. A 600 mV peak-to-peak sine from 50 ohm fails at ss_cold,
+   with 10.35 dBm and 18.9% efficiency at code 32 against the 20% of the specification (transistors, array
+   extracted, nominal devices: the top bench's ss_cold deck of the whole sign-off run with its LO source made
+   a sine). The sine was not run at the other corners.
 
 Code timing
    The decoder registers the code on the rising edge of clk_amp and then registers the thermometer, so the

@@ -289,12 +289,33 @@ Registered enable late at ss_cold (open)
    which trades the lag for a lead that the register's own delay has to cover at ff_cold, and a slave that is
    opened by the master's closing.
 
-Pulse lines unequal with mismatch at the slow corners (open)
-   With mismatch the LO buffer's clk duty splits to 0.480/0.520 at ss_hot, and the NAND pair and stretch stage
-   turn that into pulse lines 0.05 to 0.13 T apart in width between the sides (block runs, seed 1). In one
-   ss_cold sample the pulse width also moves from period to period (0.46 to 0.53 T), and the cell bench gives no
-   figure there because its phase edges are not one period apart. The clk duty is the lever, not the line
-   drivers.
+Pulse lines unequal with mismatch at the slow corners (runs/19, runs/20, runs/21)
+   With device mismatch at ss_hot and ss_cold one side's pulse line came out near 0.40 T and the other's near
+   0.60 T, and the cells of the wide side never ended their pulse or those of the narrow side never started it:
+   the output fell to 5.2 dBm at 11.1% efficiency at ss_cold (top bench, mismatch sample 2). Block runs over 16
+   seeds put the clk duty's spread at 0.012 T and the pulse line's at 0.04 to 0.05 T: the stretch stage, the
+   shared stage, the line drivers and the cell's gp_pre inverter each cancelled a slow edge against a fast one,
+   so a few millivolts of threshold offset became tens of picoseconds. The LO buffer's second stage is now AC
+   coupled and self biased with a large squaring inverter, the stretch stage is replaced by a first stage whose
+   stacked pull-down repeats the NAND's fall, and the cell's NAND input and inverter pull-downs are low-Vt and
+   matched; the pulse line's spread fell to 0.016 to 0.020 T. A pulse of one length cannot suit both slow
+   corners (about 0.47 to 0.50 T at ss_hot, 0.52 to 0.56 T at ss_cold), so the stack's always-on device is
+   standard-Vt and delays the pulse end more at cold. Every mismatch sample at the slow corners now gives
+   20.1 to 21.0% and 10.8 to 11.1 dBm (whole sign-off run of attempt 21).
+
+First pulse after a code step, and pulses lost in the enable walk
+   With the new pulse lines the first pulse of a newly enabled cell at ss_cold fell to 0.395 T, against 0.4 T
+   for codestep_pulse, and the enable walk counted only 6 whole pulses of cell 24 at ss_hot and ss_cold, where
+   it needs 8, so cell_walk_crowbar gave no figure there. The registered enable still changes after the next
+   pulse has started at the slow corners, so that pulse lasts one period less the register line's lag and the
+   register's delay, whatever the pulse line's width; a faster slave (pass device 0.7 um, enable pull-up
+   2.5 um) gave 0.435 T. In the walk, a rising enable that reached the master 110 ps before the register edge
+   at ss_hot was lost: m_in took 110 ps through the 0.84 um pmos pass device and m_out 95 ps more, so the
+   master closed on the old value and the cell gave one pulse in place of two. A 2.0 um pass device and a
+   2.0 um m_out pull-down give 8 or more whole pulses in every walked cell and a shortest pulse of 0.435 to
+   0.508 T at the four corners (scratch copies of the walk bench, array extracted). A wider nmos pass device
+   on the local clock lost more pulses, and a wider pull-down alone lost the same ones. The pass device adds
+   1.16 um of register-line gate a cell, about 0.5 mW at tt.
 
 Benches and run time
 --------------------
@@ -464,6 +485,15 @@ Harmonic convergence test at full code
    The test that the harmonic sum converges passed after 20 harmonics, because with every cell active the top
    node follows the pulse and little current flows at high harmonics. The slow tail appears only with idle cells
    sharing charge, so the test runs at code 16.
+
+Efficiency at the hot, low-supply crossings (runs/22 to runs/25)
+   Efficiency at full code falls with heat, with low supply and with the low MIM corner, and the four corners
+   never combined them: ff at 1.62 V and 125 C with low passives gave 18.1%, and three more crossings of tt and
+   ff gave 18.7 to 19.8% (top bench, array extracted). A larger unit capacitor, a higher rx with the trap moved
+   and the whole stage scaled by 1.1 each gained under 1.3 points, against the 90 mW of supply_power_full at tt
+   or the HD3 of the fast corners. L1 of equation (1) tunes 32 ideal units, and with the loaded switches and
+   the plate transitions the circuit drew less supply for the same output with a larger coil: at 1.7 times
+   equation (1) the worst crossing gave 20.2% and tt 23.5% at 76.4 mW (scratch copies of the top bench).
 
 Whole circuit
 -------------

@@ -258,18 +258,29 @@ and scales the power stage as a whole.
      - HD3 at ff_cold rises as rx nears RL/2, about 4 dB worse at 38 ohm than at 32 and 8 dB at 43, and whole
        pulses add up to 2.5 dB. The trial gave -27.0 dBc at 44 ohm and -29.6 dBc at 40.
      - serious
-     - rx stays at or below 40 ohm, and the budget prints HD3 at ff_cold with low capacitors for every point
-       of its search.
+     - rx stays at or below 42 ohm, where the whole circuit with L1 at 1.7 times equation (1) gives
+       -28.9 dBc at ff_cold, and the budget prints HD3 at ff_cold with low capacitors for every point of its
+       search.
      - hd3_full at ff_cold; tests/test_budget.py (HD3 at ff_cold rises at every step from 30 to 48 ohm).
    * - 24
      - A register line with its own first stage on the NAND pair slows the loop by 15 to 20 ps at ss_hot, and
        one that rises ahead of the stretched pulse line lets the registered enable change while the pulse is
        still high, a runt with crowbar once the lead passes the register's clock-to-output.
      - serious
-     - Both lines of a side are driven from the node after the stretching stage, the register line through
+     - Both lines of a side are driven from the node after the driver's first stage, the register line through
        one stage more than the pulse line.
      - cell bench row cell_hold_margin (at least 20 ps, cell 31 of each side with its enable toggled, 3
        samples, every corner); cellwalk and codestep pulse and crowbar rows.
+   * - 25
+     - Mismatch at the slow corners split the pulse lines to 0.40 and 0.60 T; one side stopped switching.
+     - serious
+     - Self-biased second LO stage; matched, stretch-free line drivers and gating.
+     - pout, hd3 and efficiency_full_mismatch, 3 samples.
+   * - 26
+     - Heat and low supply with fast devices and low capacitors gave 18.1% at full code.
+     - serious
+     - L1 at 1.7 times equation (1), rx 42 ohm.
+     - pout, hd3 and efficiency_full_crossings at tt and ff_cold.
 
 Changes in revision 3
 ~~~~~~~~~~~~~~~~~~~~~

@@ -364,11 +364,32 @@ def test_phase_degrees_against_the_lo():
 # logs and design values
 
 def test_top_parameters_of_the_design(tmp_path):
-    assert agree.top_parameters() == (40.0, pytest.approx(51.2e-15))
+    assert agree.top_parameters() == (42.0, pytest.approx(51.2e-15))
     path = tmp_path / "coilpa.spice"
     path.write_text(".subckt coilpa a b vdd vss rx=32\n.ends\n")
     with pytest.raises(BadInput, match="rx and cunit"):
         agree.top_parameters(path)
+
+
+def test_shunt_scale_of_the_design(tmp_path):
+    assert agree.shunt_scale() == pytest.approx(1.7)
+    path = tmp_path / "output_network.spice"
+    path.write_text(".subckt output_network a b c d vss rx=36 cunit=64f\n.ends\n")
+    with pytest.raises(BadInput, match="l1_scale"):
+        agree.shunt_scale(path)
+    path.write_text(".subckt output_network a b c d vss rx=36 cunit=64f l1_scale=-2\n.ends\n")
+    with pytest.raises(BadInput, match="not positive"):
+        agree.shunt_scale(path)
+    path.write_text("* no network here\n")
+    with pytest.raises(BadInput, match="no subcircuit"):
+        agree.shunt_scale(path)
+
+
+def test_network_values_scale_the_shunt_coil_alone():
+    plain, scaled = agree.network_values(40.0, 51.2e-15), agree.network_values(40.0, 51.2e-15, 1.7)
+    assert scaled["l_shunt"] == pytest.approx(1.7 * plain["l_shunt"])
+    assert scaled["r_shunt"] == pytest.approx(1.7 * plain["r_shunt"])
+    assert scaled["l_series"] == plain["l_series"] and scaled["c_trap_design"] == plain["c_trap_design"]
 
 
 def test_network_values_follow_equations_1_and_3():

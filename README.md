@@ -5,17 +5,21 @@ wireless microcontroller, on SKY130 1.8 V devices. It is specified for at least 
 differential antenna port at every corner of a 1.62 to 1.98 V supply and -40 to 125 C, and a 0 to 32 amplitude
 code sets the output power. What was measured is in the results table below, with the run that made it.
 
-A self-biased inverter buffer squares the LO, and a cross-coupled NAND pair splits it into two phases half a
-period apart, one for each side. Each side has two lines from the phase generator: a pulse line, high during the
-side's phase, into one NAND input a cell, and a register line, its complement one stage later, into the enable
-registers. Each side has 32 unit cells. A cell captures its enable in a static master-slave register at the end of
-its own pulse, gates the pulse line with NAND(ph, en_q), and takes it through two inverters skewed for
-break-before-make to the final drivers of a CMOS inverter switch on the bottom plate of a 51.2 fF MIM capacitor.
-The top plates of a side meet at one node, which a shunt coil L1 tunes at the carrier. A series branch of L2 in
-parallel with a trap capacitor C3, resonant at the third harmonic, and a shunt Cm transform the load to the
-termination rx of 40 ohm. A disabled cell holds its plate at ground, so its capacitor stays in the array and the
-tank stays tuned at every code. The design method is that of "Design optimization guidelines for a class of RF
-switched-capacitor power amplifiers" (Sections 2 and 3).
+A self-biased inverter buffer squares the LO: two AC-coupled, self-biased inverter stages, so that each sits at
+its own trip point, and a squaring inverter into two inverter chains for clk and clk_b. A cross-coupled NAND pair
+splits it into two phases half a period apart, one for each side. Each phase reaches its lines through a first
+stage whose stacked pull-down repeats the NAND's fall, so that the pulse keeps about half a period. Each side has
+two lines from the phase generator: a pulse line, high during the side's phase, into one NAND input a cell, and a
+register line, its complement one stage later, into the enable registers. Each side has 32 unit cells. A cell
+captures its enable in a static master-slave register at the end of its own pulse, gates the pulse line with
+NAND(ph, en_q), and takes it through two inverters skewed for break-before-make to the final drivers of a CMOS
+inverter switch on the bottom plate of a 51.2 fF MIM capacitor. The top plates of a side meet at one node, with a
+shunt coil L1 to ground of 1.7 times the value that tunes the array's 32 units at the carrier, the best efficiency
+in a sweep of L1 on the whole circuit. A series branch of L2 in parallel with a trap capacitor C3, resonant at the
+third harmonic, and a shunt Cm transform the load to the termination rx of 42 ohm. A disabled cell holds its plate
+at ground, so its capacitor stays in the array and the tank sees the same capacitance at every code. The design
+method is that of "Design optimization guidelines for a class of RF switched-capacitor power amplifiers" (Sections
+2 and 3).
 
 ```
  lo_in ─ lo_buffer ─ clk, clk_b ─ phase_gen ─ ph_a, ph_a_n ─ 32 × cell_gating ─ array_side (+) ─ top_p ─┐
@@ -152,8 +156,8 @@ the slow and fast libraries (flow bench of the run above).
 | Switches | PMOS pfet_01v8 11.52/0.15 um in four fingers, NMOS two single-finger nfet_01v8_lvt of 2.04/0.15 um | design; small-signal on-resistance 284.1 and 175.8 ohm at tt (rxsweep block runs, extracted) |
 | Final drivers | PMOS gate 4.2/2.4 um, NMOS gate 2.24/1.2 um (P/N) | design |
 | Large-signal on-resistance | PMOS 580 and NMOS 419 ohm at tt, at peaks of 1.39 and 1.31 mA | agree block runs of the whole sign-off run (integral of v i over integral of i squared, so the plate transitions are included) |
-| Shunt coil | L1 = 2.60 nH, Q = 10 | equation (1) for 32 x 51.2 fF |
-| Termination and match | rx = 40 ohm, Cm = 0.652 pF, L2 = 1.16 nH (8/9 of equation (3)), C3 = 0.408 pF | rx at most 40 ohm for HD3 at ff_cold (design review, finding 23) |
+| Shunt coil | L1 = 4.41 nH, Q = 10 | 1.7 times equation (1) for 32 x 51.2 fF (2.60 nH), from a sweep of L1 on the whole circuit (runs/25) |
+| Termination and match | rx = 42 ohm, Cm = 0.569 pF, L2 = 1.06 nH (8/9 of equation (3)), C3 = 0.445 pF | rx at most 42 ohm for HD3 at ff_cold (design review, finding 23) |
 | A, B, rx,opt at tt | 130.8, 11.8, 133.8 ohm | equations (4) and (10) from the block runs above, rxsweep bench of the whole sign-off run (extracted) |
 | Pulse line at the cells | 0.44 to 0.60 T over the corners and mismatch samples that gave a figure | cell bench of the whole sign-off run (extracted) |
 | Gating energy | 96 fJ a cycle for an enabled cell and 17 fJ for an idle one at tt | schematic, block run of one cell on ideal lines with the final drivers as its load, with the gn_pre pull-down at 0.72 um before it grew to 0.84 um |
