@@ -213,13 +213,18 @@ rusage time
 
 # design values
 
+def subckt_parameters(path, name):
+    """The name=value pairs on the .subckt line of subcircuit name in path, as strings."""
+    text = Path(path).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s.*$", text, re.M | re.I)
+    if not match:
+        raise BadInput(f"{path}: no subcircuit {name}")
+    return dict(re.findall(r"(\w+)=(\S+)", match.group(0)))
+
+
 def top_parameters(path=TOP):
     """rx (ohm) and the design unit capacitor (F) that coilpa passes to output_network."""
-    text = Path(path).read_text()
-    match = re.search(r"^\.subckt\s+coilpa\s.*$", text, re.M | re.I)
-    if not match:
-        raise BadInput(f"{path}: no subcircuit coilpa")
-    values = dict(re.findall(r"(\w+)=(\S+)", match.group(0)))
+    values = subckt_parameters(path, "coilpa")
     try:
         rx = float(values["rx"])
         cunit = float(values["cunit"].lower().rstrip("f")) * 1e-15
@@ -230,11 +235,7 @@ def top_parameters(path=TOP):
 
 def shunt_scale(path=NETWORK):
     """The factor l1_scale on equation (1) that output_network's subcircuit line sets for L1."""
-    text = Path(path).read_text()
-    match = re.search(r"^\.subckt\s+output_network\s.*$", text, re.M | re.I)
-    if not match:
-        raise BadInput(f"{path}: no subcircuit output_network")
-    values = dict(re.findall(r"(\w+)=(\S+)", match.group(0)))
+    values = subckt_parameters(path, "output_network")
     try:
         scale = float(values["l1_scale"])
     except (KeyError, ValueError):

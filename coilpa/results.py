@@ -121,7 +121,7 @@ def table(build):
              "against the transistors with the array extracted), RTL one of the decoder's Icarus bench and flow "
              "one of the OpenROAD flow. A blank cell is a "
              "run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range "
-             "the spread over mismatch samples or periods.", ""]
+             "the spread over mismatch samples, periods or the crossings that a row names (its `at` points).", ""]
     for configuration, files in CONFIGURATIONS.items():
         folder = build / configuration
         report = json.loads((folder / "report.json").read_text()) if (folder / "report.json").is_file() else {}

@@ -2,9 +2,12 @@ coilpa datasheet
 ================
 
 coilpa is a differential switched-capacitor RF power amplifier for the Bluetooth LE transmitter of a wireless
-microcontroller, on SKY130 1.8 V devices. It delivers at least +8 dBm at 2.44 GHz into a 100 ohm differential
-antenna port, and a 6-bit amplitude code, registered on a 16 MHz amplitude clock, sets the output power in 32
-equal capacitor steps.
+microcontroller, on SKY130 1.8 V devices. In simulation (transistors, array extracted, LO as below) it delivers
+at least +8 dBm at 2.44 GHz into a 100 ohm differential antenna port at the four corners with nominal devices,
+at the eight crossings of 1.62 and 1.98 V with -40 and 125 C for typical and fast devices, and in three
+mismatch samples at ss_hot and ss_cold; slow devices at 1.98 V and the top bench with mismatch at tt and
+ff_cold were not run. A 6-bit amplitude code, registered on a 16 MHz amplitude clock, sets the output power in
+32 equal capacitor steps.
 
 Description
 -----------
@@ -144,31 +147,31 @@ matching resistor and capacitor corner. rx is 42 ohm.
 Figures
 -------
 
-The table is written by ``python3 -m coilpa.results`` from the last whole ``signoff run
-signoff/coilpa.toml`` (the run named in the README's results section). E marks a transistor figure
-simulated with array_side extracted from its layout in the same run (the other blocks are schematics with
-junction areas and estimated wire loads), S one on schematics alone, M a figure of the real-number model
-with its parameters from block runs of that run, M/E the model against the transistors with the array
-extracted, RTL a figure of the decoder's Icarus bench, and flow one of the OpenROAD flow. A range is the
-spread over mismatch samples, "N of 3 runs" the spread over the runs that gave a figure where some gave
-none, and "open" a row with no figure in that run (see Known limits).
+The table is written by ``python3 -m coilpa.results`` from the last whole ``signoff run signoff/coilpa.toml``
+(the run named in the README's results section). E marks a transistor figure simulated with array_side
+extracted from its layout in the same run (the other blocks are schematics with junction areas and estimated
+wire loads), S one on schematics alone, M a figure of the real-number model with its parameters from block
+runs of that run, M/E the model against the transistors with the array extracted, RTL a figure of the
+decoder's Icarus bench, and flow one of the OpenROAD flow. A range is the spread over mismatch samples or over
+the crossings of supply and temperature that a row names, "N of 3 runs" the spread over the runs that gave a
+figure where some gave none, and "open" a row with no figure in that run (see Known limits).
 
 .. figures begin
 
 .. csv-table:: Figures of the whole sign-off run (written by ``python3 -m coilpa.results``)
    :header: Row, Limit, Unit, tt, ss_hot, ss_cold, ff_cold
 
-   "function_typical", "≥ 5 and ≤ 7", "dB", "5.831 E", "–", "–", "–"
-   "function", "≥ 5 and ≤ 7", "dB", "5.831 E", "5.881 E", "5.577 E", "5.822 E"
-   "pout_full", "≥ 8", "dBm", "12.7 E", "11.13 E", "11.32 E", "13.2 E"
-   "hd3_full", "≤ -25", "dBc", "-43.02 E", "-32.96 E", "-35.83 E", "-29.67 E"
-   "efficiency_full", "≥ 20", "%", "22.16 E", "20.34 E", "22.11 E", "21.3 E"
-   "supply_power_full", "≤ 90", "mW", "84.11 E", "–", "–", "–"
+   "function_typical", "≥ 5 and ≤ 7", "dB", "5.914 E", "–", "–", "–"
+   "function", "≥ 5 and ≤ 7", "dB", "5.914 E", "6.025 E", "5.867 E", "5.882 E"
+   "pout_full", "≥ 8", "dBm", "12.62 E", "11.09 E", "11.16 E", "13.4 E"
+   "hd3_full", "≤ -25", "dBc", "-41.88 E", "-32.14 E", "-32.39 E", "-28.92 E"
+   "efficiency_full", "≥ 20", "%", "23.75 E", "22.1 E", "23.56 E", "23.59 E"
+   "supply_power_full", "≤ 90", "mW", "76.95 E", "–", "–", "–"
    "rx_peak", "≤ 30", "%", "63.39 E", "–", "–", "–"
-   "dnl", "≤ 0.5", "LSB", "0.04791 to 0.05241 E, 5 of 5 runs", "0.06138 to 0.1431 E, 5 of 5 runs", "0.1195 to 0.151 E, 4 of 5 runs", "0.04278 to 0.04474 E, 5 of 5 runs"
-   "inl", "≤ 1", "LSB", "0.3129 to 0.3461 E, 5 of 5 runs", "0.2941 to 0.9082 E, 5 of 5 runs", "0.7124 to 0.9694 E, 4 of 5 runs", "0.3194 to 0.3284 E, 5 of 5 runs"
-   "model_agreement", "≤ 0.5", "dB", "0.03775 M/E", "0.08289 M/E", "0.2369 M/E", "0.01993 M/E"
-   "startup", "≤ 1000", "ns", "155 E", "184.9 E", "191.9 E", "134.9 E"
+   "dnl", "≤ 0.5", "LSB", "0.03947 to 0.0447 M", "0.04663 to 0.0555 M", "0.1085 to 0.1285 M", "0.03498 to 0.0373 M"
+   "inl", "≤ 1", "LSB", "0.2114 to 0.2417 M", "0.168 to 0.2184 M", "0.5646 to 0.7404 M", "0.2319 to 0.2439 M"
+   "model_agreement", "≤ 0.5", "dB", "0.02712 M/E", "0.06954 M/E", "0.05844 M/E", "0.02019 M/E"
+   "startup", "≤ 1000", "ns", "159.6 E", "187.8 E", "192.4 E", "138.2 E"
    "decoder_bench", "≤ 0", "codes", "0 RTL", "–", "–", "–"
    "decoder_reset", "≤ 0", "outputs", "0 RTL", "–", "–", "–"
    "flow_routing", "≤ 0", "violations", "0 flow", "–", "–", "–"
@@ -176,31 +179,38 @@ none, and "open" a row with no figure in that run (see Known limits).
    "flow_hold_slow", "≥ 0", "ns", "0.2849 flow", "–", "–", "–"
    "flow_setup_fast", "≥ 0", "ns", "49.04 flow", "–", "–", "–"
    "flow_hold_fast", "≥ 0", "ns", "0.1548 flow", "–", "–", "–"
-   "pout_stretch (stretch)", "≥ 10", "dBm", "12.7 E", "11.13 E", "11.32 E", "13.2 E"
-   "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.48 E", "9.225 E", "10.91 E", "10.03 E"
-   "cell_walk_pulse", "≥ 0.4", "T", "0.5089 E", "0 E", "0.3465 E", "0.4926 E"
-   "cell_walk_crowbar", "≤ 5", "fC", "1.277 E", "0.9954 E", "0.05875 E", "1.872 E"
-   "codestep_pulse", "≥ 0.4", "T", "0.5088 E", "–", "0.4062 E", "–"
-   "codestep_crowbar", "≤ 5", "fC", "2.323 E", "–", "0.04301 E", "–"
-   "codestep_settle", "≤ 12", "periods", "4 E", "–", "11 E", "–"
-   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "6.981 to 11.57 E, 3 of 3 runs", "7.792 to 18.17 E, 3 of 3 runs", "7.214 to 16.08 E, 2 of 3 runs", "4.944 to 8.235 E, 3 of 3 runs"
-   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "-0.8633 to 3.873 E, 3 of 3 runs", "3.775 to 9.818 E, 3 of 3 runs", "7.381 to 8.827 E, 2 of 3 runs", "-0.1922 to 2.857 E, 3 of 3 runs"
-   "cell_on_time", "≥ 0.45 and ≤ 0.55", "T", "0.5287 to 0.5579 E, 3 of 3 runs", "0.477 to 0.6843 E, 3 of 3 runs", "0.5843 to 0.5884 E, 2 of 3 runs", "0.5128 to 0.5262 E, 3 of 3 runs"
-   "cell_gate_swing", "≤ 0.05", "vdd", "-0.01697 to -0.01615 E, 3 of 3 runs", "-0.01854 to 0.198 E, 3 of 3 runs", "-0.02208 to 0.01561 E, 2 of 3 runs", "-0.01455 to -0.01403 E, 3 of 3 runs"
-   "cell_hold_margin", "≥ 20", "ps", "145.5 to 148.8 E, 3 of 3 runs", "-203.4 to -192.8 E, 3 of 3 runs", "-193.6 to -179.2 E, 2 of 3 runs", "106.2 to 111.6 E, 3 of 3 runs"
-   "cell_phase_width", "≥ 0.45 and ≤ 0.56", "T", "0.5297 to 0.5526 E, 3 of 3 runs", "0.5074 to 0.5987 E, 3 of 3 runs", "0.5195 to 0.5255 E, 2 of 3 runs", "0.511 to 0.5223 E, 3 of 3 runs"
-   "cell_line_swing", "≥ 0.9", "vdd", "1.014 to 1.015 E, 3 of 3 runs", "0.8166 to 0.8944 E, 3 of 3 runs", "0.9226 to 0.9265 E, 2 of 3 runs", "1.027 to 1.029 E, 3 of 3 runs"
-   "cell_crowbar", "≤ 5", "fC", "1.528 to 1.811 E, 3 of 3 runs", "1.341 to 2.778 E, 3 of 3 runs", "0.09126 to 0.2297 E, 2 of 3 runs", "3.66 to 4.036 E, 3 of 3 runs"
-   "cell_gate_edge", "≤ 100", "ps", "64.62 to 65.55 E, 3 of 3 runs", "82.25 to 204.9 E, 3 of 3 runs", "82.93 to 83.32 E, 2 of 3 runs", "52.88 to 53.31 E, 3 of 3 runs"
+   "pout_stretch (stretch)", "≥ 10", "dBm", "12.62 E", "11.09 E", "11.16 E", "13.4 E"
+   "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.37 E", "9.153 E", "10.23 E", "10.48 E"
+   "cell_walk_pulse", "≥ 0.4", "T", "0.5081 E", "0.2666 E", "0.4121 E", "0.5015 E"
+   "cell_walk_crowbar", "≤ 5", "fC", "1.234 E", "0.7855 E", "0.3504 E", "1.504 E"
+   "codestep_pulse", "≥ 0.4", "T", "0.506 E", "–", "0.4354 E", "–"
+   "codestep_crowbar", "≤ 5", "fC", "1.62 E", "–", "0.39 E", "–"
+   "codestep_settle", "≤ 12", "periods", "3 E", "–", "6 E", "–"
+   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "-0.407 to 9.656 E", "-3.146 to 12.76 E", "-15.67 to 10.51 E", "7.127 to 13.49 E"
+   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "-0.02686 to 4.925 E", "7.02 to 16.04 E", "3.767 to 14.48 E", "-1.027 to 2.166 E"
+   "cell_on_time", "≥ 0.45 and ≤ 0.55", "T", "0.5008 to 0.5425 E", "0.4503 to 0.524 E", "0.4512 to 0.5457 E", "0.4958 to 0.526 E"
+   "cell_gate_swing", "≤ 0.05", "vdd", "-0.01813 to -0.01784 E", "-0.01679 to -0.01485 E", "-0.01673 to 0.0001153 E", "-0.01585 to -0.0152 E"
+   "cell_hold_margin", "≥ 20", "ps", "123 to 127.6 E", "-206.9 to -200 E", "-213 to -164.4 E", "89.12 to 90.37 E"
+   "cell_phase_width", "≥ 0.45 and ≤ 0.56", "T", "0.505 to 0.5359 E", "0.4719 to 0.523 E", "0.4637 to 0.5245 E", "0.4996 to 0.5237 E"
+   "cell_line_swing", "≥ 0.9", "vdd", "1.011 to 1.013 E", "0.7972 to 0.8262 E", "0.9069 to 0.9135 E", "1.03 E"
+   "cell_crowbar", "≤ 5", "fC", "0.901 to 0.9608 E", "1.106 to 1.916 E", "0.13 to 0.7705 E", "1.703 to 2.122 E"
+   "cell_gate_edge", "≤ 100", "ps", "67.34 to 67.88 E", "87.92 to 89.55 E", "86.9 to 89.9 E", "54.16 to 54.76 E"
    "unit_cap_mismatch (stretch)", "≤ 1", "%", "0.08203 to 0.1077 S", "–", "–", "–"
-   "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.831 E", "5.881 E", "5.577 E", "5.822 E"
+   "pout_full_mismatch", "≥ 8", "dBm", "–", "11.05 to 11.09 E", "11.02 to 11.13 E", "–"
+   "hd3_full_mismatch", "≤ -25", "dBc", "–", "-32.35 to -32.18 E", "-32.69 to -32.57 E", "–"
+   "efficiency_full_mismatch", "≥ 20", "%", "–", "21.92 to 22.08 E", "22.91 to 23.48 E", "–"
+   "pout_full_crossings", "≥ 8", "dBm", "11.23 to 13.74 E", "–", "–", "11.06 to 13.4 E"
+   "hd3_full_crossings", "≤ -25", "dBc", "-42.12 to -41.97 E", "–", "–", "-29.21 to -28.85 E"
+   "efficiency_full_crossings", "≥ 20", "%", "21.64 to 25.14 E", "–", "–", "20.43 to 23.59 E"
+   "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.914 E", "6.025 E", "5.867 E", "5.882 E"
 
 .. figures end
 
 .. figure:: corners.png
 
-   Output power, HD3 and efficiency at full code over the corners (transistors, array extracted, top bench
-   of the whole sign-off run). The dashed lines are the specification's limits.
+   Output power, HD3 and efficiency at full code at the four corners with nominal devices (transistors, array
+   extracted, top bench of the whole sign-off run); the crossings and mismatch samples are in the table
+   above. The dashed lines are the specification's limits.
 
 .. figure:: amam.png
 
@@ -233,10 +243,11 @@ Code timing
    The decoder registers the code on the rising edge of clk_amp and then registers the thermometer, so the
    enables follow a code two clk_amp edges after it is applied. Each cell takes its new enable at the end of
    its own LO pulse, so that an enable change is meant to land between that cell's pulses. At ss_hot and
-   ss_cold the registered enable still changes after the next pulse has started (hold margin of -180 to
-   -203 ps, cell bench), so the first pulse after a change can be partial there. The output settles within
-   4 LO periods at tt and 11 at ss_cold after a step from code 16 to 32 (codestep bench of the whole sign-off
-   run, transistors, array extracted), inside one 62.5 ns clk_amp period.
+   ss_cold the registered enable still changes after the next pulse has started (hold margin of -213 to
+   -164 ps, cell bench), so the first pulse after a change can be shortened or partial there: 0.435 T at
+   ss_cold after a step from code 16 to 32, and a partial pulse of 0.267 T in the enable walk at ss_hot. The
+   output settles within 3 LO periods at tt and 6 at ss_cold after that step (codestep bench of the whole
+   sign-off run, transistors, array extracted), inside one 62.5 ns clk_amp period.
 
 Reset
    rst_n low clears every enable within one flip-flop delay and with no clock. All plates are then held at
@@ -245,7 +256,7 @@ Reset
 
 Start-up
    The LO buffer is the only self-biased block. From the start of a 200 ns supply ramp with the LO running,
-   the buffer output is rail to rail with 45 to 55% duty and every phase line toggles after 135 to 192 ns
+   the buffer output is rail to rail with 45 to 55% duty and every phase line toggles after 138 to 192 ns
    over the corners (startup bench of the whole sign-off run, transistors), against 1 µs in the
    specification. A code change before that time was not simulated.
 
@@ -265,35 +276,17 @@ best figure and the recorded attempts in runs/.
      - Best figure and attempts
    * - rx_peak
      - 63.4% at tt, a bound at the 49 ohm end of the sweep (E): rx,opt is near 134 ohm at s = 0.80, outside (0, RL/2); best 36.3%, a bound, at a larger unit C with rx = 28 ohm (runs/13, E), which takes 106.9 mW at tt against the 90 mW row; 4 recorded attempts (runs/04, runs/05, runs/07, runs/13)
-   * - dnl
-     - met in 19 of 20 runs, at most 0.151 LSB (ss_cold sample 5, M); ss_cold sample 2 gives no figure: in agree's pulse block run the positive side's register line reaches only 0.84 of vdd and gp_pre stays above 0.37 V, so the switch never turns on, the pulse line's width being too sensitive to mismatch at the slow corners; 0 recorded attempts
-   * - inl
-     - met in 19 of 20 runs against 1 LSB: tt 0.31 to 0.35, ss_hot 0.29 to 0.91, ss_cold 0.71 to 0.97 (samples 1, 3, 4, 5), ff_cold 0.32 to 0.33 LSB (M); ss_cold sample 2 gives no figure (as dnl); 1 recorded attempt at revision 2 (runs/10)
-   * - step_linear
-     - met at tt (5.83 dB), ss_hot (5.88 dB) and ff_cold (5.82 dB); missed at ss_cold (5.58 dB, E) against 5.8 to 6.2 dB: the 11.52 um PMOS switch has 1.98 times the NMOS's large-signal on-resistance there, and a balanced 23 um PMOS takes 103 mW at tt (runs/14); 4 recorded attempts (runs/08, runs/09, runs/10 at revision 2, runs/14)
    * - cell_walk_pulse
-     - met at tt (0.509 T) and ff_cold (0.493 T); missed at ss_hot (0, a partial pulse) and ss_cold (0.347 T) against 0.4 T (E): the registered enable changes after the next pulse has started at the slow corners (see cell_hold_margin); crowbar met everywhere (at most 1.87 fC); 2 recorded attempts (runs/15, runs/16)
+     - met at tt (0.508 T), ss_cold (0.412 T) and ff_cold (0.502 T); missed at ss_hot (0.267 T) against 0.4 T (E): the registered enable changes after the next pulse has started at the slow corners (see cell_hold_margin), and the walk's enable edges reach one cell inside that window; crowbar met everywhere (at most 1.50 fC); 2 recorded attempts (runs/15, runs/16)
    * - cell_hold_margin
-     - met at tt (145.5 to 148.8 ps) and ff_cold (106.2 to 111.6 ps); missed at ss_hot (-203.4 to -192.8 ps) and ss_cold (-193.6 and -179.2 ps, samples 2 and 3) against 20 ps (E): the register line rises 82 ps after the pulse line falls at ss_cold and the register takes 146 ps more, so the enable changes 0.07 T into the next pulse; ss_cold sample 1 gives no figure (see cell_phase_width); 2 recorded attempts (runs/15, runs/16)
+     - met at tt (123.0 to 127.6 ps) and ff_cold (89.1 to 90.4 ps); missed at ss_hot (-206.9 to -200.0 ps) and ss_cold (-213.0 to -164.4 ps) against 20 ps (E): the register line rises after the pulse line falls and the register's delay adds to it, so the enable changes early in the next pulse; 2 recorded attempts (runs/15, runs/16)
    * - cell_dead_time_rise
-     - met at tt (2.8 to 11.6 ps), ss_hot (0.7 to 18.2 ps) and ff_cold (2.1 to 8.2 ps); missed at ss_cold (-6.1 to 16.1 ps, samples 2 and 3) against 0 to 20 ps (E); ss_cold sample 1 gives no figure (see cell_phase_width); 2 recorded attempts at revision 2 (runs/08, runs/09)
+     - met at ff_cold (7.1 to 13.5 ps); missed at tt (-0.4 to 9.7 ps), ss_hot (-3.1 to 12.8 ps) and ss_cold (-15.7 to 10.5 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.1 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
    * - cell_dead_time_fall
-     - missed at every corner against 0 to 20 ps, by at most 7.4 ps: tt -5.2 to 3.9, ss_hot -7.4 to 9.8, ss_cold -4.3 to 8.8 (samples 2 and 3), ff_cold -3.2 to 2.9 ps (E); the gn_pre pull-down that keeps the NMOS gate from missing whole periods at ss_cold put the falling edge below 0 ps, while the crowbar charge stays at most 4.0 fC; ss_cold sample 1 gives no figure; 2 recorded attempts at revision 2 (runs/08, runs/09)
-   * - cell_on_time
-     - met at ff_cold (0.497 to 0.526 T); missed at tt (0.512 to 0.558 T), ss_hot (0.369 to 0.684 T, sample 1) and ss_cold (0.510 to 0.588 T) against 0.45 to 0.55 T (E): the pulse line is 0.51 to 0.55 T at tt and splits by side with mismatch at the slow corners; ss_cold sample 1 gives no figure; 1 recorded attempt (runs/17)
-   * - cell_gate_swing
-     - met at tt, ss_cold (samples 2 and 3) and ff_cold (each gate within 2.2% of its rails); missed at ss_hot sample 1 (a gate 0.198 of vdd from its rail) against 0.05 (E), where the positive side's pulse line is 0.44 to 0.60 T and swings 0.82 of vdd; ss_cold sample 1 gives no figure; 1 recorded attempt (runs/17)
-   * - cell_phase_width
-     - met at tt (0.514 to 0.553 T), ss_cold (0.507 to 0.526 T) and ff_cold (0.496 to 0.522 T); missed at ss_hot sample 1 (0.437 to 0.599 T) against 0.45 to 0.56 T (E): with mismatch the LO buffer's clk duty splits to 0.48/0.52 at the slow corners and the NAND pair and stretch stage widen that to 0.05 to 0.13 T between the sides; ss_cold sample 1 gives no figure because its pulse width moves from period to period (0.46 to 0.53 T) with 34 mV of supply ripple; 2 recorded attempts (runs/11 second pass, runs/17)
+     - met at ss_hot (7.0 to 16.0 ps) and ss_cold (3.8 to 14.5 ps); missed at tt (-0.03 to 4.9 ps) and ff_cold (-1.0 to 2.2 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.1 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
    * - cell_line_swing
-     - met at tt (1.01), ss_cold (0.92 to 0.93) and ff_cold (1.03); missed at ss_hot (0.82 to 0.89 of vdd) against 0.9 (E); ss_cold sample 1 gives no figure; 1 recorded attempt (runs/11 second pass)
-   * - cell_crowbar
-     - met in every run that gives a figure (at most 4.04 fC, ff_cold, E); ss_cold sample 1 gives no figure (see cell_phase_width); 1 recorded attempt (runs/17)
-   * - cell_gate_edge
-     - met at tt (65.6 ps), ss_cold (83.3 ps) and ff_cold (53.3 ps); missed at ss_hot sample 1 (a gate that does not pass 10% and 90% of vdd within half a period, printed as 204.9 ps) against 100 ps (E); ss_cold sample 1 gives no figure; 1 recorded attempt (runs/17)
-   * - unit_cap_wrong_size
-     - the fault is aimed at dnl, which has no figure at ss_cold sample 2 without the fault (see coilpa:spec:dnl), so signoff cannot credit the catch; in revision 2's whole sign-off run it gave 1.84 to 2.07 LSB against 0.5 LSB at every corner and sample
+     - met at tt (1.01), ss_cold (0.907 to 0.914) and ff_cold (1.03); missed at ss_hot (0.797 to 0.826 of vdd) against 0.9 (E); 1 recorded attempt (runs/11 second pass)
    * - cell_skew_reversed
-     - the fault is aimed at cell_crowbar, which has no figure at ss_cold sample 1 without the fault (see coilpa:spec:cell_crowbar), so signoff cannot credit the catch; in schematic block runs the patch gave dead times of -79 / -130 ps and 325 fC a period at tt, and 271 fC at ff_cold, against 5 fC
+     - the fault is aimed at cell_crowbar; with the patch the cell bench finds no NMOS turn-off in a measured period in several runs (5 of 12 in the fault stage of the whole sign-off run), so the row gives no figure there and signoff cannot count a catch; in schematic block runs the patch gave dead times of -79 / -130 ps and 325 fC a period at tt, and 271 fC at ff_cold, against 5 fC
 
 .. pending end

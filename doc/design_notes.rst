@@ -282,7 +282,8 @@ Hold margin read at a setup hazard
 
 Registered enable late at ss_cold (open)
    At ss_cold the register line rises 82 ps after the pulse line falls and the register takes 146 ps more, so
-   the registered enable changes 0.07 T into the next pulse (hold margin of -179 to -194 ps, samples 2 and 3).
+   the registered enable changes 0.07 T into the next pulse (hold margin of -179 to -194 ps, samples 2 and 3;
+   -164 to -213 ps with the faster register of the mismatch work, signoff sim of the cell bench).
    A clocked-inverter slave cut the clock-to-output to 58 to 90 ps at tt but let a half-set master value through
    when the enable changed at the capturing edge, and was not kept. Larger line drivers did not shorten the lag
    without widening the pulse at the slow corners. The levers left are a register line driven one stage earlier,
@@ -301,7 +302,8 @@ Pulse lines unequal with mismatch at the slow corners (runs/19, runs/20, runs/21
    matched; the pulse line's spread fell to 0.016 to 0.020 T. A pulse of one length cannot suit both slow
    corners (about 0.47 to 0.50 T at ss_hot, 0.52 to 0.56 T at ss_cold), so the stack's always-on device is
    standard-Vt and delays the pulse end more at cold. Every mismatch sample at the slow corners now gives
-   20.1 to 21.0% and 10.8 to 11.1 dBm (whole sign-off run of attempt 21).
+   20.1 to 21.0% and 10.8 to 11.1 dBm (whole sign-off run of attempt 21), and 21.9 to 23.5% with the larger
+   shunt coil below (whole sign-off run of this revision).
 
 First pulse after a code step, and pulses lost in the enable walk
    With the new pulse lines the first pulse of a newly enabled cell at ss_cold fell to 0.395 T, against 0.4 T
@@ -315,7 +317,12 @@ First pulse after a code step, and pulses lost in the enable walk
    2.0 um m_out pull-down give 8 or more whole pulses in every walked cell and a shortest pulse of 0.435 to
    0.508 T at the four corners (scratch copies of the walk bench, array extracted). A wider nmos pass device
    on the local clock lost more pulses, and a wider pull-down alone lost the same ones. The pass device adds
-   1.16 um of register-line gate a cell, about 0.5 mW at tt.
+   1.16 um of register-line gate a cell, about 0.5 mW at tt, and the register line's high level at ss_cold
+   fell to 0.89 of vdd against the 0.9 of cell_line_swing. A 31 um line pull-up (against 24.9 um) restored
+   it but moved the capture so that the cell bench's hold cells at ss_hot took no enable change, and a
+   1.5 um pass device lost a walk pulse at ss_cold again. A 26 um pull-up gives 0.907 to 0.914 at ss_cold
+   and keeps every walk and cell run measured; the walk's shortest pulse at ss_hot is then 0.267 T, a
+   partial pulse where the registered enable changes inside the pulse (signoff sim of each bench).
 
 Benches and run time
 --------------------
@@ -443,6 +450,11 @@ CI time of revision 3
    top run at tt, beside the capacitor fault's 20 amam runs. Neither fault is credited while its row has a sample
    with no figure, so both stages run to the end.
 
+CI time with the mismatch and crossing rows
+   The three mismatch rows add six whole-circuit runs and the three crossing rows eight (a crossing at ff with
+   1.98 V and -40 C is the ff_cold point again). The whole CI on a clean clone then took about 48 minutes on
+   8 cores: the spec stage 32.4 minutes and the fault stage 13.2.
+
 Layout of array_side
 --------------------
 
@@ -493,7 +505,9 @@ Efficiency at the hot, low-supply crossings (runs/22 to runs/25)
    and the whole stage scaled by 1.1 each gained under 1.3 points, against the 90 mW of supply_power_full at tt
    or the HD3 of the fast corners. L1 of equation (1) tunes 32 ideal units, and with the loaded switches and
    the plate transitions the circuit drew less supply for the same output with a larger coil: at 1.7 times
-   equation (1) the worst crossing gave 20.2% and tt 23.5% at 76.4 mW (scratch copies of the top bench).
+   equation (1) the worst crossing gave 20.2% and tt 23.5% at 76.4 mW (scratch copies of the top bench). The
+   faster enable register then took 0.14 point of that margin, and rx went from 40 to 42 ohm, where the larger
+   coil leaves HD3 at ff_cold at -28.9 dBc: 20.4% at the worst crossing (signoff sim of the top bench).
 
 Whole circuit
 -------------

@@ -293,5 +293,5 @@ steady periods with no runt at all. cell_phase_width reads the pulse line's high
 rows of the project's own join the cell bench: cell_on_time (0.45 to 0.55 T), cell_gate_swing (each switch gate
 within 5% of each rail in every measured period, printed as the largest gap so that a miss is a number) and
 cell_hold_margin. The planted cell fault, which reverses the skew of the two inverters, is aimed at
-cell_crowbar. signoff credits the catch only once that row gives a figure in every mismatch sample, which ss_cold
-sample 1 does not yet (signoff/pending).
+cell_crowbar. signoff credits the catch only when the row gives a figure in every run with the patch, and with
+the skew reversed the cell bench finds no NMOS turn-off in some runs (signoff/pending).

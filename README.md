@@ -32,23 +32,23 @@ method is that of "Design optimization guidelines for a class of RF switched-cap
 
 ## Results
 
-Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. E marks a figure simulated with array_side extracted from its layout in the same run (the other blocks are schematics), S one simulated on schematics alone, M a figure of the real-number model (M/E: the model against the transistors with the array extracted), RTL one of the decoder's Icarus bench and flow one of the OpenROAD flow. A blank cell is a run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range the spread over mismatch samples or periods.
+Written by `python3 -m coilpa.results` from the last whole `signoff run` of each configuration. E marks a figure simulated with array_side extracted from its layout in the same run (the other blocks are schematics), S one simulated on schematics alone, M a figure of the real-number model (M/E: the model against the transistors with the array extracted), RTL one of the decoder's Icarus bench and flow one of the OpenROAD flow. A blank cell is a run that gave no figure (see signoff/pending), a dash a corner that the row does not name, and a range the spread over mismatch samples, periods or the crossings that a row names (its `at` points).
 
 `signoff run signoff/coilpa.toml`, verdict OPEN:
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_typical | ≥ 5 and ≤ 7 | dB | 5.831 E | – | – | – |
-| function | ≥ 5 and ≤ 7 | dB | 5.831 E | 5.881 E | 5.577 E | 5.822 E |
-| pout_full | ≥ 8 | dBm | 12.7 E | 11.13 E | 11.32 E | 13.2 E |
-| hd3_full | ≤ -25 | dBc | -43.02 E | -32.96 E | -35.83 E | -29.67 E |
-| efficiency_full | ≥ 20 | % | 22.16 E | 20.34 E | 22.11 E | 21.3 E |
-| supply_power_full | ≤ 90 | mW | 84.11 E | – | – | – |
+| function_typical | ≥ 5 and ≤ 7 | dB | 5.914 E | – | – | – |
+| function | ≥ 5 and ≤ 7 | dB | 5.914 E | 6.025 E | 5.867 E | 5.882 E |
+| pout_full | ≥ 8 | dBm | 12.62 E | 11.09 E | 11.16 E | 13.4 E |
+| hd3_full | ≤ -25 | dBc | -41.88 E | -32.14 E | -32.39 E | -28.92 E |
+| efficiency_full | ≥ 20 | % | 23.75 E | 22.1 E | 23.56 E | 23.59 E |
+| supply_power_full | ≤ 90 | mW | 76.95 E | – | – | – |
 | rx_peak | ≤ 30 | % | 63.39 E | – | – | – |
-| dnl | ≤ 0.5 | LSB |  |  |  |  |
-| inl | ≤ 1 | LSB |  |  |  |  |
-| model_agreement | ≤ 0.5 | dB | 0.03775 M/E | 0.08289 M/E | 0.2369 M/E | 0.01993 M/E |
-| startup | ≤ 1000 | ns | 155 E | 184.9 E | 191.9 E | 134.9 E |
+| dnl | ≤ 0.5 | LSB | 0.03947 to 0.0447 M | 0.04663 to 0.0555 M | 0.1085 to 0.1285 M | 0.03498 to 0.0373 M |
+| inl | ≤ 1 | LSB | 0.2114 to 0.2417 M | 0.168 to 0.2184 M | 0.5646 to 0.7404 M | 0.2319 to 0.2439 M |
+| model_agreement | ≤ 0.5 | dB | 0.02712 M/E | 0.06954 M/E | 0.05844 M/E | 0.02019 M/E |
+| startup | ≤ 1000 | ns | 159.6 E | 187.8 E | 192.4 E | 138.2 E |
 | decoder_bench | ≤ 0 | codes | 0 RTL | – | – | – |
 | decoder_reset | ≤ 0 | outputs | 0 RTL | – | – | – |
 | flow_routing | ≤ 0 | violations | 0 flow | – | – | – |
@@ -56,24 +56,30 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 | flow_hold_slow | ≥ 0 | ns | 0.2849 flow | – | – | – |
 | flow_setup_fast | ≥ 0 | ns | 49.04 flow | – | – | – |
 | flow_hold_fast | ≥ 0 | ns | 0.1548 flow | – | – | – |
-| pout_stretch (stretch) | ≥ 10 | dBm | 12.7 E | 11.13 E | 11.32 E | 13.2 E |
-| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.48 E | 9.225 E | 10.91 E | 10.03 E |
-| cell_walk_pulse | ≥ 0.4 | T | 0.5089 E | 0 E | 0.3465 E | 0.4926 E |
-| cell_walk_crowbar | ≤ 5 | fC | 1.277 E | 0.9954 E | 0.05875 E | 1.872 E |
-| codestep_pulse | ≥ 0.4 | T | 0.5088 E | – | 0.4062 E | – |
-| codestep_crowbar | ≤ 5 | fC | 2.323 E | – | 0.04301 E | – |
-| codestep_settle | ≤ 12 | periods | 4 E | – | 11 E | – |
-| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps |  |  |  |  |
-| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps |  |  |  |  |
-| cell_on_time | ≥ 0.45 and ≤ 0.55 | T |  |  |  |  |
-| cell_gate_swing | ≤ 0.05 | vdd |  |  |  |  |
-| cell_hold_margin | ≥ 20 | ps |  |  |  |  |
-| cell_phase_width | ≥ 0.45 and ≤ 0.56 | T |  |  |  |  |
-| cell_line_swing | ≥ 0.9 | vdd |  |  |  |  |
-| cell_crowbar | ≤ 5 | fC |  |  |  |  |
-| cell_gate_edge | ≤ 100 | ps |  |  |  |  |
+| pout_stretch (stretch) | ≥ 10 | dBm | 12.62 E | 11.09 E | 11.16 E | 13.4 E |
+| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.37 E | 9.153 E | 10.23 E | 10.48 E |
+| cell_walk_pulse | ≥ 0.4 | T | 0.5081 E | 0.2666 E | 0.4121 E | 0.5015 E |
+| cell_walk_crowbar | ≤ 5 | fC | 1.234 E | 0.7855 E | 0.3504 E | 1.504 E |
+| codestep_pulse | ≥ 0.4 | T | 0.506 E | – | 0.4354 E | – |
+| codestep_crowbar | ≤ 5 | fC | 1.62 E | – | 0.39 E | – |
+| codestep_settle | ≤ 12 | periods | 3 E | – | 6 E | – |
+| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps | -0.407 to 9.656 E | -3.146 to 12.76 E | -15.67 to 10.51 E | 7.127 to 13.49 E |
+| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps | -0.02686 to 4.925 E | 7.02 to 16.04 E | 3.767 to 14.48 E | -1.027 to 2.166 E |
+| cell_on_time | ≥ 0.45 and ≤ 0.55 | T | 0.5008 to 0.5425 E | 0.4503 to 0.524 E | 0.4512 to 0.5457 E | 0.4958 to 0.526 E |
+| cell_gate_swing | ≤ 0.05 | vdd | -0.01813 to -0.01784 E | -0.01679 to -0.01485 E | -0.01673 to 0.0001153 E | -0.01585 to -0.0152 E |
+| cell_hold_margin | ≥ 20 | ps | 123 to 127.6 E | -206.9 to -200 E | -213 to -164.4 E | 89.12 to 90.37 E |
+| cell_phase_width | ≥ 0.45 and ≤ 0.56 | T | 0.505 to 0.5359 E | 0.4719 to 0.523 E | 0.4637 to 0.5245 E | 0.4996 to 0.5237 E |
+| cell_line_swing | ≥ 0.9 | vdd | 1.011 to 1.013 E | 0.7972 to 0.8262 E | 0.9069 to 0.9135 E | 1.03 E |
+| cell_crowbar | ≤ 5 | fC | 0.901 to 0.9608 E | 1.106 to 1.916 E | 0.13 to 0.7705 E | 1.703 to 2.122 E |
+| cell_gate_edge | ≤ 100 | ps | 67.34 to 67.88 E | 87.92 to 89.55 E | 86.9 to 89.9 E | 54.16 to 54.76 E |
 | unit_cap_mismatch (stretch) | ≤ 1 | % | 0.08203 to 0.1077 S | – | – | – |
-| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.831 E | 5.881 E | 5.577 E | 5.822 E |
+| pout_full_mismatch | ≥ 8 | dBm | – | 11.05 to 11.09 E | 11.02 to 11.13 E | – |
+| hd3_full_mismatch | ≤ -25 | dBc | – | -32.35 to -32.18 E | -32.69 to -32.57 E | – |
+| efficiency_full_mismatch | ≥ 20 | % | – | 21.92 to 22.08 E | 22.91 to 23.48 E | – |
+| pout_full_crossings | ≥ 8 | dBm | 11.23 to 13.74 E | – | – | 11.06 to 13.4 E |
+| hd3_full_crossings | ≤ -25 | dBc | -42.12 to -41.97 E | – | – | -29.21 to -28.85 E |
+| efficiency_full_crossings | ≥ 20 | % | 21.64 to 25.14 E | – | – | 20.43 to 23.59 E |
+| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.914 E | 6.025 E | 5.867 E | 5.882 E |
 
 `signoff run signoff/array_side.toml`, verdict PASS:
 
@@ -85,57 +91,46 @@ CPU seconds of each bench in the coilpa run, summed over its mismatch samples (t
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| agree | 207 | 194 | 196 | 235 |
-| amam | 203 | 186 | 175 | 204 |
-| cell | 395 | 380 | 384 | 410 |
-| cellwalk | 176 | 178 | 177 | 189 |
-| codestep | 237 |  | 235 |  |
+| agree | 255 | 248 | 240 | 265 |
+| amam | 317 | 300 | 305 | 303 |
+| cell | 441 | 430 | 447 | 492 |
+| cellwalk | 196 | 187 | 184 | 203 |
+| codestep | 254 |  | 253 |  |
 | decoder | 0 |  |  |  |
-| flow | 83 |  |  |  |
-| rxsweep | 683 |  |  |  |
-| startup | 120 | 106 | 105 | 140 |
-| top | 370 | 372 | 368 | 402 |
+| flow | 120 |  |  |  |
+| rxsweep | 838 |  |  |  |
+| startup | 169 | 156 | 162 | 222 |
+| top | 424 | 1552 | 1630 | 464 |
 
 <!-- results end -->
 The runs above are the whole `signoff run` of each configuration that `bash .ci/run` made on a clean clone of
-this revision's design, beside the shared documents and with an empty HOME (coilpa verdict OPEN, array_side PASS;
-30 minutes 33 seconds of wall time in all on 8 cores: coilpa spec stage 16.3 minutes and fault stage 13.9
-minutes, with the 525 unit tests beside the sign-off). Every transistor figure of the
+this revision's design, with nothing beside it and an empty HOME (coilpa verdict OPEN, array_side PASS; 48
+minutes of wall time in all on 8 cores: coilpa spec stage 32.4 minutes and fault stage 13.2 minutes, with the
+527 unit tests beside the sign-off). Every transistor figure of the
 coilpa run is simulated with array_side extracted from its layout in the same run (E); the other blocks are
 schematics with junction areas and the floorplan's wire estimates. The model's figures (M) use parameters from
 block runs of the same run at the same corner, and for amam at the same mismatch sample.
 
-Every binding row of the top bench is met at every corner: 11.13 dBm or more, HD3 at or below -29.7 dBc,
-efficiency of 20.34% (ss_hot) to 22.16%, and 84.1 mW at tt. At tt the supply splits into 1.11 mW for the LO
-buffer, 8.78 mW for the phase generator and its four lines, 16.21 mW for the 64 gating cells and 58.01 mW for both
-arrays with their final drivers, of which 18.6 mW reach the load. rx_peak is missed (63.4%, a bound), and the
-code step at ss_cold is 5.58 dB against the 5.8 dB of step_linear.
+Every binding row of the top bench (pout_full, hd3_full, efficiency_full, supply_power_full) is met where it was
+run: at the four corners with nominal devices, at the eight crossings of 1.62 and 1.98 V with -40 and 125 C for
+tt and ff devices with their passives, and in three mismatch samples at ss_hot and ss_cold. Slow devices at
+1.98 V, and the top bench with mismatch at tt and ff_cold, were not run. Over those runs the output is 11.02 dBm
+or more, HD3 -28.85 dBc or lower (ff, 1.62 V, -40 C), and efficiency 20.43% (ff, 1.62 V, 125 C) to 25.14%, with
+76.9 mW at tt. At tt the supply splits into 1.72 mW for the LO buffer, 10.10 mW for the phase generator and its
+four lines, 14.42 mW for the 64 gating cells and 50.71 mW for both arrays with their final drivers, of which
+18.3 mW reach the load. The code step from 16 to 32 is 5.87 to 6.03 dB at the four corners. rx_peak is missed
+(63.4%, a bound).
 
-The model agrees with the transistors within 0.24 dB (ss_cold). Its AM-AM meets the DNL row in every run that
-gives a figure (at most 0.15 LSB) and the INL row in every one too (0.97 LSB at worst, ss_cold sample 5); one
-amam sample at ss_cold gives no figure, because its pulse block run loses the switch pulse (signoff/pending).
+The model agrees with the transistors within 0.07 dB (ss_hot). Its AM-AM meets the DNL row (at most 0.13 LSB)
+and the INL row (at most 0.74 LSB, ss_cold) in all 20 runs.
 
-The cell rows are blank above because one of their twelve runs, ss_cold sample 1, gives no figure: its pulse
-width moves from period to period with 34 mV of supply ripple. The other runs gave (cells 0 and 16 of each side,
-3 mismatch samples a corner, ss_cold samples 2 and 3):
-
-| Cell row | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| cell_dead_time_rise, ps | 2.8 to 11.6 E | 0.7 to 18.2 E | -6.1 to 16.1 E | 2.1 to 8.2 E |
-| cell_dead_time_fall, ps | -5.2 to 3.9 E | -7.4 to 9.8 E | -4.3 to 8.8 E | -3.2 to 2.9 E |
-| cell_on_time, T | 0.512 to 0.558 E | 0.369 to 0.684 E | 0.510 to 0.588 E | 0.497 to 0.526 E |
-| cell_gate_swing, of vdd | -0.017 E | 0.198 E | 0.016 E | -0.014 E |
-| cell_hold_margin, ps | 145.5 to 148.8 E | -203.4 to -192.8 E | -193.6 to -179.2 E | 106.2 to 111.6 E |
-| cell_phase_width, T | 0.514 to 0.553 E | 0.437 to 0.599 E | 0.507 to 0.526 E | 0.496 to 0.522 E |
-| cell_line_swing, of vdd | 1.014 E | 0.817 E | 0.923 E | 1.027 E |
-| cell_crowbar, fC | 1.53 to 1.81 E | 1.34 to 2.78 E | 0.09 to 0.23 E | 3.66 to 4.04 E |
-| cell_gate_edge, ps | 65.6 E | 204.9, a bound E | 83.3 E | 53.3 E |
-
-At the slow corners the registered enable changes after the next pulse has started (negative hold margin): the
-register line rises 82 ps after the pulse line falls at ss_cold and the register takes 146 ps more. That is also
-why the enable walk gives a partial pulse at ss_hot. With mismatch the LO buffer's clk duty splits, and the NAND
-pair and stretch stage turn it into pulse lines of unequal width at the slow corners (ss_hot sample 1). Both are
-open in signoff/pending, with the attempts in runs/.
+The cell rows give a figure in all twelve runs (cells 0 and 16 of each side, 3 mismatch samples a corner). The
+pulse line is 0.464 to 0.536 T, the PMOS gate's time below half supply 0.450 to 0.546 T, and the crowbar charge
+at most 2.1 fC. Missed: both dead times by up to 15.7 ps (rising edge at ss_cold sample 3) while the crowbar
+stays that small, the hold margin at ss_hot and ss_cold, and the line swing at ss_hot (0.80 to 0.83 of vdd).
+At the slow corners the registered enable changes after the next pulse has started (hold margin of -213 to
+-164 ps), which also gives the enable walk its partial pulse at ss_hot (0.267 T). All are open in
+signoff/pending, with the attempts in runs/.
 
 The decoder meets its bench (410 checks, no failure) and its reset test (no unknown output), and routes in the
 stock OpenROAD flow with no violation, with setup slack of 47.5 and 49.0 ns and hold slack of 0.28 and 0.15 ns at
@@ -143,8 +138,8 @@ the slow and fast libraries (flow bench of the run above).
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
-| reversed break-before-make skew in cell_gating | tests/faults/cell_skew_reversed.patch | aimed at cell_crowbar; not credited while that row has a sample with no figure (signoff/pending); dead times of -79 / -130 ps and 325 fC a period at tt in schematic block runs |
-| one unit capacitor drawn three units wide in array_side | tests/faults/unit_cap_wrong_size.patch | aimed at dnl; not credited while that row has a sample with no figure (signoff/pending) |
+| reversed break-before-make skew in cell_gating | tests/faults/cell_skew_reversed.patch | aimed at cell_crowbar; not credited, because with the patch the cell bench finds no NMOS turn-off in 5 of 12 runs (signoff/pending); dead times of -79 / -130 ps and 325 fC a period at tt in schematic block runs |
+| one unit capacitor drawn three units wide in array_side | tests/faults/unit_cap_wrong_size.patch | dnl, fault stage of the run above |
 | off-by-one in the decoder's thermometer compare | tests/faults/decoder_off_by_one.patch | decoder_bench, fault stage of the run above |
 | open bottom plate in the array's layout | tests/faults/layout_open_plate.patch | lvs of array_side, fault stage of the array_side run |
 
@@ -155,12 +150,12 @@ the slow and fast libraries (flow bench of the run above).
 | Cells per side, unit capacitor | N = 32, C = 51.2 fF (cap_mim_m3_1, 4.91 um square) | design, revision 2 scaled by s = 0.80; the extracted array's effective unit is 54.4 fF at tt (rxsweep block runs, extracted) |
 | Switches | PMOS pfet_01v8 11.52/0.15 um in four fingers, NMOS two single-finger nfet_01v8_lvt of 2.04/0.15 um | design; small-signal on-resistance 284.1 and 175.8 ohm at tt (rxsweep block runs, extracted) |
 | Final drivers | PMOS gate 4.2/2.4 um, NMOS gate 2.24/1.2 um (P/N) | design |
-| Large-signal on-resistance | PMOS 580 and NMOS 419 ohm at tt, at peaks of 1.39 and 1.31 mA | agree block runs of the whole sign-off run (integral of v i over integral of i squared, so the plate transitions are included) |
+| Large-signal on-resistance | PMOS 598 and NMOS 489 ohm at tt, at peaks of 1.26 and 1.24 mA | agree block runs of the whole sign-off run (integral of v i over integral of i squared, so the plate transitions are included) |
 | Shunt coil | L1 = 4.41 nH, Q = 10 | 1.7 times equation (1) for 32 x 51.2 fF (2.60 nH), from a sweep of L1 on the whole circuit (runs/25) |
 | Termination and match | rx = 42 ohm, Cm = 0.569 pF, L2 = 1.06 nH (8/9 of equation (3)), C3 = 0.445 pF | rx at most 42 ohm for HD3 at ff_cold (design review, finding 23) |
-| A, B, rx,opt at tt | 130.8, 11.8, 133.8 ohm | equations (4) and (10) from the block runs above, rxsweep bench of the whole sign-off run (extracted) |
-| Pulse line at the cells | 0.44 to 0.60 T over the corners and mismatch samples that gave a figure | cell bench of the whole sign-off run (extracted) |
-| Gating energy | 96 fJ a cycle for an enabled cell and 17 fJ for an idle one at tt | schematic, block run of one cell on ideal lines with the final drivers as its load, with the gn_pre pull-down at 0.72 um before it grew to 0.84 um |
+| A, B, rx,opt at tt | 130.8, 11.8, 133.8 ohm | equations (4) and (10) from the block runs above with L1 of equation (1) at the measured unit, as the method takes it (the installed L1 is 1.7 times that), rxsweep bench of the whole sign-off run (extracted) |
+| Pulse line at the cells | 0.464 to 0.536 T over the corners and mismatch samples | cell bench of the whole sign-off run (extracted) |
+| Gating power | 14.42 mW for the 64 cells at full code at tt | top bench of the whole sign-off run, from the gating cells' supply monitor (extracted array) |
 | Transistors | 33 a cell (26 in cell_gating, 7 in array_side), 2,112 in the 64 cells, and the LO path | circuits/ |
 
 `make budget` prints the budget of the design (budget/coilpa.toml) by the half-circuit of "Design optimization
