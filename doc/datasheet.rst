@@ -75,8 +75,8 @@ characterized.
      - –
      - 600 mV pp
      - –
-     - 2.44 GHz trapezoid with 41 ps edges from a 50 ohm source, AC coupled and self-biased on chip; a sine of
-       the same level fails at ss_cold (see LO level)
+     - 2.44 GHz from a 50 ohm source, AC coupled and self-biased on chip; characterized as a trapezoid with
+       41 ps edges, and a sine of the same level shown to work at the four corners (see LO level)
    * - rf_p, rf_n
      - analog
      - output
@@ -233,11 +233,12 @@ Decoupling
 
 LO level
    lo_in is AC coupled through 200 fF into a self-biased inverter, so no bias is applied from outside. The
-   figures need the drive of every bench: a 600 mV peak-to-peak trapezoid with 41 ps edges (10 to 90%) from
-   50 ohm. No other level or edge was characterized. A 600 mV peak-to-peak sine from 50 ohm fails at ss_cold,
-   with 10.35 dBm and 18.9% efficiency at code 32 against the 20% of the specification (transistors, array
-   extracted, nominal devices: the top bench's ss_cold deck of the whole sign-off run with its LO source made
-   a sine). The sine was not run at the other corners.
+   figures are taken with the drive of every bench: a 600 mV peak-to-peak trapezoid with 41 ps edges (10 to
+   90%) from 50 ohm. A 600 mV peak-to-peak sine from 50 ohm was also run at code 32 at the four corners with
+   nominal devices and met pout_full, hd3_full and efficiency_full: 12.62 dBm and 23.7% at tt, 11.05 dBm and
+   21.9% at ss_hot, 10.75 dBm and 21.9% at ss_cold, 13.40 dBm, -29.0 dBc and 23.6% at ff_cold (transistors,
+   array extracted: the top bench's decks of the whole sign-off run with the LO source made a sine). No other
+   level or edge, and no sine at the crossings or with mismatch, was run.
 
 Code timing
    The decoder registers the code on the rising edge of clk_amp and then registers the thermometer, so the

@@ -305,6 +305,13 @@ Pulse lines unequal with mismatch at the slow corners (runs/19, runs/20, runs/21
    20.1 to 21.0% and 10.8 to 11.1 dBm (whole sign-off run of attempt 21), and 21.9 to 23.5% with the larger
    shunt coil below (whole sign-off run of this revision).
 
+A sine LO lost a side at ss_cold
+   Driven by a 600 mV peak-to-peak sine from 50 ohm in place of the trapezoid, revision 3 lost its positive
+   side at ss_cold (5.09 dBm, 10.3%, nominal devices): the sine's slower edges moved the clk duty, and the
+   pulse lines of that revision amplified it (previous entry). With the rebuilt LO path alone the same sine
+   gave 10.35 dBm but 18.9%; with the larger coil and rx of 42 ohm it gives 21.9 to 23.7% at the four
+   corners (copies of the top bench's decks at code 32, array extracted).
+
 First pulse after a code step, and pulses lost in the enable walk
    With the new pulse lines the first pulse of a newly enabled cell at ss_cold fell to 0.395 T, against 0.4 T
    for codestep_pulse, and the enable walk counted only 6 whole pulses of cell 24 at ss_hot and ss_cold, where
