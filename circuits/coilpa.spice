@@ -1,4 +1,4 @@
-.subckt coilpa lo_in en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 rf_p rf_n vdd vss rx=42 cunit=51.2f
+.subckt coilpa lo_in en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 rf_p rf_n vdd vss rx=42 cunit=61.4f
 
 * supply monitors
 * zero-volt sources split the supply current by block for the power breakdown

@@ -2,7 +2,9 @@
 
 * input coupling and self bias
 XCC lo_in bias sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                        ; 200 fF, about ten times the bias inverter input
-XRB bias x1 vss sky130_fd_pr__res_high_po w=0.35 l=7.5                                          ; about 7 kohm, bias corner at 110 MHz
+* XRB and XR2 load each gain stage's output. They are long enough that even at the kit's low resistor corner
+* the stage gain stays near its limit, so the x2 swing and the clk duty do not follow the resistor corner.
+XRB bias x1 vss sky130_fd_pr__res_high_po w=0.35 l=15                                           ; about 14 kohm (12 to 16 over the corners), bias corner at 57 MHz
 XMN1 x1 bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; low vt, gain at the ss_cold trip point
 XMP1 x1 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58     ; low-vt pmos minimum length, trip near mid supply
 
@@ -10,7 +12,7 @@ XMP1 x1 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6
 * it is ac coupled and self biased like the first, so its input sits at its own trip point and the threshold
 * offset between the two stages does not move the clk duty.
 XC2 x1 in2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                   ; 72 fF, several times the stage input
-XR2 in2 x2 vss sky130_fd_pr__res_high_po w=0.35 l=12                                            ; about 11 kohm, settles within ten periods at ss
+XR2 in2 x2 vss sky130_fd_pr__res_high_po w=0.35 l=24                                            ; about 22 kohm, settles within 25 periods at ss
 XMN2 x2 in2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; as XMN1
 XMP2 x2 in2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.3 l=0.35 ad=1.537 as=1.537 pd=11.18 ps=11.18 ; balance of the two phase lines over the corners
 
@@ -20,7 +22,7 @@ XMP2 x2 in2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.3 l=0.35 ad=1.537 as=1.537 p
 XMN3 x3 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMN4 x4 x3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58       ; extra inversion for the clk_b chain, fan-out one
-XMP4 x4 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58         ; rise against fall trims ss against the hot corners
+XMP4 x4 x3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58     ; low vt: the rise of x4 sets clk_b against clk alike at ss_cold and ss_hot
 
 * clk_b chain from x4
 XMNA1 a1 x4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98

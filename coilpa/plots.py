@@ -18,6 +18,8 @@ from coilpa.wave import BadInput
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+# the full-code bars add the slow devices against the low resistor and capacitor corner
+BAR_CORNERS = CORNERS + ["ss_hot_lowrc", "ss_cold_lowrc"]
 VDD = {"tt": 1.8, "ss_hot": 1.62, "ss_cold": 1.62, "ff_cold": 1.98}
 FIGURE_SIZE = (6.0, 3.6)
 DPI = 110
@@ -136,16 +138,16 @@ def plot_corners(folder, out):
     pout = row_values(folder, "pout_full")
     hd3 = row_values(folder, "hd3_full")
     efficiency = row_values(folder, "efficiency_full")
-    missing = [corner for corner in CORNERS if corner not in pout or corner not in hd3 or corner not in efficiency]
+    missing = [corner for corner in BAR_CORNERS if corner not in pout or corner not in hd3 or corner not in efficiency]
     if missing:
         raise BadInput(f"no top figures at {', '.join(missing)}")
     figure, axes = plt.subplots(1, 3, figsize=(FIGURE_SIZE[0] * 1.5, FIGURE_SIZE[1]))
-    places = np.arange(len(CORNERS))
+    places = np.arange(len(BAR_CORNERS))
     for axis, values, limit, label in ((axes[0], pout, 8.0, "pout (dBm)"), (axes[1], hd3, -25.0, "HD3 (dBc)"),
                                        (axes[2], efficiency, 20.0, "efficiency (%)")):
-        axis.bar(places, [values[corner] for corner in CORNERS], color="0.55")
+        axis.bar(places, [values[corner] for corner in BAR_CORNERS], color="0.55")
         axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
-        axis.set_xticks(places, CORNERS, fontsize=7)
+        axis.set_xticks(places, BAR_CORNERS, fontsize=6, rotation=30)
         axis.set_ylabel(label)
         axis.grid(True, axis="y", linewidth=0.3)
     figure.suptitle("full code over the corners (transistors, array extracted); dashed: limit", fontsize=9)

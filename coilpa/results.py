@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# the lock's corners, for a configuration that names none
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 CONFIGURATIONS = {"coilpa": ["signoff/coilpa.limits.toml", "signoff/coilpa.toml"],
                   "array_side": ["signoff/array_side.toml"]}
@@ -25,12 +26,21 @@ SOURCE = {"dnl": "M", "inl": "M", "model_agreement": "M/E", "decoder_bench": "RT
           "flow_hold_fast": "flow"}
 
 
+def corners_of(files):
+    """Every corner of a configuration, in file order: the included files add theirs up, as signoff does."""
+    names = []
+    for name in files:
+        data = tomllib.loads((ROOT / name).read_text())
+        names += [corner["name"] for corner in data.get("corner", []) if corner["name"] not in names]
+    return names or list(CORNERS)
+
+
 def rows(files):
     """(name, limit, unit, stretch, corners) of every row of a configuration, in file order."""
     found = []
+    corners = corners_of(files)
     for name in files:
         data = tomllib.loads((ROOT / name).read_text())
-        corners = [corner["name"] for corner in data.get("corner", [])] or CORNERS
         for row in data.get("spec", []):
             bound = []
             if "min" in row:
@@ -77,10 +87,10 @@ def cell(entries, extracted, source=None):
     return f"{text} {marks}"
 
 
-def row_cells(name, corners, found, extracted, missing=lambda corner: ""):
-    """One cell a corner: a dash where the row names no such corner, else the figures or what missing gives."""
+def row_cells(name, corners, found, extracted, columns, missing=lambda corner: ""):
+    """One cell a column: a dash where the row names no such corner, else the figures or what missing gives."""
     cells = []
-    for corner in CORNERS:
+    for corner in columns:
         if corner not in corners:
             cells.append("–")
         elif corner in found.get(name, {}):
@@ -125,21 +135,23 @@ def table(build):
     for configuration, files in CONFIGURATIONS.items():
         folder = build / configuration
         report = json.loads((folder / "report.json").read_text()) if (folder / "report.json").is_file() else {}
+        columns = corners_of(files)
         lines += [f"`signoff run signoff/{configuration}.toml`, verdict {report.get('verdict', 'unknown')}:", "",
-                  "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
-                  "|---|---|---|" + "---|" * len(CORNERS)]
+                  "| Row | Limit | Unit | " + " | ".join(columns) + " |",
+                  "|---|---|---|" + "---|" * len(columns)]
         found = values(folder)
         extracted = drawn(files)
         for name, bound, unit, stretch, corners, figure in rows(files):
-            cells = row_cells(name, corners, found, extracted)
+            cells = row_cells(name, corners, found, extracted, columns)
             label = f"{name} (stretch)" if stretch else name
             lines.append(f"| {label} | {bound} | {unit} | " + " | ".join(cells) + " |")
         lines.append("")
+    columns = corners_of(CONFIGURATIONS["coilpa"])
     lines += ["CPU seconds of each bench in the coilpa run, summed over its mismatch samples (the top bench runs two "
               "whole-circuit transients):", "",
-              "| Bench | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+              "| Bench | " + " | ".join(columns) + " |", "|---|" + "---|" * len(columns)]
     for bench, by_corner in cpu_seconds(build / "coilpa").items():
-        lines.append(f"| {bench} | " + " | ".join(f"{by_corner[c]:.0f}" if c in by_corner else "" for c in CORNERS) + " |")
+        lines.append(f"| {bench} | " + " | ".join(f"{by_corner[c]:.0f}" if c in by_corner else "" for c in columns) + " |")
     return "\n".join(lines)
 
 
@@ -148,10 +160,11 @@ def sheet_table(build):
     files = CONFIGURATIONS["coilpa"]
     found = values(build / "coilpa")
     extracted = drawn(files)
+    columns = corners_of(files)
     lines = [".. csv-table:: Figures of the whole sign-off run (written by ``python3 -m coilpa.results``)",
-             "   :header: Row, Limit, Unit, " + ", ".join(CORNERS), ""]
+             "   :header: Row, Limit, Unit, " + ", ".join(columns), ""]
     for name, bound, unit, stretch, corners, figure in rows(files):
-        cells = row_cells(name, corners, found, extracted,
+        cells = row_cells(name, corners, found, extracted, columns,
                           lambda corner: partial(build / "coilpa", figure, corner, extracted))
         label = f"{name} (stretch)" if stretch else name
         lines.append("   " + ", ".join(f'"{text}"' for text in [label, bound, unit] + cells))
@@ -173,7 +186,10 @@ def pending_table(path):
 def partial(folder, figure, corner, extracted):
     """The spread of a figure over the runs of a corner that printed it, where some runs gave none."""
     bench, name = figure.split(".", 1)
-    runs = [run for run in sorted((folder / "spec" / bench).glob(f"{corner}*")) if run.is_dir()]
+    # a run folder is the corner's name alone or followed by a sample or a crossing; ss_cold must not take
+    # the runs of ss_cold_lowrc
+    runs = [run for run in sorted((folder / "spec" / bench).glob(f"{corner}*"))
+            if run.is_dir() and re.fullmatch(rf"{re.escape(corner)}(_(sample|temp|vdd)_.*)?", run.name)]
     numbers = []
     for run in runs:
         for log in ("post.log", "command.log"):

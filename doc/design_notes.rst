@@ -60,7 +60,8 @@ Enable registers doubled the line load
 LO buffer duty trim withdrawn
    Each side's phase width follows the clk duty. A 7 um XMP2 balanced the sides with the earlier driver, but
    with the resized driver it gave 0.577 T on one side at ss with low passives and every cell enabled. The
-   original 7.5 um gives 0.533 T there. The duty moves with the poly resistor corner, and its cause is open.
+   original 7.5 um gives 0.533 T there. The duty moves with the poly resistor corner; the cause is the entry
+   "Clk duty lost at the low resistor corner" below.
 
 LO buffer lost pulses at ss_cold in the whole circuit
    The standard-Vt self-biased stage sits near threshold at its trip point at ss_cold (2 uA against 59 uA at
@@ -79,6 +80,23 @@ Line driver power
    With no gating load the LO path still took 7.0 mW of its 11.45 mW at tt, mostly the last two driver stages'
    own capacitance. They were cut to 8.5/23.5 and 20/66 um. A deeper cut to 7/19 and 16/54 um saved 1.4 mW more,
    but brought the line at ss_cold with every cell enabled to 0.548 T and 0.915 of vdd, too close to the limits.
+
+Clk duty lost at the low resistor corner (runs/27 to runs/29)
+   The corners paired slow devices with the high resistor and capacitor corner only. At ss, 1.62 V and -40 C
+   with the low one the whole circuit gave 4.18 dBm and 8.6% at full code (top bench, array extracted): clk was
+   high for 0.444 T and the pulse lines for 0.407 and 0.556 T (LO-path block run), and cells of both sides
+   swallowed pulses. Each gain stage is self-biased through a res_high_po resistor that also loads its output;
+   at the low corner (277 against 370 ohm a square) the gain fell and x2 swung only 0.29 to 1.34 V, and the
+   squaring stage, whose trip point sits 122 mV below the second stage's at ss and -40 C, turned the smaller
+   swing into a duty error. Both resistors are now twice as long (about 14 and 22 kohm), which holds the gain
+   near its limit at either corner (clk within 0.003 T of each other at ss_cold and ss_cold_lowrc). The higher
+   gain at ss_cold then moved the phase lines apart (0.499 and 0.466 T) and the cell rows' mismatch samples
+   there out of their limits, because the clk_b chain's extra standard-Vt inverter is slowest at ss and
+   -40 C; its pull-up is now one low-Vt PMOS (5/0.35 um), which gives 0.477 and 0.489 T at ss_cold. A split
+   pull-up with one device more balanced the lines as well, but in its mismatch samples the register of cell
+   31 took no enable at ss_hot. Either change gives every later device a new mismatch draw, since the kit's
+   models take their values from one sequence in netlist order. Rows of the whole circuit at ss devices with
+   the low resistor and capacitor corner (corners ss_hot_lowrc and ss_cold_lowrc) keep the case.
 
 Cell gating and switch array
 ----------------------------
@@ -515,6 +533,16 @@ Efficiency at the hot, low-supply crossings (runs/22 to runs/25)
    equation (1) the worst crossing gave 20.2% and tt 23.5% at 76.4 mW (scratch copies of the top bench). The
    faster enable register then took 0.14 point of that margin, and rx went from 40 to 42 ohm, where the larger
    coil leaves HD3 at ff_cold at -28.9 dBc: 20.4% at the worst crossing (signoff sim of the top bench).
+
+Efficiency at the low capacitor corner with slow devices (runs/30, runs/31)
+   At ss, 1.62 V and 125 C with the low resistor and capacitor corner the whole circuit gave 19.8% at full code.
+   Scratch copies of the top deck placed the loss in the array: Cm and C3 drawn back to their design values
+   at that corner gave 19.5%, the 32 units drawn back to 51.2 fF gave 21.8%. The output rises with the square
+   of the array capacitance behind a fixed shunt coil while the drive chain's power stays, so the unit is now
+   61.4 fF (5.39 um square, 52.8 fF at the low corner) behind a 4.76 nH coil (2.2 times equation (1) for the new
+   unit): 22.2% there and 25.8% at tt for 77.7 mW (top bench, array extracted). A termination of 44 ohm had
+   given 20.4% at the cost of 1.7 dB of HD3 at ff_cold. With the coil at 2.04 times the step from code 16 to
+   32 fell to 5.80 dB at ss_cold_lowrc, under step_linear; 2.2 times raises it to 5.83 dB and ss_hot to 6.13 dB.
 
 Whole circuit
 -------------

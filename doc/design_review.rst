@@ -281,6 +281,16 @@ and scales the power stage as a whole.
      - serious
      - L1 at 1.7 times equation (1), rx 42 ohm.
      - pout, hd3 and efficiency_full_crossings at tt and ff_cold.
+   * - 27
+     - Slow devices with low passives lost the LO gain: clk 0.44 T, 4.2 dBm.
+     - serious
+     - Longer self-bias resistors; low-Vt clk_b pull-up.
+     - Corners ss_cold_lowrc and ss_hot_lowrc: every all-corner row.
+   * - 28
+     - Slow devices with low passives: 19.8% at full code, from the smaller array.
+     - serious
+     - 61.4 fF unit behind a 4.76 nH coil.
+     - efficiency_full at ss_hot_lowrc.
 
 Changes in revision 3
 ~~~~~~~~~~~~~~~~~~~~~

@@ -13,9 +13,9 @@ two lines from the phase generator: a pulse line, high during the side's phase, 
 register line, its complement one stage later, into the enable registers. Each side has 32 unit cells. A cell
 captures its enable in a static master-slave register at the end of its own pulse, gates the pulse line with
 NAND(ph, en_q), and takes it through two inverters skewed for break-before-make to the final drivers of a CMOS
-inverter switch on the bottom plate of a 51.2 fF MIM capacitor. The top plates of a side meet at one node, with a
-shunt coil L1 to ground of 1.7 times the value that tunes the array's 32 units at the carrier, the best efficiency
-in a sweep of L1 on the whole circuit. A series branch of L2 in parallel with a trap capacitor C3, resonant at the
+inverter switch on the bottom plate of a 61.4 fF MIM capacitor. The top plates of a side meet at one node, with a
+shunt coil L1 to ground of 2.2 times the value that tunes the array's 32 units at the carrier, which centres the
+step from code 16 to 32 over the corners. A series branch of L2 in parallel with a trap capacitor C3, resonant at the
 third harmonic, and a shunt Cm transform the load to the termination rx of 42 ohm. A disabled cell holds its plate
 at ground, so its capacitor stays in the array and the tank sees the same capacitance at every code. The design
 method is that of "Design optimization guidelines for a class of RF switched-capacitor power amplifiers" (Sections
