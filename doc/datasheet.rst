@@ -3,10 +3,11 @@ coilpa datasheet
 
 coilpa is a differential switched-capacitor RF power amplifier for the Bluetooth LE transmitter of a wireless
 microcontroller, on SKY130 1.8 V devices. In simulation (transistors, array extracted, LO as below) it delivers
-at least +8 dBm at 2.44 GHz into a 100 ohm differential antenna port at the four corners with nominal devices,
-at the eight crossings of 1.62 and 1.98 V with -40 and 125 C for typical and fast devices, and in three
-mismatch samples at ss_hot and ss_cold; slow devices at 1.98 V and the top bench with mismatch at tt and
-ff_cold were not run. A 6-bit amplitude code, registered on a 16 MHz amplitude clock, sets the output power in
+at least +8 dBm at 2.44 GHz into a 100 ohm differential antenna port at six corners with nominal devices (the
+four below and slow devices at 1.62 V with the low resistor and capacitor corner at -40 and 125 C), at the
+eight crossings of 1.62 and 1.98 V with -40 and 125 C for typical and fast devices, and in three mismatch
+samples at ss_hot and ss_cold; slow devices at 1.98 V and the top bench with mismatch at the other corners
+were not run. A 6-bit amplitude code, registered on a 16 MHz amplitude clock, sets the output power in
 32 equal capacitor steps.
 
 Description
@@ -76,7 +77,7 @@ characterized.
      - 600 mV pp
      - –
      - 2.44 GHz from a 50 ohm source, AC coupled and self-biased on chip; characterized as a trapezoid with
-       41 ps edges, and a sine of the same level shown to work at the four corners (see LO level)
+       41 ps edges, and a sine of the same level shown to work at the six corners (see LO level)
    * - rf_p, rf_n
      - analog
      - output
@@ -160,50 +161,50 @@ figure where some gave none, and "open" a row with no figure in that run (see Kn
 .. figures begin
 
 .. csv-table:: Figures of the whole sign-off run (written by ``python3 -m coilpa.results``)
-   :header: Row, Limit, Unit, tt, ss_hot, ss_cold, ff_cold
+   :header: Row, Limit, Unit, tt, ss_hot, ss_cold, ff_cold, ss_hot_lowrc, ss_cold_lowrc
 
-   "function_typical", "≥ 5 and ≤ 7", "dB", "5.914 E", "–", "–", "–"
-   "function", "≥ 5 and ≤ 7", "dB", "5.914 E", "6.025 E", "5.867 E", "5.882 E"
-   "pout_full", "≥ 8", "dBm", "12.62 E", "11.09 E", "11.16 E", "13.4 E"
-   "hd3_full", "≤ -25", "dBc", "-41.88 E", "-32.14 E", "-32.39 E", "-28.92 E"
-   "efficiency_full", "≥ 20", "%", "23.75 E", "22.1 E", "23.56 E", "23.59 E"
-   "supply_power_full", "≤ 90", "mW", "76.95 E", "–", "–", "–"
-   "rx_peak", "≤ 30", "%", "63.39 E", "–", "–", "–"
-   "dnl", "≤ 0.5", "LSB", "0.03947 to 0.0447 M", "0.04663 to 0.0555 M", "0.1085 to 0.1285 M", "0.03498 to 0.0373 M"
-   "inl", "≤ 1", "LSB", "0.2114 to 0.2417 M", "0.168 to 0.2184 M", "0.5646 to 0.7404 M", "0.2319 to 0.2439 M"
-   "model_agreement", "≤ 0.5", "dB", "0.02712 M/E", "0.06954 M/E", "0.05844 M/E", "0.02019 M/E"
-   "startup", "≤ 1000", "ns", "159.6 E", "187.8 E", "192.4 E", "138.2 E"
-   "decoder_bench", "≤ 0", "codes", "0 RTL", "–", "–", "–"
-   "decoder_reset", "≤ 0", "outputs", "0 RTL", "–", "–", "–"
-   "flow_routing", "≤ 0", "violations", "0 flow", "–", "–", "–"
-   "flow_setup_slow", "≥ 0", "ns", "47.49 flow", "–", "–", "–"
-   "flow_hold_slow", "≥ 0", "ns", "0.2849 flow", "–", "–", "–"
-   "flow_setup_fast", "≥ 0", "ns", "49.04 flow", "–", "–", "–"
-   "flow_hold_fast", "≥ 0", "ns", "0.1548 flow", "–", "–", "–"
-   "pout_stretch (stretch)", "≥ 10", "dBm", "12.62 E", "11.09 E", "11.16 E", "13.4 E"
-   "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.37 E", "9.153 E", "10.23 E", "10.48 E"
-   "cell_walk_pulse", "≥ 0.4", "T", "0.5081 E", "0.2666 E", "0.4121 E", "0.5015 E"
-   "cell_walk_crowbar", "≤ 5", "fC", "1.234 E", "0.7855 E", "0.3504 E", "1.504 E"
-   "codestep_pulse", "≥ 0.4", "T", "0.506 E", "–", "0.4354 E", "–"
-   "codestep_crowbar", "≤ 5", "fC", "1.62 E", "–", "0.39 E", "–"
-   "codestep_settle", "≤ 12", "periods", "3 E", "–", "6 E", "–"
-   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "-0.407 to 9.656 E", "-3.146 to 12.76 E", "-15.67 to 10.51 E", "7.127 to 13.49 E"
-   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "-0.02686 to 4.925 E", "7.02 to 16.04 E", "3.767 to 14.48 E", "-1.027 to 2.166 E"
-   "cell_on_time", "≥ 0.45 and ≤ 0.55", "T", "0.5008 to 0.5425 E", "0.4503 to 0.524 E", "0.4512 to 0.5457 E", "0.4958 to 0.526 E"
-   "cell_gate_swing", "≤ 0.05", "vdd", "-0.01813 to -0.01784 E", "-0.01679 to -0.01485 E", "-0.01673 to 0.0001153 E", "-0.01585 to -0.0152 E"
-   "cell_hold_margin", "≥ 20", "ps", "123 to 127.6 E", "-206.9 to -200 E", "-213 to -164.4 E", "89.12 to 90.37 E"
-   "cell_phase_width", "≥ 0.45 and ≤ 0.56", "T", "0.505 to 0.5359 E", "0.4719 to 0.523 E", "0.4637 to 0.5245 E", "0.4996 to 0.5237 E"
-   "cell_line_swing", "≥ 0.9", "vdd", "1.011 to 1.013 E", "0.7972 to 0.8262 E", "0.9069 to 0.9135 E", "1.03 E"
-   "cell_crowbar", "≤ 5", "fC", "0.901 to 0.9608 E", "1.106 to 1.916 E", "0.13 to 0.7705 E", "1.703 to 2.122 E"
-   "cell_gate_edge", "≤ 100", "ps", "67.34 to 67.88 E", "87.92 to 89.55 E", "86.9 to 89.9 E", "54.16 to 54.76 E"
-   "unit_cap_mismatch (stretch)", "≤ 1", "%", "0.08203 to 0.1077 S", "–", "–", "–"
-   "pout_full_mismatch", "≥ 8", "dBm", "–", "11.05 to 11.09 E", "11.02 to 11.13 E", "–"
-   "hd3_full_mismatch", "≤ -25", "dBc", "–", "-32.35 to -32.18 E", "-32.69 to -32.57 E", "–"
-   "efficiency_full_mismatch", "≥ 20", "%", "–", "21.92 to 22.08 E", "22.91 to 23.48 E", "–"
-   "pout_full_crossings", "≥ 8", "dBm", "11.23 to 13.74 E", "–", "–", "11.06 to 13.4 E"
-   "hd3_full_crossings", "≤ -25", "dBc", "-42.12 to -41.97 E", "–", "–", "-29.21 to -28.85 E"
-   "efficiency_full_crossings", "≥ 20", "%", "21.64 to 25.14 E", "–", "–", "20.43 to 23.59 E"
-   "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.914 E", "6.025 E", "5.867 E", "5.882 E"
+   "function_typical", "≥ 5 and ≤ 7", "dB", "5.949 E", "–", "–", "–", "–", "–"
+   "function", "≥ 5 and ≤ 7", "dB", "5.949 E", "6.127 E", "5.988 E", "5.881 E", "5.99 E", "5.833 E"
+   "pout_full", "≥ 8", "dBm", "13.01 E", "11.33 E", "11.36 E", "14.02 E", "11.06 E", "11.15 E"
+   "hd3_full", "≤ -25", "dBc", "-42.5 E", "-32.52 E", "-32.96 E", "-29.77 E", "-30.08 E", "-30.6 E"
+   "efficiency_full", "≥ 20", "%", "25.76 E", "23.39 E", "24.77 E", "26.46 E", "22.17 E", "23.74 E"
+   "supply_power_full", "≤ 90", "mW", "77.66 E", "–", "–", "–", "–", "–"
+   "rx_peak", "≤ 30", "%", "51.43 E", "–", "–", "–", "–", "–"
+   "dnl", "≤ 0.5", "LSB", "0.0473 to 0.05007 M", "0.06069 to 0.07041 M", "0.1054 to 0.1215 M", "0.04284 to 0.04463 M", "–", "–"
+   "inl", "≤ 1", "LSB", "0.2099 to 0.2305 M", "0.2385 to 0.301 M", "0.4456 to 0.553 M", "0.2562 to 0.266 M", "–", "–"
+   "model_agreement", "≤ 0.5", "dB", "0.03837 M/E", "0.1051 M/E", "0.08957 M/E", "0.02171 M/E", "0.06678 M/E", "0.05937 M/E"
+   "startup", "≤ 1000", "ns", "158.8 E", "183 E", "189.1 E", "137.4 E", "185.4 E", "191.1 E"
+   "decoder_bench", "≤ 0", "codes", "0 RTL", "–", "–", "–", "–", "–"
+   "decoder_reset", "≤ 0", "outputs", "0 RTL", "–", "–", "–", "–", "–"
+   "flow_routing", "≤ 0", "violations", "0 flow", "–", "–", "–", "–", "–"
+   "flow_setup_slow", "≥ 0", "ns", "47.49 flow", "–", "–", "–", "–", "–"
+   "flow_hold_slow", "≥ 0", "ns", "0.2849 flow", "–", "–", "–", "–", "–"
+   "flow_setup_fast", "≥ 0", "ns", "49.04 flow", "–", "–", "–", "–", "–"
+   "flow_hold_fast", "≥ 0", "ns", "0.1548 flow", "–", "–", "–", "–", "–"
+   "pout_stretch (stretch)", "≥ 10", "dBm", "13.01 E", "11.33 E", "11.36 E", "14.02 E", "11.06 E", "11.15 E"
+   "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.95 E", "9.225 E", "10.24 E", "11.67 E", "9.295 E", "10.39 E"
+   "cell_walk_pulse", "≥ 0.4", "T", "0.4984 E", "0.4544 E", "0 E", "0.4906 E", "0.4486 E", "0.4419 E"
+   "cell_walk_crowbar", "≤ 5", "fC", "1.096 E", "0.8371 E", "0.3397 E", "1.418 E", "0.9054 E", "0.3221 E"
+   "codestep_pulse", "≥ 0.4", "T", "0.4996 E", "–", "0.4417 E", "–", "–", "–"
+   "codestep_crowbar", "≤ 5", "fC", "1.031 E", "–", "0.4905 E", "–", "–", "–"
+   "codestep_settle", "≤ 12", "periods", "3 E", "–", "6 E", "–", "–", "–"
+   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "-0.9942 to 8.602 E", "-2.199 to 10.05 E", "-13.69 to 7.662 E", "6.603 to 13.22 E", "–", "–"
+   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "-3.217 to 5.933 E", "2.305 to 16.09 E", "0.2036 to 13.88 E", "-2.865 to 3.039 E", "–", "–"
+   "cell_on_time", "≥ 0.45 and ≤ 0.55", "T", "0.5005 to 0.5267 E", "0.4605 to 0.5111 E", "0.4511 to 0.5135 E", "0.4952 to 0.5156 E", "–", "–"
+   "cell_gate_swing", "≤ 0.05", "vdd", "-0.01926 to -0.01797 E", "-0.01871 to -0.01535 E", "-0.0323 to -0.02477 E", "-0.01613 to -0.0159 E", "–", "–"
+   "cell_hold_margin", "≥ 20", "ps", "124 to 127 E", "-202.2 to 156.2 E", "-206.9 to -165.4 E", "89.5 to 91.79 E", "–", "–"
+   "cell_phase_width", "≥ 0.45 and ≤ 0.56", "T", "0.5092 to 0.5257 E", "0.4723 to 0.5127 E", "0.4712 to 0.5101 E", "0.5038 to 0.5159 E", "–", "–"
+   "cell_line_swing", "≥ 0.9", "vdd", "1.012 to 1.013 E", "0.7924 to 0.8374 E", "0.916 to 0.9224 E", "1.03 E", "–", "–"
+   "cell_crowbar", "≤ 5", "fC", "0.7596 to 1.022 E", "1.69 to 2.013 E", "0.2518 to 0.7358 E", "0.8678 to 1.123 E", "–", "–"
+   "cell_gate_edge", "≤ 100", "ps", "66.84 to 67.08 E", "88.54 to 89.48 E", "88.08 to 89.33 E", "53.68 to 54.07 E", "–", "–"
+   "unit_cap_mismatch (stretch)", "≤ 1", "%", "0.07493 to 0.09833 S", "–", "–", "–", "–", "–"
+   "pout_full_mismatch", "≥ 8", "dBm", "–", "11.03 to 11.31 E", "11.05 to 11.28 E", "–", "–", "–"
+   "hd3_full_mismatch", "≤ -25", "dBc", "–", "-34.53 to -32.62 E", "-33.85 to -33.21 E", "–", "–", "–"
+   "efficiency_full_mismatch", "≥ 20", "%", "–", "22.24 to 23.29 E", "23.32 to 24.36 E", "–", "–", "–"
+   "pout_full_crossings", "≥ 8", "dBm", "11.58 to 14.16 E", "–", "–", "11.61 to 14.02 E", "–", "–"
+   "hd3_full_crossings", "≤ -25", "dBc", "-42.77 to -42.56 E", "–", "–", "-29.99 to -29.77 E", "–", "–"
+   "efficiency_full_crossings", "≥ 20", "%", "23.37 to 27.3 E", "–", "–", "22.77 to 26.46 E", "–", "–"
+   "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.949 E", "6.127 E", "5.988 E", "5.881 E", "5.99 E", "5.833 E"
 
 .. figures end
 
@@ -235,19 +236,20 @@ Decoupling
 LO level
    lo_in is AC coupled through 200 fF into a self-biased inverter, so no bias is applied from outside. The
    figures are taken with the drive of every bench: a 600 mV peak-to-peak trapezoid with 41 ps edges (10 to
-   90%) from 50 ohm. A 600 mV peak-to-peak sine from 50 ohm was also run at code 32 at the four corners with
-   nominal devices and met pout_full, hd3_full and efficiency_full: 12.62 dBm and 23.7% at tt, 11.05 dBm and
-   21.9% at ss_hot, 10.75 dBm and 21.9% at ss_cold, 13.40 dBm, -29.0 dBc and 23.6% at ff_cold (transistors,
-   array extracted: the top bench's decks of the whole sign-off run with the LO source made a sine). No other
-   level or edge, and no sine at the crossings or with mismatch, was run.
+   90%) from 50 ohm. A 600 mV peak-to-peak sine from 50 ohm was also run at code 32 at the six corners with
+   nominal devices and met pout_full, hd3_full and efficiency_full: 13.01 dBm and 25.8% at tt, 11.32 dBm and
+   23.4% at ss_hot, 11.26 dBm and 24.3% at ss_cold, 14.02 dBm, -29.8 dBc and 26.4% at ff_cold, 11.04 dBm and
+   22.1% at ss_hot_lowrc, 10.99 dBm and 23.1% at ss_cold_lowrc (transistors, array extracted: the top bench's
+   decks of the whole sign-off run with the LO source made a sine, FFT of the last 7 of the 8 saved periods).
+   No other level or edge, and no sine at the crossings or with mismatch, was run.
 
 Code timing
    The decoder registers the code on the rising edge of clk_amp and then registers the thermometer, so the
    enables follow a code two clk_amp edges after it is applied. Each cell takes its new enable at the end of
    its own LO pulse, so that an enable change is meant to land between that cell's pulses. At ss_hot and
-   ss_cold the registered enable still changes after the next pulse has started (hold margin of -213 to
-   -164 ps, cell bench), so the first pulse after a change can be shortened or partial there: 0.435 T at
-   ss_cold after a step from code 16 to 32, and a partial pulse of 0.267 T in the enable walk at ss_hot. The
+   ss_cold the registered enable still changes after the next pulse has started (hold margin of -207 to
+   -165 ps, cell bench), so the first pulse after a change can be shortened or partial there: 0.442 T at
+   ss_cold after a step from code 16 to 32, and a partial pulse in the enable walk at ss_cold. The
    output settles within 3 LO periods at tt and 6 at ss_cold after that step (codestep bench of the whole
    sign-off run, transistors, array extracted), inside one 62.5 ns clk_amp period.
 
@@ -258,8 +260,8 @@ Reset
 
 Start-up
    The LO buffer is the only self-biased block. From the start of a 200 ns supply ramp with the LO running,
-   the buffer output is rail to rail with 45 to 55% duty and every phase line toggles after 138 to 192 ns
-   over the corners (startup bench of the whole sign-off run, transistors), against 1 µs in the
+   the buffer output is rail to rail with 45 to 55% duty and every phase line toggles after 137 to 191 ns
+   over the six corners (startup bench of the whole sign-off run, transistors), against 1 µs in the
    specification. A code change before that time was not simulated.
 
 Known limits
@@ -277,18 +279,18 @@ best figure and the recorded attempts in runs/.
    * - Row
      - Best figure and attempts
    * - rx_peak
-     - 63.4% at tt, a bound at the 49 ohm end of the sweep (E): rx,opt is near 134 ohm at s = 0.80, outside (0, RL/2); best 36.3%, a bound, at a larger unit C with rx = 28 ohm (runs/13, E), which takes 106.9 mW at tt against the 90 mW row; 4 recorded attempts (runs/04, runs/05, runs/07, runs/13)
+     - 51.4% at tt, a bound at the 49 ohm end of the sweep (E): rx,opt is near 101 ohm with the 61.4 fF unit, outside (0, RL/2); best 36.3%, a bound, at a larger unit C with rx = 28 ohm (runs/13, E), which takes 106.9 mW at tt against the 90 mW row; 4 recorded attempts (runs/04, runs/05, runs/07, runs/13)
    * - cell_walk_pulse
-     - met at tt (0.508 T), ss_cold (0.412 T) and ff_cold (0.502 T); missed at ss_hot (0.267 T) against 0.4 T (E): the registered enable changes after the next pulse has started at the slow corners (see cell_hold_margin), and the walk's enable edges reach one cell inside that window; crowbar met everywhere (at most 1.50 fC); 2 recorded attempts (runs/15, runs/16)
+     - met at tt (0.498 T), ss_hot (0.454 T), ff_cold (0.491 T), ss_hot_lowrc (0.449 T) and ss_cold_lowrc (0.442 T); missed at ss_cold (0 T, a partial pulse; 0.412 T before the low-resistor-corner changes) against 0.4 T (E): the registered enable changes after the next pulse has started at the slow corners (see cell_hold_margin), and the walk's enable edges reach one cell inside that window; crowbar met everywhere (at most 1.42 fC); 2 recorded attempts (runs/15, runs/16)
    * - cell_hold_margin
-     - met at tt (123.0 to 127.6 ps) and ff_cold (89.1 to 90.4 ps); missed at ss_hot (-206.9 to -200.0 ps) and ss_cold (-213.0 to -164.4 ps) against 20 ps (E): the register line rises after the pulse line falls and the register's delay adds to it, so the enable changes early in the next pulse; 2 recorded attempts (runs/15, runs/16)
+     - met at tt (124.0 to 127.0 ps) and ff_cold (89.5 to 91.8 ps); missed at ss_hot (-202.2 to 156.2 ps) and ss_cold (-206.9 to -165.4 ps) against 20 ps (E): the register line rises after the pulse line falls and the register's delay adds to it, so the enable changes early in the next pulse; 2 recorded attempts (runs/15, runs/16)
    * - cell_dead_time_rise
-     - met at ff_cold (7.1 to 13.5 ps); missed at tt (-0.4 to 9.7 ps), ss_hot (-3.1 to 12.8 ps) and ss_cold (-15.7 to 10.5 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.1 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
+     - met at ff_cold (6.6 to 13.2 ps); missed at tt (-1.0 to 8.6 ps), ss_hot (-2.2 to 10.1 ps) and ss_cold (-13.7 to 7.7 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.0 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
    * - cell_dead_time_fall
-     - met at ss_hot (7.0 to 16.0 ps) and ss_cold (3.8 to 14.5 ps); missed at tt (-0.03 to 4.9 ps) and ff_cold (-1.0 to 2.2 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.1 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
+     - met at ss_hot (2.3 to 16.1 ps) and ss_cold (0.2 to 13.9 ps); missed at tt (-3.2 to 5.9 ps) and ff_cold (-2.9 to 3.0 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.0 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
    * - cell_line_swing
-     - met at tt (1.01), ss_cold (0.907 to 0.914) and ff_cold (1.03); missed at ss_hot (0.797 to 0.826 of vdd) against 0.9 (E); 1 recorded attempt (runs/11 second pass)
+     - met at tt (1.01), ss_cold (0.916 to 0.922) and ff_cold (1.03); missed at ss_hot (0.792 to 0.837 of vdd) against 0.9 (E); 1 recorded attempt (runs/11 second pass)
    * - cell_skew_reversed
-     - the fault is aimed at cell_crowbar; with the patch the cell bench finds no NMOS turn-off in a measured period in several runs (5 of 12 in the fault stage of the whole sign-off run), so the row gives no figure there and signoff cannot count a catch; in schematic block runs the patch gave dead times of -79 / -130 ps and 325 fC a period at tt, and 271 fC at ff_cold, against 5 fC
+     - the fault is aimed at cell_crowbar; with the patch the cell bench finds no NMOS turn-off in a measured period in some runs (3 of 12 in the fault stage of the whole sign-off run, all at ss_cold), so the row gives no figure there and signoff cannot count a catch; in that stage the runs that gave figures read rising dead times of -23 to -147 ps and 78 to 235 fC a period, against 5 fC
 
 .. pending end

@@ -327,8 +327,8 @@ A sine LO lost a side at ss_cold
    Driven by a 600 mV peak-to-peak sine from 50 ohm in place of the trapezoid, revision 3 lost its positive
    side at ss_cold (5.09 dBm, 10.3%, nominal devices): the sine's slower edges moved the clk duty, and the
    pulse lines of that revision amplified it (previous entry). With the rebuilt LO path alone the same sine
-   gave 10.35 dBm but 18.9%; with the larger coil and rx of 42 ohm it gives 21.9 to 23.7% at the four
-   corners (copies of the top bench's decks at code 32, array extracted).
+   gave 10.35 dBm but 18.9%; the present circuit gives 22.1 to 26.4% at the six corners (copies of the top
+   bench's decks of the whole sign-off run at code 32, array extracted).
 
 First pulse after a code step, and pulses lost in the enable walk
    With the new pulse lines the first pulse of a newly enabled cell at ss_cold fell to 0.395 T, against 0.4 T
@@ -540,9 +540,13 @@ Efficiency at the low capacitor corner with slow devices (runs/30, runs/31)
    at that corner gave 19.5%, the 32 units drawn back to 51.2 fF gave 21.8%. The output rises with the square
    of the array capacitance behind a fixed shunt coil while the drive chain's power stays, so the unit is now
    61.4 fF (5.39 um square, 52.8 fF at the low corner) behind a 4.76 nH coil (2.2 times equation (1) for the new
-   unit): 22.2% there and 25.8% at tt for 77.7 mW (top bench, array extracted). A termination of 44 ohm had
-   given 20.4% at the cost of 1.7 dB of HD3 at ff_cold. With the coil at 2.04 times the step from code 16 to
-   32 fell to 5.80 dB at ss_cold_lowrc, under step_linear; 2.2 times raises it to 5.83 dB and ss_hot to 6.13 dB.
+   unit): 22.2% there and 25.8% at tt for 77.7 mW (top bench of the whole sign-off run, array extracted). A
+   termination of 44 ohm had given 20.4% at the cost of 1.7 dB of HD3 at ff_cold. With the coil at 2.04 times
+   the step from code 16 to 32 fell to 5.80 dB at ss_cold_lowrc, under step_linear; 2.2 times raises it to
+   5.83 dB and ss_hot to 6.13 dB. The enable walk at ss_cold, 0.412 T in the sign-off run before these
+   changes, gave 0.270 T with the new LO buffer alone and a partial pulse (0 T) with the larger unit as well
+   (cellwalk bench, nominal devices; crowbar at most 0.34 fC), so cell_walk_pulse, already open at ss_hot,
+   now misses at ss_cold and holds at ss_hot.
 
 Whole circuit
 -------------

@@ -36,101 +36,102 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 
 `signoff run signoff/coilpa.toml`, verdict OPEN:
 
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| function_typical | ≥ 5 and ≤ 7 | dB | 5.914 E | – | – | – |
-| function | ≥ 5 and ≤ 7 | dB | 5.914 E | 6.025 E | 5.867 E | 5.882 E |
-| pout_full | ≥ 8 | dBm | 12.62 E | 11.09 E | 11.16 E | 13.4 E |
-| hd3_full | ≤ -25 | dBc | -41.88 E | -32.14 E | -32.39 E | -28.92 E |
-| efficiency_full | ≥ 20 | % | 23.75 E | 22.1 E | 23.56 E | 23.59 E |
-| supply_power_full | ≤ 90 | mW | 76.95 E | – | – | – |
-| rx_peak | ≤ 30 | % | 63.39 E | – | – | – |
-| dnl | ≤ 0.5 | LSB | 0.03947 to 0.0447 M | 0.04663 to 0.0555 M | 0.1085 to 0.1285 M | 0.03498 to 0.0373 M |
-| inl | ≤ 1 | LSB | 0.2114 to 0.2417 M | 0.168 to 0.2184 M | 0.5646 to 0.7404 M | 0.2319 to 0.2439 M |
-| model_agreement | ≤ 0.5 | dB | 0.02712 M/E | 0.06954 M/E | 0.05844 M/E | 0.02019 M/E |
-| startup | ≤ 1000 | ns | 159.6 E | 187.8 E | 192.4 E | 138.2 E |
-| decoder_bench | ≤ 0 | codes | 0 RTL | – | – | – |
-| decoder_reset | ≤ 0 | outputs | 0 RTL | – | – | – |
-| flow_routing | ≤ 0 | violations | 0 flow | – | – | – |
-| flow_setup_slow | ≥ 0 | ns | 47.49 flow | – | – | – |
-| flow_hold_slow | ≥ 0 | ns | 0.2849 flow | – | – | – |
-| flow_setup_fast | ≥ 0 | ns | 49.04 flow | – | – | – |
-| flow_hold_fast | ≥ 0 | ns | 0.1548 flow | – | – | – |
-| pout_stretch (stretch) | ≥ 10 | dBm | 12.62 E | 11.09 E | 11.16 E | 13.4 E |
-| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.37 E | 9.153 E | 10.23 E | 10.48 E |
-| cell_walk_pulse | ≥ 0.4 | T | 0.5081 E | 0.2666 E | 0.4121 E | 0.5015 E |
-| cell_walk_crowbar | ≤ 5 | fC | 1.234 E | 0.7855 E | 0.3504 E | 1.504 E |
-| codestep_pulse | ≥ 0.4 | T | 0.506 E | – | 0.4354 E | – |
-| codestep_crowbar | ≤ 5 | fC | 1.62 E | – | 0.39 E | – |
-| codestep_settle | ≤ 12 | periods | 3 E | – | 6 E | – |
-| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps | -0.407 to 9.656 E | -3.146 to 12.76 E | -15.67 to 10.51 E | 7.127 to 13.49 E |
-| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps | -0.02686 to 4.925 E | 7.02 to 16.04 E | 3.767 to 14.48 E | -1.027 to 2.166 E |
-| cell_on_time | ≥ 0.45 and ≤ 0.55 | T | 0.5008 to 0.5425 E | 0.4503 to 0.524 E | 0.4512 to 0.5457 E | 0.4958 to 0.526 E |
-| cell_gate_swing | ≤ 0.05 | vdd | -0.01813 to -0.01784 E | -0.01679 to -0.01485 E | -0.01673 to 0.0001153 E | -0.01585 to -0.0152 E |
-| cell_hold_margin | ≥ 20 | ps | 123 to 127.6 E | -206.9 to -200 E | -213 to -164.4 E | 89.12 to 90.37 E |
-| cell_phase_width | ≥ 0.45 and ≤ 0.56 | T | 0.505 to 0.5359 E | 0.4719 to 0.523 E | 0.4637 to 0.5245 E | 0.4996 to 0.5237 E |
-| cell_line_swing | ≥ 0.9 | vdd | 1.011 to 1.013 E | 0.7972 to 0.8262 E | 0.9069 to 0.9135 E | 1.03 E |
-| cell_crowbar | ≤ 5 | fC | 0.901 to 0.9608 E | 1.106 to 1.916 E | 0.13 to 0.7705 E | 1.703 to 2.122 E |
-| cell_gate_edge | ≤ 100 | ps | 67.34 to 67.88 E | 87.92 to 89.55 E | 86.9 to 89.9 E | 54.16 to 54.76 E |
-| unit_cap_mismatch (stretch) | ≤ 1 | % | 0.08203 to 0.1077 S | – | – | – |
-| pout_full_mismatch | ≥ 8 | dBm | – | 11.05 to 11.09 E | 11.02 to 11.13 E | – |
-| hd3_full_mismatch | ≤ -25 | dBc | – | -32.35 to -32.18 E | -32.69 to -32.57 E | – |
-| efficiency_full_mismatch | ≥ 20 | % | – | 21.92 to 22.08 E | 22.91 to 23.48 E | – |
-| pout_full_crossings | ≥ 8 | dBm | 11.23 to 13.74 E | – | – | 11.06 to 13.4 E |
-| hd3_full_crossings | ≤ -25 | dBc | -42.12 to -41.97 E | – | – | -29.21 to -28.85 E |
-| efficiency_full_crossings | ≥ 20 | % | 21.64 to 25.14 E | – | – | 20.43 to 23.59 E |
-| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.914 E | 6.025 E | 5.867 E | 5.882 E |
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc | ss_cold_lowrc |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | ≥ 5 and ≤ 7 | dB | 5.949 E | – | – | – | – | – |
+| function | ≥ 5 and ≤ 7 | dB | 5.949 E | 6.127 E | 5.988 E | 5.881 E | 5.99 E | 5.833 E |
+| pout_full | ≥ 8 | dBm | 13.01 E | 11.33 E | 11.36 E | 14.02 E | 11.06 E | 11.15 E |
+| hd3_full | ≤ -25 | dBc | -42.5 E | -32.52 E | -32.96 E | -29.77 E | -30.08 E | -30.6 E |
+| efficiency_full | ≥ 20 | % | 25.76 E | 23.39 E | 24.77 E | 26.46 E | 22.17 E | 23.74 E |
+| supply_power_full | ≤ 90 | mW | 77.66 E | – | – | – | – | – |
+| rx_peak | ≤ 30 | % | 51.43 E | – | – | – | – | – |
+| dnl | ≤ 0.5 | LSB | 0.0473 to 0.05007 M | 0.06069 to 0.07041 M | 0.1054 to 0.1215 M | 0.04284 to 0.04463 M | – | – |
+| inl | ≤ 1 | LSB | 0.2099 to 0.2305 M | 0.2385 to 0.301 M | 0.4456 to 0.553 M | 0.2562 to 0.266 M | – | – |
+| model_agreement | ≤ 0.5 | dB | 0.03837 M/E | 0.1051 M/E | 0.08957 M/E | 0.02171 M/E | 0.06678 M/E | 0.05937 M/E |
+| startup | ≤ 1000 | ns | 158.8 E | 183 E | 189.1 E | 137.4 E | 185.4 E | 191.1 E |
+| decoder_bench | ≤ 0 | codes | 0 RTL | – | – | – | – | – |
+| decoder_reset | ≤ 0 | outputs | 0 RTL | – | – | – | – | – |
+| flow_routing | ≤ 0 | violations | 0 flow | – | – | – | – | – |
+| flow_setup_slow | ≥ 0 | ns | 47.49 flow | – | – | – | – | – |
+| flow_hold_slow | ≥ 0 | ns | 0.2849 flow | – | – | – | – | – |
+| flow_setup_fast | ≥ 0 | ns | 49.04 flow | – | – | – | – | – |
+| flow_hold_fast | ≥ 0 | ns | 0.1548 flow | – | – | – | – | – |
+| pout_stretch (stretch) | ≥ 10 | dBm | 13.01 E | 11.33 E | 11.36 E | 14.02 E | 11.06 E | 11.15 E |
+| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.95 E | 9.225 E | 10.24 E | 11.67 E | 9.295 E | 10.39 E |
+| cell_walk_pulse | ≥ 0.4 | T | 0.4984 E | 0.4544 E | 0 E | 0.4906 E | 0.4486 E | 0.4419 E |
+| cell_walk_crowbar | ≤ 5 | fC | 1.096 E | 0.8371 E | 0.3397 E | 1.418 E | 0.9054 E | 0.3221 E |
+| codestep_pulse | ≥ 0.4 | T | 0.4996 E | – | 0.4417 E | – | – | – |
+| codestep_crowbar | ≤ 5 | fC | 1.031 E | – | 0.4905 E | – | – | – |
+| codestep_settle | ≤ 12 | periods | 3 E | – | 6 E | – | – | – |
+| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps | -0.9942 to 8.602 E | -2.199 to 10.05 E | -13.69 to 7.662 E | 6.603 to 13.22 E | – | – |
+| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps | -3.217 to 5.933 E | 2.305 to 16.09 E | 0.2036 to 13.88 E | -2.865 to 3.039 E | – | – |
+| cell_on_time | ≥ 0.45 and ≤ 0.55 | T | 0.5005 to 0.5267 E | 0.4605 to 0.5111 E | 0.4511 to 0.5135 E | 0.4952 to 0.5156 E | – | – |
+| cell_gate_swing | ≤ 0.05 | vdd | -0.01926 to -0.01797 E | -0.01871 to -0.01535 E | -0.0323 to -0.02477 E | -0.01613 to -0.0159 E | – | – |
+| cell_hold_margin | ≥ 20 | ps | 124 to 127 E | -202.2 to 156.2 E | -206.9 to -165.4 E | 89.5 to 91.79 E | – | – |
+| cell_phase_width | ≥ 0.45 and ≤ 0.56 | T | 0.5092 to 0.5257 E | 0.4723 to 0.5127 E | 0.4712 to 0.5101 E | 0.5038 to 0.5159 E | – | – |
+| cell_line_swing | ≥ 0.9 | vdd | 1.012 to 1.013 E | 0.7924 to 0.8374 E | 0.916 to 0.9224 E | 1.03 E | – | – |
+| cell_crowbar | ≤ 5 | fC | 0.7596 to 1.022 E | 1.69 to 2.013 E | 0.2518 to 0.7358 E | 0.8678 to 1.123 E | – | – |
+| cell_gate_edge | ≤ 100 | ps | 66.84 to 67.08 E | 88.54 to 89.48 E | 88.08 to 89.33 E | 53.68 to 54.07 E | – | – |
+| unit_cap_mismatch (stretch) | ≤ 1 | % | 0.07493 to 0.09833 S | – | – | – | – | – |
+| pout_full_mismatch | ≥ 8 | dBm | – | 11.03 to 11.31 E | 11.05 to 11.28 E | – | – | – |
+| hd3_full_mismatch | ≤ -25 | dBc | – | -34.53 to -32.62 E | -33.85 to -33.21 E | – | – | – |
+| efficiency_full_mismatch | ≥ 20 | % | – | 22.24 to 23.29 E | 23.32 to 24.36 E | – | – | – |
+| pout_full_crossings | ≥ 8 | dBm | 11.58 to 14.16 E | – | – | 11.61 to 14.02 E | – | – |
+| hd3_full_crossings | ≤ -25 | dBc | -42.77 to -42.56 E | – | – | -29.99 to -29.77 E | – | – |
+| efficiency_full_crossings | ≥ 20 | % | 23.37 to 27.3 E | – | – | 22.77 to 26.46 E | – | – |
+| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.949 E | 6.127 E | 5.988 E | 5.881 E | 5.99 E | 5.833 E |
 
 `signoff run signoff/array_side.toml`, verdict PASS:
 
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| array_unit_cap | ≥ 0.8 and ≤ 1.2 |  | 1.071 E | 1.049 E | – | 1.087 E |
+| Row | Limit | Unit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| array_unit_cap | ≥ 0.8 and ≤ 1.2 |  | 1.065 E | 1.042 E | 1.081 E |
 
 CPU seconds of each bench in the coilpa run, summed over its mismatch samples (the top bench runs two whole-circuit transients):
 
-| Bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| agree | 255 | 248 | 240 | 265 |
-| amam | 317 | 300 | 305 | 303 |
-| cell | 441 | 430 | 447 | 492 |
-| cellwalk | 196 | 187 | 184 | 203 |
-| codestep | 254 |  | 253 |  |
-| decoder | 0 |  |  |  |
-| flow | 120 |  |  |  |
-| rxsweep | 838 |  |  |  |
-| startup | 169 | 156 | 162 | 222 |
-| top | 424 | 1552 | 1630 | 464 |
+| Bench | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc | ss_cold_lowrc |
+|---|---|---|---|---|---|---|
+| agree | 254 | 251 | 247 | 291 | 254 | 261 |
+| amam | 325 | 287 | 246 | 261 |  |  |
+| cell | 449 | 411 | 415 | 438 |  |  |
+| cellwalk | 197 | 186 | 202 | 212 | 190 | 205 |
+| codestep | 268 |  | 263 |  |  |  |
+| decoder | 0 |  |  |  |  |  |
+| flow | 125 |  |  |  |  |  |
+| rxsweep | 898 |  |  |  |  |  |
+| startup | 187 | 178 | 152 | 214 | 156 | 166 |
+| top | 487 | 1472 | 1548 | 523 | 454 | 471 |
 
 <!-- results end -->
 The runs above are the whole `signoff run` of each configuration that `bash .ci/run` made on a clean clone of
-this revision's design, with nothing beside it and an empty HOME (coilpa verdict OPEN, array_side PASS; 48
-minutes of wall time in all on 8 cores: coilpa spec stage 32.4 minutes and fault stage 13.2 minutes, with the
-527 unit tests beside the sign-off). Every transistor figure of the
+this revision's design, with nothing beside it and an empty HOME (coilpa verdict OPEN, array_side PASS; 52
+minutes of wall time in all on 8 cores: coilpa spec stage 36.7 minutes and fault stage 15.1 minutes, with the
+532 unit tests beside the sign-off). Every transistor figure of the
 coilpa run is simulated with array_side extracted from its layout in the same run (E); the other blocks are
 schematics with junction areas and the floorplan's wire estimates. The model's figures (M) use parameters from
 block runs of the same run at the same corner, and for amam at the same mismatch sample.
 
 Every binding row of the top bench (pout_full, hd3_full, efficiency_full, supply_power_full) is met where it was
-run: at the four corners with nominal devices, at the eight crossings of 1.62 and 1.98 V with -40 and 125 C for
-tt and ff devices with their passives, and in three mismatch samples at ss_hot and ss_cold. Slow devices at
-1.98 V, and the top bench with mismatch at tt and ff_cold, were not run. Over those runs the output is 11.02 dBm
-or more, HD3 -28.85 dBc or lower (ff, 1.62 V, -40 C), and efficiency 20.43% (ff, 1.62 V, 125 C) to 25.14%, with
-76.9 mW at tt. At tt the supply splits into 1.72 mW for the LO buffer, 10.10 mW for the phase generator and its
-four lines, 14.42 mW for the 64 gating cells and 50.71 mW for both arrays with their final drivers, of which
-18.3 mW reach the load. The code step from 16 to 32 is 5.87 to 6.03 dB at the four corners. rx_peak is missed
-(63.4%, a bound).
+run: at the six corners with nominal devices (the lock's four, and ss at 1.62 V with the kit's low resistor and
+capacitor corner at 125 C and -40 C), at the eight crossings of 1.62 and 1.98 V with -40 and 125 C for tt and ff
+devices with their passives, and in three mismatch samples at ss_hot and ss_cold. Slow devices at 1.98 V, and
+the top bench with mismatch at tt, ff_cold and the low-passive corners, were not run. Over those runs the output
+is 11.03 dBm or more, HD3 -29.77 dBc or lower (ff_cold), and efficiency 22.17% (ss_hot_lowrc) to 27.30%, with
+77.7 mW at tt. At tt the supply splits into 1.74 mW for the LO buffer, 10.10 mW for the phase generator and its
+four lines, 14.42 mW for the 64 gating cells and 51.40 mW for both arrays with their final drivers, of which
+20.0 mW reach the load. The code step from 16 to 32 is 5.83 to 6.13 dB at the six corners. rx_peak is missed
+(51.4%, a bound).
 
-The model agrees with the transistors within 0.07 dB (ss_hot). Its AM-AM meets the DNL row (at most 0.13 LSB)
-and the INL row (at most 0.74 LSB, ss_cold) in all 20 runs.
+The model agrees with the transistors within 0.11 dB (ss_hot). Its AM-AM meets the DNL row (at most 0.12 LSB)
+and the INL row (at most 0.55 LSB, ss_cold) in all 20 runs.
 
-The cell rows give a figure in all twelve runs (cells 0 and 16 of each side, 3 mismatch samples a corner). The
-pulse line is 0.464 to 0.536 T, the PMOS gate's time below half supply 0.450 to 0.546 T, and the crowbar charge
-at most 2.1 fC. Missed: both dead times by up to 15.7 ps (rising edge at ss_cold sample 3) while the crowbar
-stays that small, the hold margin at ss_hot and ss_cold, and the line swing at ss_hot (0.80 to 0.83 of vdd).
-At the slow corners the registered enable changes after the next pulse has started (hold margin of -213 to
--164 ps), which also gives the enable walk its partial pulse at ss_hot (0.267 T). All are open in
-signoff/pending, with the attempts in runs/.
+The cell rows give a figure in all twelve runs (cells 0 and 16 of each side, 3 mismatch samples at each of the
+lock's four corners). The pulse line is 0.471 to 0.526 T, the PMOS gate's time below half supply 0.451 to
+0.527 T, and the crowbar charge at most 2.0 fC. Missed: both dead times by up to 13.7 ps (rising edge at
+ss_cold sample 3) while the crowbar stays that small, the hold margin at ss_hot and ss_cold, and the line
+swing at ss_hot (0.79 to 0.84 of vdd). At the slow corners the registered enable changes after the next pulse
+has started (hold margin down to -207 ps), which also gives the enable walk a partial pulse at ss_cold. All are
+open in signoff/pending, with the attempts in runs/.
 
 The decoder meets its bench (410 checks, no failure) and its reset test (no unknown output), and routes in the
 stock OpenROAD flow with no violation, with setup slack of 47.5 and 49.0 ns and hold slack of 0.28 and 0.15 ns at
@@ -147,14 +148,14 @@ the slow and fast libraries (flow bench of the run above).
 
 | Quantity | Value | Source |
 |---|---|---|
-| Cells per side, unit capacitor | N = 32, C = 51.2 fF (cap_mim_m3_1, 4.91 um square) | design, revision 2 scaled by s = 0.80; the extracted array's effective unit is 54.4 fF at tt (rxsweep block runs, extracted) |
-| Switches | PMOS pfet_01v8 11.52/0.15 um in four fingers, NMOS two single-finger nfet_01v8_lvt of 2.04/0.15 um | design; small-signal on-resistance 284.1 and 175.8 ohm at tt (rxsweep block runs, extracted) |
+| Cells per side, unit capacitor | N = 32, C = 61.4 fF (cap_mim_m3_1, 5.39 um square) | design, sized for efficiency at the low capacitor corner (runs/31); the extracted array's effective unit is 64.8 fF at tt (rxsweep block runs, extracted) |
+| Switches | PMOS pfet_01v8 11.52/0.15 um in four fingers, NMOS two single-finger nfet_01v8_lvt of 2.04/0.15 um | design; small-signal on-resistance 285.6 and 176.7 ohm at tt (rxsweep block runs, extracted) |
 | Final drivers | PMOS gate 4.2/2.4 um, NMOS gate 2.24/1.2 um (P/N) | design |
-| Large-signal on-resistance | PMOS 598 and NMOS 489 ohm at tt, at peaks of 1.26 and 1.24 mA | agree block runs of the whole sign-off run (integral of v i over integral of i squared, so the plate transitions are included) |
-| Shunt coil | L1 = 4.41 nH, Q = 10 | 1.7 times equation (1) for 32 x 51.2 fF (2.60 nH), from a sweep of L1 on the whole circuit (runs/25) |
+| Large-signal on-resistance | PMOS 569 and NMOS 449 ohm at tt, at peaks of 1.20 and 1.18 mA | agree block runs of the whole sign-off run (integral of v i over integral of i squared, so the plate transitions are included) |
+| Shunt coil | L1 = 4.76 nH, Q = 10 | 2.2 times equation (1) for 32 x 61.4 fF (2.17 nH), from sweeps of L1 on the whole circuit (runs/25, runs/31) |
 | Termination and match | rx = 42 ohm, Cm = 0.569 pF, L2 = 1.06 nH (8/9 of equation (3)), C3 = 0.445 pF | rx at most 42 ohm for HD3 at ff_cold (design review, finding 23) |
-| A, B, rx,opt at tt | 130.8, 11.8, 133.8 ohm | equations (4) and (10) from the block runs above with L1 of equation (1) at the measured unit, as the method takes it (the installed L1 is 1.7 times that), rxsweep bench of the whole sign-off run (extracted) |
-| Pulse line at the cells | 0.464 to 0.536 T over the corners and mismatch samples | cell bench of the whole sign-off run (extracted) |
+| A, B, rx,opt at tt | 97.6, 12.4, 100.9 ohm | equations (4) and (10) from the block runs above with L1 of equation (1) at the measured unit, as the method takes it (the installed L1 is 2.2 times that), rxsweep bench of the whole sign-off run (extracted) |
+| Pulse line at the cells | 0.471 to 0.526 T over the corners and mismatch samples | cell bench of the whole sign-off run (extracted) |
 | Gating power | 14.42 mW for the 64 cells at full code at tt | top bench of the whole sign-off run, from the gating cells' supply monitor (extracted array) |
 | Transistors | 33 a cell (26 in cell_gating, 7 in array_side), 2,112 in the 64 cells, and the LO path | circuits/ |
 

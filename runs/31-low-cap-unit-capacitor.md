@@ -53,3 +53,12 @@ and 2.3 times, with rx 40 and 44 ohm no different (5.79 dB). At 2.2 times: ss_ho
 Cell bench, 3 samples: at ss_cold cell_on_time 0.451 to 0.513 T, cell_dead_time_rise -13.7 to 7.7 ps,
 cell_dead_time_fall 0.2 to 14.0 ps; at ss_hot cell_on_time 0.460 to 0.511 T, cell_dead_time_rise -2.2 to
 10.1 ps, cell_line_swing 0.792 to 0.837 (0.797 to 0.826 in the last whole sign-off run), crowbar at most 2.0 fC.
+
+Whole sign-off run of the installed design (`bash .ci/run` on a clean clone): efficiency_full 22.17% at
+ss_hot_lowrc and 25.76% at tt (77.7 mW), every full-code row met at the six corners, the crossings and the
+mismatch samples, step_linear 5.83 to 6.13 dB.
+
+Found after that run: the enable walk at ss_cold (cell_walk_pulse, open in signoff/pending) gave 0.270 T with
+attempt 29's LO buffer and the 51.2 fF unit, and a partial pulse (0 T) with this attempt's unit (cellwalk
+bench, nominal devices, `signoff sim ... cellwalk --corner ss_cold --samples 0`); it was 0.412 T in the last
+whole sign-off run before these changes.
