@@ -13,13 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from coilpa import linearity
+from coilpa import linearity, results
 from coilpa.wave import BadInput
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-# the full-code bars add the slow devices against the low resistor and capacitor corner
-BAR_CORNERS = CORNERS + ["ss_hot_lowrc", "ss_cold_lowrc"]
+# the full-code bars take every corner of the configuration, the lock's and the project's own
+BAR_CORNERS = results.corners_of(results.CONFIGURATIONS["coilpa"])
 VDD = {"tt": 1.8, "ss_hot": 1.62, "ss_cold": 1.62, "ff_cold": 1.98}
 FIGURE_SIZE = (6.0, 3.6)
 DPI = 110
