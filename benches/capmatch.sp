@@ -2,38 +2,38 @@ coilpa unit-capacitor mismatch: one side's 32 unit capacitors, each its own inst
 
 * 1 V at 1 MHz across every unit, each returned through its own 0 V source
 vdrive drive 0 dc 0 ac 1
-xcu0 drive plate0 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu1 drive plate1 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu2 drive plate2 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu3 drive plate3 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu4 drive plate4 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu5 drive plate5 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu6 drive plate6 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu7 drive plate7 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu8 drive plate8 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu9 drive plate9 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu10 drive plate10 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu11 drive plate11 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu12 drive plate12 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu13 drive plate13 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu14 drive plate14 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu15 drive plate15 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu16 drive plate16 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu17 drive plate17 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu18 drive plate18 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu19 drive plate19 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu20 drive plate20 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu21 drive plate21 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu22 drive plate22 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu23 drive plate23 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu24 drive plate24 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu25 drive plate25 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu26 drive plate26 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu27 drive plate27 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu28 drive plate28 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu29 drive plate29 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu30 drive plate30 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
-xcu31 drive plate31 sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
+xcu0 drive plate0 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu1 drive plate1 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu2 drive plate2 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu3 drive plate3 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu4 drive plate4 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu5 drive plate5 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu6 drive plate6 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu7 drive plate7 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu8 drive plate8 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu9 drive plate9 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu10 drive plate10 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu11 drive plate11 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu12 drive plate12 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu13 drive plate13 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu14 drive plate14 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu15 drive plate15 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu16 drive plate16 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu17 drive plate17 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu18 drive plate18 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu19 drive plate19 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu20 drive plate20 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu21 drive plate21 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu22 drive plate22 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu23 drive plate23 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu24 drive plate24 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu25 drive plate25 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu26 drive plate26 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu27 drive plate27 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu28 drive plate28 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu29 drive plate29 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu30 drive plate30 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+xcu31 drive plate31 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
 vplate0 plate0 0 0
 vplate1 plate1 0 0
 vplate2 plate2 0 0

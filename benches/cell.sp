@@ -169,7 +169,7 @@ xgate_n31 ph_b ph_b_n en_n31 gp_n31 gn_n31 vdd 0 cell_gating
 xarray_n gp_n0 gp_n1 gp_n2 gp_n3 gp_n4 gp_n5 gp_n6 gp_n7 gp_n8 gp_n9 gp_n10 gp_n11 gp_n12 gp_n13 gp_n14 gp_n15 gp_n16 gp_n17 gp_n18 gp_n19 gp_n20 gp_n21 gp_n22 gp_n23 gp_n24 gp_n25 gp_n26 gp_n27 gp_n28 gp_n29 gp_n30 gp_n31 gn_n0 gn_n1 gn_n2 gn_n3 gn_n4 gn_n5 gn_n6 gn_n7 gn_n8 gn_n9 gn_n10 gn_n11 gn_n12 gn_n13 gn_n14 gn_n15 gn_n16 gn_n17 gn_n18 gn_n19 gn_n20 gn_n21 gn_n22 gn_n23 gn_n24 gn_n25 gn_n26 gn_n27 gn_n28 gn_n29 gn_n30 gn_n31 top_n vdd 0 array_side
 
 * tank, match and load
-xout top_p top_n rf_p rf_n 0 output_network rx=42 cunit=61.4f
+xout top_p top_n rf_p rf_n 0 output_network rx=44 cunit=51.2f
 rload rf_p rf_n 100
 
 .control

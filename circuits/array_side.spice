@@ -19,10 +19,8 @@ XMPS plate gp vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=0.15 nf=4 ad=1.67 as=2.5
 XMNS1 plate gn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=0.15 ad=0.5916 as=0.5916 pd=4.66 ps=4.66      ; low vt, one finger
 XMNS2 plate gn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=0.15 ad=0.5916 as=0.5916 pd=4.66 ps=4.66      ; low vt, one finger
 
-* unit capacitor, 61.4 fF at 2 fF/um^2 with 0.15 um added to each side
-* output power rises with the square of the array capacitance at a fixed shunt coil while the drive chain's
-* power stays, so the unit is sized for 20% efficiency at the low cap corner (52.8 fF there) with slow devices
-XCU top plate sky130_fd_pr__cap_mim_m3_1 w=5.39 l=5.39
+* unit capacitor, 51.2 fF at 2 fF/um^2 with 0.15 um added to each side
+XCU top plate sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
 
 .ends array_side_unit
 

@@ -1,4 +1,4 @@
-.subckt coilpa lo_in en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 rf_p rf_n vdd vss rx=42 cunit=61.4f
+.subckt coilpa lo_in en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 rf_p rf_n vdd vss rx=44 cunit=51.2f
 
 * supply monitors
 * zero-volt sources split the supply current by block for the power breakdown
@@ -91,6 +91,9 @@ xgate_n31 ph_b ph_b_n en31 gp_n31 gn_n31 vdd_gate vss cell_gating
 xarray_n gp_n0 gp_n1 gp_n2 gp_n3 gp_n4 gp_n5 gp_n6 gp_n7 gp_n8 gp_n9 gp_n10 gp_n11 gp_n12 gp_n13 gp_n14 gp_n15 gp_n16 gp_n17 gp_n18 gp_n19 gp_n20 gp_n21 gp_n22 gp_n23 gp_n24 gp_n25 gp_n26 gp_n27 gp_n28 gp_n29 gp_n30 gp_n31 gn_n0 gn_n1 gn_n2 gn_n3 gn_n4 gn_n5 gn_n6 gn_n7 gn_n8 gn_n9 gn_n10 gn_n11 gn_n12 gn_n13 gn_n14 gn_n15 gn_n16 gn_n17 gn_n18 gn_n19 gn_n20 gn_n21 gn_n22 gn_n23 gn_n24 gn_n25 gn_n26 gn_n27 gn_n28 gn_n29 gn_n30 gn_n31 top_n vdd_array_n vss array_side
 
 * tank and match
+* rx 44 ohm: at ss devices, 1.62 V and 125 C with the low capacitor corner the array's smaller units gave
+* 20.0% at 42 ohm, on the limit; 44 ohm gives 20.4% there and leaves HD3 at ff_cold at -27.2 dBc against -25.
+* A larger unit gave more margin, but moved the registered enable of a walked cell into a pulse at ss_cold.
 xout top_p top_n rf_p rf_n vss output_network rx={rx} cunit={cunit}
 
 * damped decoupling

@@ -1,4 +1,4 @@
-.subckt output_network top_p top_n rf_p rf_n vss rx=36 cunit=64f l1_scale=2.2
+.subckt output_network top_p top_n rf_p rf_n vss rx=36 cunit=64f l1_scale=1.7
 
 * carrier, array and load
 * numparam has no pi, so it is written out
@@ -13,10 +13,8 @@
 * shunt coil
 * l1_scale times equation (1), which tunes 32 ideal units. With the loaded switches in series and the plates
 * in transition for part of each period, the whole circuit draws less supply for the same output with a larger
-* coil: at a 51.2 fF unit, a sweep at the worst crossing (ff, 1.62 V, 125 C, array extracted) rose from 18.1%
-* at 1.0 to 20.2% at 1.6 to 1.8 times. With the 61.4 fF unit the coil is 4.76 nH, 2.2 times: from 2.04 to 2.2
-* times the step from code 16 to 32 rose from 5.80 to 5.83 dB at ss_cold_lowrc and from 6.11 to 6.13 dB at
-* ss_hot, which centres it between 5.8 and 6.2 dB over the corners.
+* coil: a sweep at the worst crossing (ff, 1.62 V, 125 C, array extracted) rose from 18.1% at 1.0 to 20.2% at
+* 1.6 to 1.8 times, and every corner gained at 1.4 and 1.7 times.
 .param l_shunt = {l1_scale/(cells*cunit*omega*omega)}
 .param r_shunt = {omega*l_shunt/quality}
 
@@ -37,25 +35,25 @@
 .param c_trap_side = {sqrt(c_trap/2e-15) - 0.15}
 
 * positive side
-Lshunt_p top_p shunt_p {l_shunt}  $ 4.76 nH at 61.4 fF
+Lshunt_p top_p shunt_p {l_shunt}  $ 4.41 nH at 51.2 fF
 Rshunt_p shunt_p vss {r_shunt}    $ Q = 10 at the carrier
 Lseries_p top_p series_p {l_series}  $ 8/9 of the match value
 Rseries_p series_p rf_p {r_series}   $ Q = 10 at the carrier
-XC3_p top_p rf_p sky130_fd_pr__cap_mim_m3_1 w={c_trap_side} l={c_trap_side}  $ 14.8 um square at rx = 42
-XCM1_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 8.3 um square at rx = 42
-XCM2_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 8.3 um square at rx = 42
-XCM3_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 8.3 um square at rx = 42
-XCM4_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 8.3 um square at rx = 42
+XC3_p top_p rf_p sky130_fd_pr__cap_mim_m3_1 w={c_trap_side} l={c_trap_side}  $ 15.7 um square at rx = 44
+XCM1_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 7.6 um square at rx = 44
+XCM2_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 7.6 um square at rx = 44
+XCM3_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 7.6 um square at rx = 44
+XCM4_p rf_p vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 7.6 um square at rx = 44
 
 * negative side
-Lshunt_n top_n shunt_n {l_shunt}  $ 4.76 nH at 61.4 fF
+Lshunt_n top_n shunt_n {l_shunt}  $ 4.41 nH at 51.2 fF
 Rshunt_n shunt_n vss {r_shunt}    $ Q = 10 at the carrier
 Lseries_n top_n series_n {l_series}  $ 8/9 of the match value
 Rseries_n series_n rf_n {r_series}   $ Q = 10 at the carrier
-XC3_n top_n rf_n sky130_fd_pr__cap_mim_m3_1 w={c_trap_side} l={c_trap_side}  $ 14.8 um square at rx = 42
-XCM1_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 8.3 um square at rx = 42
-XCM2_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 8.3 um square at rx = 42
-XCM3_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 8.3 um square at rx = 42
-XCM4_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 8.3 um square at rx = 42
+XC3_n top_n rf_n sky130_fd_pr__cap_mim_m3_1 w={c_trap_side} l={c_trap_side}  $ 15.7 um square at rx = 44
+XCM1_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 7.6 um square at rx = 44
+XCM2_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 7.6 um square at rx = 44
+XCM3_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 7.6 um square at rx = 44
+XCM4_n rf_n vss sky130_fd_pr__cap_mim_m3_1 w={c_match_side} l={c_match_side}  $ a quarter of Cm, 7.6 um square at rx = 44
 
 .ends output_network

@@ -19,11 +19,11 @@ period apart, one for each side of the differential array. Each phase reaches it
 whose stacked pull-down repeats the NAND's fall, so that the pulse keeps about half a period. Each side has a
 pulse line, high during its phase, and a register line, its complement one stage later. Each side has 32 unit
 cells. A cell captures its enable in a static master-slave register at the end of its own pulse, gates the pulse
-line with a NAND, and drives a CMOS inverter switch on the bottom plate of a 61.4 fF MIM capacitor through two
+line with a NAND, and drives a CMOS inverter switch on the bottom plate of a 51.2 fF MIM capacitor through two
 inverters skewed for break-before-make and a final driver. The top plates of a side meet at one node, with a
-shunt coil L1 to ground of 2.2 times the value that tunes the array's 32 units at the carrier. A series branch
+shunt coil L1 to ground of 1.7 times the value that tunes the array's 32 units at the carrier. A series branch
 of L2 in parallel with a trap capacitor C3, resonant at the third harmonic, and a shunt Cm transform the load to
-the termination rx of 42 ohm. A disabled cell holds its plate at ground, so the tank sees the same capacitance
+the termination rx of 44 ohm. A disabled cell holds its plate at ground, so the tank sees the same capacitance
 at every code and the output amplitude follows the number of enabled cells. The decoder turns the binary code
 into the 32 enables, one per cell pair, each from its own flip-flop.
 
@@ -144,7 +144,7 @@ peak-to-peak trapezoid at 2.44 GHz with 41 ps edges from 50 ohm, the supply fed 
 package, a 100 ohm differential load, and the enables held static. The other corners are ss at 1.62 V and
 125 C (ss_hot), ss at 1.62 V and -40 C (ss_cold), and ff at 1.98 V and -40 C (ff_cold), each with the kit's
 matching resistor and capacitor corner, and ss at 1.62 V with the low resistor and capacitor corner at 125 C
-(ss_hot_lowrc) and -40 C (ss_cold_lowrc). rx is 42 ohm.
+(ss_hot_lowrc) and -40 C (ss_cold_lowrc). rx is 44 ohm.
 
 Figures
 -------

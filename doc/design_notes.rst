@@ -534,19 +534,21 @@ Efficiency at the hot, low-supply crossings (runs/22 to runs/25)
    faster enable register then took 0.14 point of that margin, and rx went from 40 to 42 ohm, where the larger
    coil leaves HD3 at ff_cold at -28.9 dBc: 20.4% at the worst crossing (signoff sim of the top bench).
 
-Efficiency at the low capacitor corner with slow devices (runs/30, runs/31)
-   At ss, 1.62 V and 125 C with the low resistor and capacitor corner the whole circuit gave 19.8% at full code.
-   Scratch copies of the top deck placed the loss in the array: Cm and C3 drawn back to their design values
-   at that corner gave 19.5%, the 32 units drawn back to 51.2 fF gave 21.8%. The output rises with the square
-   of the array capacitance behind a fixed shunt coil while the drive chain's power stays, so the unit is now
-   61.4 fF (5.39 um square, 52.8 fF at the low corner) behind a 4.76 nH coil (2.2 times equation (1) for the new
-   unit): 22.2% there and 25.8% at tt for 77.7 mW (top bench of the whole sign-off run, array extracted). A
-   termination of 44 ohm had given 20.4% at the cost of 1.7 dB of HD3 at ff_cold. With the coil at 2.04 times
-   the step from code 16 to 32 fell to 5.80 dB at ss_cold_lowrc, under step_linear; 2.2 times raises it to
-   5.83 dB and ss_hot to 6.13 dB. The enable walk at ss_cold, 0.412 T in the sign-off run before these
-   changes, gave 0.270 T with the new LO buffer alone and a partial pulse (0 T) with the larger unit as well
-   (cellwalk bench, nominal devices; crowbar at most 0.34 fC), so cell_walk_pulse, already open at ss_hot,
-   now misses at ss_cold and holds at ss_hot.
+Efficiency at the low capacitor corner with slow devices (runs/30 to runs/33)
+   At ss, 1.62 V and 125 C with the low resistor and capacitor corner the whole circuit gave 19.8% at full code
+   (20.0% once the LO buffer was mended). Scratch copies of the top deck placed the loss in the array: Cm and
+   C3 drawn back to their design values at that corner gave 19.5%, the 32 units drawn back to 51.2 fF gave
+   21.8%. The output rises with the square of the array capacitance behind a fixed shunt coil while the drive
+   chain's power stays, so a larger unit was the first fix: 61.4 fF (5.39 um square) behind a 4.76 nH coil gave
+   22.2% there and 25.8% at tt (whole sign-off run, array extracted). It was then taken out again. With it,
+   and with a 56.4 fF unit as well, the enable walk at ss_cold gave a partial pulse (0 T) where the 51.2 fF
+   unit gives 0.270 T (cellwalk bench, nominal devices): the registered enable already changes inside the next
+   pulse there (cell_hold_margin), and the larger load moved one walked edge's change far enough into the
+   pulse to cut it off. The installed fix is the termination: rx 44 ohm (Cm, L2 and C3 recomputed) gives
+   20.38% at ss_hot_lowrc, 20.78% at the worst crossing (ff, 1.62 V, 125 C) and 24.2% at tt for 76.9 mW, and
+   takes HD3 at ff_cold from -28.9 to -27.2 dBc against -25 dBc (top bench, array extracted, nominal devices).
+   The walk and the cell bench's open rows move by under a tenth of their figures. The larger unit stays the
+   lever with margin once the enable register changes between pulses at the slow corners.
 
 Whole circuit
 -------------

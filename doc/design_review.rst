@@ -258,9 +258,9 @@ and scales the power stage as a whole.
      - HD3 at ff_cold rises as rx nears RL/2, about 4 dB worse at 38 ohm than at 32 and 8 dB at 43, and whole
        pulses add up to 2.5 dB. The trial gave -27.0 dBc at 44 ohm and -29.6 dBc at 40.
      - serious
-     - rx stays at or below 42 ohm, where the whole circuit with the 61.4 fF unit and L1 at 2.2 times
-       equation (1) gives -29.8 dBc at ff_cold, and the budget prints HD3 at ff_cold with low capacitors for
-       every point of its search.
+     - rx stays at or below 44 ohm, where the whole circuit with L1 at 1.7 times equation (1) gives
+       -27.2 dBc at ff_cold (nominal devices; 42 ohm gave -28.9 dBc), and the budget prints HD3 at ff_cold
+       with low capacitors for every point of its search.
      - hd3_full at ff_cold; tests/test_budget.py (HD3 at ff_cold rises at every step from 30 to 48 ohm).
    * - 24
      - A register line with its own first stage on the NAND pair slows the loop by 15 to 20 ps at ss_hot, and
@@ -279,7 +279,7 @@ and scales the power stage as a whole.
    * - 26
      - Heat and low supply with fast devices and low capacitors gave 18.1% at full code.
      - serious
-     - A larger shunt coil (now 2.2 times equation (1) for the 61.4 fF unit), rx 42 ohm.
+     - L1 at 1.7 times equation (1), rx 44 ohm.
      - pout, hd3 and efficiency_full_crossings at tt and ff_cold.
    * - 27
      - Slow devices with low passives lost the LO gain: clk 0.44 T, 4.2 dBm.
@@ -289,7 +289,8 @@ and scales the power stage as a whole.
    * - 28
      - Slow devices with low passives: 19.8% at full code, from the smaller array.
      - serious
-     - 61.4 fF unit behind a 4.76 nH coil.
+     - rx 44 ohm. A larger unit (56.4 or 61.4 fF) met the row with more margin but put a partial pulse into
+       the enable walk at ss_cold, and was left out.
      - efficiency_full at ss_hot_lowrc.
 
 Changes in revision 3

@@ -364,7 +364,7 @@ def test_phase_degrees_against_the_lo():
 # logs and design values
 
 def test_top_parameters_of_the_design(tmp_path):
-    assert agree.top_parameters() == (42.0, pytest.approx(61.4e-15))
+    assert agree.top_parameters() == (44.0, pytest.approx(51.2e-15))
     path = tmp_path / "coilpa.spice"
     path.write_text(".subckt coilpa a b vdd vss rx=32\n.ends\n")
     with pytest.raises(BadInput, match="rx and cunit"):
@@ -372,7 +372,7 @@ def test_top_parameters_of_the_design(tmp_path):
 
 
 def test_shunt_scale_of_the_design(tmp_path):
-    assert agree.shunt_scale() == pytest.approx(2.2)
+    assert agree.shunt_scale() == pytest.approx(1.7)
     path = tmp_path / "output_network.spice"
     path.write_text(".subckt output_network a b c d vss rx=36 cunit=64f\n.ends\n")
     with pytest.raises(BadInput, match="l1_scale"):

@@ -13,10 +13,10 @@ two lines from the phase generator: a pulse line, high during the side's phase, 
 register line, its complement one stage later, into the enable registers. Each side has 32 unit cells. A cell
 captures its enable in a static master-slave register at the end of its own pulse, gates the pulse line with
 NAND(ph, en_q), and takes it through two inverters skewed for break-before-make to the final drivers of a CMOS
-inverter switch on the bottom plate of a 61.4 fF MIM capacitor. The top plates of a side meet at one node, with a
-shunt coil L1 to ground of 2.2 times the value that tunes the array's 32 units at the carrier, which centres the
-step from code 16 to 32 over the corners. A series branch of L2 in parallel with a trap capacitor C3, resonant at the
-third harmonic, and a shunt Cm transform the load to the termination rx of 42 ohm. A disabled cell holds its plate
+inverter switch on the bottom plate of a 51.2 fF MIM capacitor. The top plates of a side meet at one node, with a
+shunt coil L1 to ground of 1.7 times the value that tunes the array's 32 units at the carrier, the best efficiency
+in a sweep of L1 on the whole circuit. A series branch of L2 in parallel with a trap capacitor C3, resonant at the
+third harmonic, and a shunt Cm transform the load to the termination rx of 44 ohm. A disabled cell holds its plate
 at ground, so its capacitor stays in the array and the tank sees the same capacitance at every code. The design
 method is that of "Design optimization guidelines for a class of RF switched-capacitor power amplifiers" (Sections
 2 and 3).
@@ -148,12 +148,12 @@ the slow and fast libraries (flow bench of the run above).
 
 | Quantity | Value | Source |
 |---|---|---|
-| Cells per side, unit capacitor | N = 32, C = 61.4 fF (cap_mim_m3_1, 5.39 um square) | design, sized for efficiency at the low capacitor corner (runs/31); the extracted array's effective unit is 64.8 fF at tt (rxsweep block runs, extracted) |
+| Cells per side, unit capacitor | N = 32, C = 51.2 fF (cap_mim_m3_1, 4.91 um square) | design, revision 2 scaled by s = 0.80; the extracted array's effective unit is EFFUNIT fF at tt (rxsweep block runs, extracted) |
 | Switches | PMOS pfet_01v8 11.52/0.15 um in four fingers, NMOS two single-finger nfet_01v8_lvt of 2.04/0.15 um | design; small-signal on-resistance 285.6 and 176.7 ohm at tt (rxsweep block runs, extracted) |
 | Final drivers | PMOS gate 4.2/2.4 um, NMOS gate 2.24/1.2 um (P/N) | design |
 | Large-signal on-resistance | PMOS 569 and NMOS 449 ohm at tt, at peaks of 1.20 and 1.18 mA | agree block runs of the whole sign-off run (integral of v i over integral of i squared, so the plate transitions are included) |
-| Shunt coil | L1 = 4.76 nH, Q = 10 | 2.2 times equation (1) for 32 x 61.4 fF (2.17 nH), from sweeps of L1 on the whole circuit (runs/25, runs/31) |
-| Termination and match | rx = 42 ohm, Cm = 0.569 pF, L2 = 1.06 nH (8/9 of equation (3)), C3 = 0.445 pF | rx at most 42 ohm for HD3 at ff_cold (design review, finding 23) |
+| Shunt coil | L1 = 4.41 nH, Q = 10 | 1.7 times equation (1) for 32 x 51.2 fF (2.60 nH), from a sweep of L1 on the whole circuit (runs/25) |
+| Termination and match | rx = 44 ohm, Cm = 0.482 pF, L2 = 0.942 nH (8/9 of equation (3)), C3 = 0.502 pF | rx at most 44 ohm for HD3 at ff_cold (design review, finding 23), and at least 44 ohm for efficiency at ss_hot_lowrc (runs/33) |
 | A, B, rx,opt at tt | 97.6, 12.4, 100.9 ohm | equations (4) and (10) from the block runs above with L1 of equation (1) at the measured unit, as the method takes it (the installed L1 is 2.2 times that), rxsweep bench of the whole sign-off run (extracted) |
 | Pulse line at the cells | 0.471 to 0.526 T over the corners and mismatch samples | cell bench of the whole sign-off run (extracted) |
 | Gating power | 14.42 mW for the 64 cells at full code at tt | top bench of the whole sign-off run, from the gating cells' supply monitor (extracted array) |

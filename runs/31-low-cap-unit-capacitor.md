@@ -3,7 +3,8 @@
 The second attempt at efficiency_full at ss_hot_lowrc. Attempt 30 found the loss in the array's capacitance.
 With L1 held in nanohenries, the output rises with the square of the array capacitance while the drive chain's
 power does not move, and the low capacitor corner takes 13% off every unit. Attempt 22 (a larger unit with L1
-recomputed from it) had raised the supply at tt by 3.7 mW for 5.1 fF; this attempt keeps the coil. Installed.
+recomputed from it) had raised the supply at tt by 3.7 mW for 5.1 fF; this attempt keeps the coil. Installed
+at first, then left out as a failed attempt (see the end).
 
 ## What was changed
 
@@ -62,3 +63,10 @@ Found after that run: the enable walk at ss_cold (cell_walk_pulse, open in signo
 attempt 29's LO buffer and the 51.2 fF unit, and a partial pulse (0 T) with this attempt's unit (cellwalk
 bench, nominal devices, `signoff sim ... cellwalk --corner ss_cold --samples 0`); it was 0.412 T in the last
 whole sign-off run before these changes.
+
+## Outcome
+
+Left out. The enable walk (cell_walk_pulse, a row open in signoff/pending) at ss_cold fell from 0.270 T on
+attempt 29's circuit to a partial pulse (0 T) with this unit, a change of more than a tenth of the row's
+figure, so the attempt counts as failed and the design went back to the 51.2 fF unit and L1 at 1.7 times
+equation (1). Its best figure at ss_hot_lowrc stays on record: 22.17% (whole sign-off run above).
