@@ -163,16 +163,16 @@ figure where some gave none, and "open" a row with no figure in that run (see Kn
 .. csv-table:: Figures of the whole sign-off run (written by ``python3 -m coilpa.results``)
    :header: Row, Limit, Unit, tt, ss_hot, ss_cold, ff_cold, ss_hot_lowrc, ss_cold_lowrc
 
-   "function_typical", "≥ 5 and ≤ 7", "dB", "5.949 E", "–", "–", "–", "–", "–"
-   "function", "≥ 5 and ≤ 7", "dB", "5.949 E", "6.127 E", "5.988 E", "5.881 E", "5.99 E", "5.833 E"
-   "pout_full", "≥ 8", "dBm", "13.01 E", "11.33 E", "11.36 E", "14.02 E", "11.06 E", "11.15 E"
-   "hd3_full", "≤ -25", "dBc", "-42.5 E", "-32.52 E", "-32.96 E", "-29.77 E", "-30.08 E", "-30.6 E"
-   "efficiency_full", "≥ 20", "%", "25.76 E", "23.39 E", "24.77 E", "26.46 E", "22.17 E", "23.74 E"
-   "supply_power_full", "≤ 90", "mW", "77.66 E", "–", "–", "–", "–", "–"
-   "rx_peak", "≤ 30", "%", "51.43 E", "–", "–", "–", "–", "–"
-   "dnl", "≤ 0.5", "LSB", "0.0473 to 0.05007 M", "0.06069 to 0.07041 M", "0.1054 to 0.1215 M", "0.04284 to 0.04463 M", "–", "–"
-   "inl", "≤ 1", "LSB", "0.2099 to 0.2305 M", "0.2385 to 0.301 M", "0.4456 to 0.553 M", "0.2562 to 0.266 M", "–", "–"
-   "model_agreement", "≤ 0.5", "dB", "0.03837 M/E", "0.1051 M/E", "0.08957 M/E", "0.02171 M/E", "0.06678 M/E", "0.05937 M/E"
+   "function_typical", "≥ 5 and ≤ 7", "dB", "5.898 E", "–", "–", "–", "–", "–"
+   "function", "≥ 5 and ≤ 7", "dB", "5.898 E", "6.025 E", "5.877 E", "5.877 E", "5.949 E", "5.807 E"
+   "pout_full", "≥ 8", "dBm", "12.69 E", "11.18 E", "11.27 E", "13.49 E", "10.66 E", "10.79 E"
+   "hd3_full", "≤ -25", "dBc", "-40.17 E", "-30.44 E", "-30.91 E", "-27.22 E", "-27.46 E", "-27.85 E"
+   "efficiency_full", "≥ 20", "%", "24.18 E", "22.59 E", "24.15 E", "24.04 E", "20.38 E", "21.98 E"
+   "supply_power_full", "≤ 90", "mW", "76.9 E", "–", "–", "–", "–", "–"
+   "rx_peak", "≤ 30", "%", "63.39 E", "–", "–", "–", "–", "–"
+   "dnl", "≤ 0.5", "LSB", "0.04156 to 0.04608 M", "0.04368 to 0.06058 M", "0.09544 to 0.1098 M", "0.03537 to 0.03795 M", "–", "–"
+   "inl", "≤ 1", "LSB", "0.2238 to 0.2487 M", "0.1535 to 0.2456 M", "0.4913 to 0.5878 M", "0.2336 to 0.249 M", "–", "–"
+   "model_agreement", "≤ 0.5", "dB", "0.02085 M/E", "0.07866 M/E", "0.07255 M/E", "0.01808 M/E", "0.03646 M/E", "0.04624 M/E"
    "startup", "≤ 1000", "ns", "158.8 E", "183 E", "189.1 E", "137.4 E", "185.4 E", "191.1 E"
    "decoder_bench", "≤ 0", "codes", "0 RTL", "–", "–", "–", "–", "–"
    "decoder_reset", "≤ 0", "outputs", "0 RTL", "–", "–", "–", "–", "–"
@@ -181,30 +181,30 @@ figure where some gave none, and "open" a row with no figure in that run (see Kn
    "flow_hold_slow", "≥ 0", "ns", "0.2849 flow", "–", "–", "–", "–", "–"
    "flow_setup_fast", "≥ 0", "ns", "49.04 flow", "–", "–", "–", "–", "–"
    "flow_hold_fast", "≥ 0", "ns", "0.1548 flow", "–", "–", "–", "–", "–"
-   "pout_stretch (stretch)", "≥ 10", "dBm", "13.01 E", "11.33 E", "11.36 E", "14.02 E", "11.06 E", "11.15 E"
-   "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.95 E", "9.225 E", "10.24 E", "11.67 E", "9.295 E", "10.39 E"
-   "cell_walk_pulse", "≥ 0.4", "T", "0.4984 E", "0.4544 E", "0 E", "0.4906 E", "0.4486 E", "0.4419 E"
-   "cell_walk_crowbar", "≤ 5", "fC", "1.096 E", "0.8371 E", "0.3397 E", "1.418 E", "0.9054 E", "0.3221 E"
-   "codestep_pulse", "≥ 0.4", "T", "0.4996 E", "–", "0.4417 E", "–", "–", "–"
-   "codestep_crowbar", "≤ 5", "fC", "1.031 E", "–", "0.4905 E", "–", "–", "–"
+   "pout_stretch (stretch)", "≥ 10", "dBm", "12.69 E", "11.18 E", "11.27 E", "13.49 E", "10.66 E", "10.79 E"
+   "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.59 E", "9.344 E", "10.43 E", "10.71 E", "8.766 E", "9.813 E"
+   "cell_walk_pulse", "≥ 0.4", "T", "0.4986 E", "0.4549 E", "0.2709 E", "0.4907 E", "0.45 E", "0.4425 E"
+   "cell_walk_crowbar", "≤ 5", "fC", "1.207 E", "0.8085 E", "0.3341 E", "1.557 E", "1.084 E", "0.3666 E"
+   "codestep_pulse", "≥ 0.4", "T", "0.4991 E", "–", "0.4416 E", "–", "–", "–"
+   "codestep_crowbar", "≤ 5", "fC", "1.845 E", "–", "0.4183 E", "–", "–", "–"
    "codestep_settle", "≤ 12", "periods", "3 E", "–", "6 E", "–", "–", "–"
-   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "-0.9942 to 8.602 E", "-2.199 to 10.05 E", "-13.69 to 7.662 E", "6.603 to 13.22 E", "–", "–"
-   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "-3.217 to 5.933 E", "2.305 to 16.09 E", "0.2036 to 13.88 E", "-2.865 to 3.039 E", "–", "–"
-   "cell_on_time", "≥ 0.45 and ≤ 0.55", "T", "0.5005 to 0.5267 E", "0.4605 to 0.5111 E", "0.4511 to 0.5135 E", "0.4952 to 0.5156 E", "–", "–"
-   "cell_gate_swing", "≤ 0.05", "vdd", "-0.01926 to -0.01797 E", "-0.01871 to -0.01535 E", "-0.0323 to -0.02477 E", "-0.01613 to -0.0159 E", "–", "–"
-   "cell_hold_margin", "≥ 20", "ps", "124 to 127 E", "-202.2 to 156.2 E", "-206.9 to -165.4 E", "89.5 to 91.79 E", "–", "–"
-   "cell_phase_width", "≥ 0.45 and ≤ 0.56", "T", "0.5092 to 0.5257 E", "0.4723 to 0.5127 E", "0.4712 to 0.5101 E", "0.5038 to 0.5159 E", "–", "–"
-   "cell_line_swing", "≥ 0.9", "vdd", "1.012 to 1.013 E", "0.7924 to 0.8374 E", "0.916 to 0.9224 E", "1.03 E", "–", "–"
-   "cell_crowbar", "≤ 5", "fC", "0.7596 to 1.022 E", "1.69 to 2.013 E", "0.2518 to 0.7358 E", "0.8678 to 1.123 E", "–", "–"
-   "cell_gate_edge", "≤ 100", "ps", "66.84 to 67.08 E", "88.54 to 89.48 E", "88.08 to 89.33 E", "53.68 to 54.07 E", "–", "–"
-   "unit_cap_mismatch (stretch)", "≤ 1", "%", "0.07493 to 0.09833 S", "–", "–", "–", "–", "–"
-   "pout_full_mismatch", "≥ 8", "dBm", "–", "11.03 to 11.31 E", "11.05 to 11.28 E", "–", "–", "–"
-   "hd3_full_mismatch", "≤ -25", "dBc", "–", "-34.53 to -32.62 E", "-33.85 to -33.21 E", "–", "–", "–"
-   "efficiency_full_mismatch", "≥ 20", "%", "–", "22.24 to 23.29 E", "23.32 to 24.36 E", "–", "–", "–"
-   "pout_full_crossings", "≥ 8", "dBm", "11.58 to 14.16 E", "–", "–", "11.61 to 14.02 E", "–", "–"
-   "hd3_full_crossings", "≤ -25", "dBc", "-42.77 to -42.56 E", "–", "–", "-29.99 to -29.77 E", "–", "–"
-   "efficiency_full_crossings", "≥ 20", "%", "23.37 to 27.3 E", "–", "–", "22.77 to 26.46 E", "–", "–"
-   "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.949 E", "6.127 E", "5.988 E", "5.881 E", "5.99 E", "5.833 E"
+   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "-1.557 to 8.478 E", "-2.932 to 12.46 E", "-14.68 to 6.411 E", "6.171 to 12.81 E", "–", "–"
+   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "-2.973 to 5.547 E", "2.371 to 15.17 E", "0.6676 to 12.88 E", "-2.879 to 2.606 E", "–", "–"
+   "cell_on_time", "≥ 0.45 and ≤ 0.55", "T", "0.5025 to 0.5307 E", "0.4646 to 0.5116 E", "0.4569 to 0.5238 E", "0.4976 to 0.5193 E", "–", "–"
+   "cell_gate_swing", "≤ 0.05", "vdd", "-0.01787 to -0.01636 E", "-0.01789 to -0.01476 E", "-0.03184 to -0.02187 E", "-0.01602 to -0.01541 E", "–", "–"
+   "cell_hold_margin", "≥ 20", "ps", "124.1 to 127.1 E", "-202.3 to 156.2 E", "-206.9 to -165.3 E", "89.46 to 91.74 E", "–", "–"
+   "cell_phase_width", "≥ 0.45 and ≤ 0.56", "T", "0.5091 to 0.5255 E", "0.4725 to 0.5128 E", "0.4709 to 0.5103 E", "0.5041 to 0.5159 E", "–", "–"
+   "cell_line_swing", "≥ 0.9", "vdd", "1.012 to 1.013 E", "0.7929 to 0.8368 E", "0.9157 to 0.9222 E", "1.03 E", "–", "–"
+   "cell_crowbar", "≤ 5", "fC", "0.7195 to 0.8749 E", "1.543 to 2.158 E", "0.2973 to 0.6508 E", "1.373 to 1.575 E", "–", "–"
+   "cell_gate_edge", "≤ 100", "ps", "67.47 to 68 E", "88.32 to 90.21 E", "87.26 to 90.32 E", "53.96 to 54.27 E", "–", "–"
+   "unit_cap_mismatch (stretch)", "≤ 1", "%", "0.08203 to 0.1077 S", "–", "–", "–", "–", "–"
+   "pout_full_mismatch", "≥ 8", "dBm", "–", "10.91 to 11.16 E", "10.99 to 11.18 E", "–", "–", "–"
+   "hd3_full_mismatch", "≤ -25", "dBc", "–", "-32.22 to -30.55 E", "-32.04 to -31.27 E", "–", "–", "–"
+   "efficiency_full_mismatch", "≥ 20", "%", "–", "21.56 to 22.5 E", "22.9 to 23.76 E", "–", "–", "–"
+   "pout_full_crossings", "≥ 8", "dBm", "11.3 to 13.82 E", "–", "–", "11.14 to 13.49 E", "–", "–"
+   "hd3_full_crossings", "≤ -25", "dBc", "-40.37 to -40.25 E", "–", "–", "-27.5 to -27.22 E", "–", "–"
+   "efficiency_full_crossings", "≥ 20", "%", "22.04 to 25.59 E", "–", "–", "20.78 to 24.04 E", "–", "–"
+   "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.898 E", "6.025 E", "5.877 E", "5.877 E", "5.949 E", "5.807 E"
 
 .. figures end
 
@@ -237,9 +237,9 @@ LO level
    lo_in is AC coupled through 200 fF into a self-biased inverter, so no bias is applied from outside. The
    figures are taken with the drive of every bench: a 600 mV peak-to-peak trapezoid with 41 ps edges (10 to
    90%) from 50 ohm. A 600 mV peak-to-peak sine from 50 ohm was also run at code 32 at the six corners with
-   nominal devices and met pout_full, hd3_full and efficiency_full: 13.01 dBm and 25.8% at tt, 11.32 dBm and
-   23.4% at ss_hot, 11.26 dBm and 24.3% at ss_cold, 14.02 dBm, -29.8 dBc and 26.4% at ff_cold, 11.04 dBm and
-   22.1% at ss_hot_lowrc, 10.99 dBm and 23.1% at ss_cold_lowrc (transistors, array extracted: the top bench's
+   nominal devices and met pout_full, hd3_full and efficiency_full: 12.69 dBm and 24.2% at tt, 11.17 dBm and
+   22.6% at ss_hot, 11.17 dBm and 23.7% at ss_cold, 13.49 dBm, -27.2 dBc and 24.0% at ff_cold, 10.65 dBm and
+   20.3% at ss_hot_lowrc, 10.63 dBm and 21.4% at ss_cold_lowrc (transistors, array extracted: the top bench's
    decks of the whole sign-off run with the LO source made a sine, FFT of the last 7 of the 8 saved periods).
    No other level or edge, and no sine at the crossings or with mismatch, was run.
 
@@ -249,7 +249,7 @@ Code timing
    its own LO pulse, so that an enable change is meant to land between that cell's pulses. At ss_hot and
    ss_cold the registered enable still changes after the next pulse has started (hold margin of -207 to
    -165 ps, cell bench), so the first pulse after a change can be shortened or partial there: 0.442 T at
-   ss_cold after a step from code 16 to 32, and a partial pulse in the enable walk at ss_cold. The
+   ss_cold after a step from code 16 to 32, and a pulse of 0.271 T in the enable walk at ss_cold. The
    output settles within 3 LO periods at tt and 6 at ss_cold after that step (codestep bench of the whole
    sign-off run, transistors, array extracted), inside one 62.5 ns clk_amp period.
 
@@ -279,18 +279,18 @@ best figure and the recorded attempts in runs/.
    * - Row
      - Best figure and attempts
    * - rx_peak
-     - 51.4% at tt, a bound at the 49 ohm end of the sweep (E): rx,opt is near 101 ohm with the 61.4 fF unit, outside (0, RL/2); best 36.3%, a bound, at a larger unit C with rx = 28 ohm (runs/13, E), which takes 106.9 mW at tt against the 90 mW row; 4 recorded attempts (runs/04, runs/05, runs/07, runs/13)
+     - 63.4% at tt, a bound at the 49 ohm end of the sweep (E): rx,opt is near 134 ohm at s = 0.80, outside (0, RL/2); 51.4%, a bound, with the 61.4 fF unit of runs/31 (left out for the enable walk at ss_cold); best 36.3%, a bound, at a larger unit C with rx = 28 ohm (runs/13, E), which takes 106.9 mW at tt against the 90 mW row; 4 recorded attempts (runs/04, runs/05, runs/07, runs/13)
    * - cell_walk_pulse
-     - met at tt (0.498 T), ss_hot (0.454 T), ff_cold (0.491 T), ss_hot_lowrc (0.449 T) and ss_cold_lowrc (0.442 T); missed at ss_cold (0 T, a partial pulse; 0.412 T before the low-resistor-corner changes) against 0.4 T (E): the registered enable changes after the next pulse has started at the slow corners (see cell_hold_margin), and the walk's enable edges reach one cell inside that window; crowbar met everywhere (at most 1.42 fC); 2 recorded attempts (runs/15, runs/16)
+     - met at tt (0.499 T), ss_hot (0.455 T), ff_cold (0.491 T), ss_hot_lowrc (0.450 T) and ss_cold_lowrc (0.443 T); missed at ss_cold (0.271 T; 0.412 T before the LO buffer's low-resistor-corner changes, and a partial pulse with the larger units of runs/31 and runs/32, which were left out) against 0.4 T (E): the registered enable changes after the next pulse has started at the slow corners (see cell_hold_margin), and the walk's enable edges reach one cell inside that window; crowbar met everywhere (at most 1.56 fC); 2 recorded attempts (runs/15, runs/16)
    * - cell_hold_margin
-     - met at tt (124.0 to 127.0 ps) and ff_cold (89.5 to 91.8 ps); missed at ss_hot (-202.2 to 156.2 ps) and ss_cold (-206.9 to -165.4 ps) against 20 ps (E): the register line rises after the pulse line falls and the register's delay adds to it, so the enable changes early in the next pulse; 2 recorded attempts (runs/15, runs/16)
+     - met at tt (124.1 to 127.1 ps) and ff_cold (89.5 to 91.7 ps); missed at ss_hot (-202.3 to 156.2 ps) and ss_cold (-206.9 to -165.3 ps) against 20 ps (E): the register line rises after the pulse line falls and the register's delay adds to it, so the enable changes early in the next pulse; 2 recorded attempts (runs/15, runs/16)
    * - cell_dead_time_rise
-     - met at ff_cold (6.6 to 13.2 ps); missed at tt (-1.0 to 8.6 ps), ss_hot (-2.2 to 10.1 ps) and ss_cold (-13.7 to 7.7 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.0 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
+     - met at ff_cold (6.2 to 12.8 ps); missed at tt (-1.6 to 8.5 ps), ss_hot (-2.9 to 12.5 ps) and ss_cold (-14.7 to 6.4 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.2 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
    * - cell_dead_time_fall
-     - met at ss_hot (2.3 to 16.1 ps) and ss_cold (0.2 to 13.9 ps); missed at tt (-3.2 to 5.9 ps) and ff_cold (-2.9 to 3.0 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.0 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
+     - met at ss_hot (2.4 to 15.2 ps) and ss_cold (0.7 to 12.9 ps); missed at tt (-3.0 to 5.5 ps) and ff_cold (-2.9 to 2.6 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.2 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
    * - cell_line_swing
-     - met at tt (1.01), ss_cold (0.916 to 0.922) and ff_cold (1.03); missed at ss_hot (0.792 to 0.837 of vdd) against 0.9 (E); 1 recorded attempt (runs/11 second pass)
+     - met at tt (1.01), ss_cold (0.916 to 0.922) and ff_cold (1.03); missed at ss_hot (0.793 to 0.837 of vdd) against 0.9 (E); 1 recorded attempt (runs/11 second pass)
    * - cell_skew_reversed
-     - the fault is aimed at cell_crowbar; with the patch the cell bench finds no NMOS turn-off in a measured period in some runs (3 of 12 in the fault stage of the whole sign-off run, all at ss_cold), so the row gives no figure there and signoff cannot count a catch; in that stage the runs that gave figures read rising dead times of -23 to -147 ps and 78 to 235 fC a period, against 5 fC
+     - the fault is aimed at cell_crowbar; with the patch the cell bench finds no NMOS turn-off in a measured period in some runs (4 of 12 in the fault stage of the whole sign-off run: the three at ss_cold and one at ss_hot), so the row gives no figure there and signoff cannot count a catch; in that stage the runs that gave figures read rising dead times of -22 to -142 ps and 72 to 221 fC a period, against 5 fC
 
 .. pending end

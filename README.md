@@ -38,16 +38,16 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc | ss_cold_lowrc |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | ≥ 5 and ≤ 7 | dB | 5.949 E | – | – | – | – | – |
-| function | ≥ 5 and ≤ 7 | dB | 5.949 E | 6.127 E | 5.988 E | 5.881 E | 5.99 E | 5.833 E |
-| pout_full | ≥ 8 | dBm | 13.01 E | 11.33 E | 11.36 E | 14.02 E | 11.06 E | 11.15 E |
-| hd3_full | ≤ -25 | dBc | -42.5 E | -32.52 E | -32.96 E | -29.77 E | -30.08 E | -30.6 E |
-| efficiency_full | ≥ 20 | % | 25.76 E | 23.39 E | 24.77 E | 26.46 E | 22.17 E | 23.74 E |
-| supply_power_full | ≤ 90 | mW | 77.66 E | – | – | – | – | – |
-| rx_peak | ≤ 30 | % | 51.43 E | – | – | – | – | – |
-| dnl | ≤ 0.5 | LSB | 0.0473 to 0.05007 M | 0.06069 to 0.07041 M | 0.1054 to 0.1215 M | 0.04284 to 0.04463 M | – | – |
-| inl | ≤ 1 | LSB | 0.2099 to 0.2305 M | 0.2385 to 0.301 M | 0.4456 to 0.553 M | 0.2562 to 0.266 M | – | – |
-| model_agreement | ≤ 0.5 | dB | 0.03837 M/E | 0.1051 M/E | 0.08957 M/E | 0.02171 M/E | 0.06678 M/E | 0.05937 M/E |
+| function_typical | ≥ 5 and ≤ 7 | dB | 5.898 E | – | – | – | – | – |
+| function | ≥ 5 and ≤ 7 | dB | 5.898 E | 6.025 E | 5.877 E | 5.877 E | 5.949 E | 5.807 E |
+| pout_full | ≥ 8 | dBm | 12.69 E | 11.18 E | 11.27 E | 13.49 E | 10.66 E | 10.79 E |
+| hd3_full | ≤ -25 | dBc | -40.17 E | -30.44 E | -30.91 E | -27.22 E | -27.46 E | -27.85 E |
+| efficiency_full | ≥ 20 | % | 24.18 E | 22.59 E | 24.15 E | 24.04 E | 20.38 E | 21.98 E |
+| supply_power_full | ≤ 90 | mW | 76.9 E | – | – | – | – | – |
+| rx_peak | ≤ 30 | % | 63.39 E | – | – | – | – | – |
+| dnl | ≤ 0.5 | LSB | 0.04156 to 0.04608 M | 0.04368 to 0.06058 M | 0.09544 to 0.1098 M | 0.03537 to 0.03795 M | – | – |
+| inl | ≤ 1 | LSB | 0.2238 to 0.2487 M | 0.1535 to 0.2456 M | 0.4913 to 0.5878 M | 0.2336 to 0.249 M | – | – |
+| model_agreement | ≤ 0.5 | dB | 0.02085 M/E | 0.07866 M/E | 0.07255 M/E | 0.01808 M/E | 0.03646 M/E | 0.04624 M/E |
 | startup | ≤ 1000 | ns | 158.8 E | 183 E | 189.1 E | 137.4 E | 185.4 E | 191.1 E |
 | decoder_bench | ≤ 0 | codes | 0 RTL | – | – | – | – | – |
 | decoder_reset | ≤ 0 | outputs | 0 RTL | – | – | – | – | – |
@@ -56,56 +56,56 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 | flow_hold_slow | ≥ 0 | ns | 0.2849 flow | – | – | – | – | – |
 | flow_setup_fast | ≥ 0 | ns | 49.04 flow | – | – | – | – | – |
 | flow_hold_fast | ≥ 0 | ns | 0.1548 flow | – | – | – | – | – |
-| pout_stretch (stretch) | ≥ 10 | dBm | 13.01 E | 11.33 E | 11.36 E | 14.02 E | 11.06 E | 11.15 E |
-| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.95 E | 9.225 E | 10.24 E | 11.67 E | 9.295 E | 10.39 E |
-| cell_walk_pulse | ≥ 0.4 | T | 0.4984 E | 0.4544 E | 0 E | 0.4906 E | 0.4486 E | 0.4419 E |
-| cell_walk_crowbar | ≤ 5 | fC | 1.096 E | 0.8371 E | 0.3397 E | 1.418 E | 0.9054 E | 0.3221 E |
-| codestep_pulse | ≥ 0.4 | T | 0.4996 E | – | 0.4417 E | – | – | – |
-| codestep_crowbar | ≤ 5 | fC | 1.031 E | – | 0.4905 E | – | – | – |
+| pout_stretch (stretch) | ≥ 10 | dBm | 12.69 E | 11.18 E | 11.27 E | 13.49 E | 10.66 E | 10.79 E |
+| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.59 E | 9.344 E | 10.43 E | 10.71 E | 8.766 E | 9.813 E |
+| cell_walk_pulse | ≥ 0.4 | T | 0.4986 E | 0.4549 E | 0.2709 E | 0.4907 E | 0.45 E | 0.4425 E |
+| cell_walk_crowbar | ≤ 5 | fC | 1.207 E | 0.8085 E | 0.3341 E | 1.557 E | 1.084 E | 0.3666 E |
+| codestep_pulse | ≥ 0.4 | T | 0.4991 E | – | 0.4416 E | – | – | – |
+| codestep_crowbar | ≤ 5 | fC | 1.845 E | – | 0.4183 E | – | – | – |
 | codestep_settle | ≤ 12 | periods | 3 E | – | 6 E | – | – | – |
-| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps | -0.9942 to 8.602 E | -2.199 to 10.05 E | -13.69 to 7.662 E | 6.603 to 13.22 E | – | – |
-| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps | -3.217 to 5.933 E | 2.305 to 16.09 E | 0.2036 to 13.88 E | -2.865 to 3.039 E | – | – |
-| cell_on_time | ≥ 0.45 and ≤ 0.55 | T | 0.5005 to 0.5267 E | 0.4605 to 0.5111 E | 0.4511 to 0.5135 E | 0.4952 to 0.5156 E | – | – |
-| cell_gate_swing | ≤ 0.05 | vdd | -0.01926 to -0.01797 E | -0.01871 to -0.01535 E | -0.0323 to -0.02477 E | -0.01613 to -0.0159 E | – | – |
-| cell_hold_margin | ≥ 20 | ps | 124 to 127 E | -202.2 to 156.2 E | -206.9 to -165.4 E | 89.5 to 91.79 E | – | – |
-| cell_phase_width | ≥ 0.45 and ≤ 0.56 | T | 0.5092 to 0.5257 E | 0.4723 to 0.5127 E | 0.4712 to 0.5101 E | 0.5038 to 0.5159 E | – | – |
-| cell_line_swing | ≥ 0.9 | vdd | 1.012 to 1.013 E | 0.7924 to 0.8374 E | 0.916 to 0.9224 E | 1.03 E | – | – |
-| cell_crowbar | ≤ 5 | fC | 0.7596 to 1.022 E | 1.69 to 2.013 E | 0.2518 to 0.7358 E | 0.8678 to 1.123 E | – | – |
-| cell_gate_edge | ≤ 100 | ps | 66.84 to 67.08 E | 88.54 to 89.48 E | 88.08 to 89.33 E | 53.68 to 54.07 E | – | – |
-| unit_cap_mismatch (stretch) | ≤ 1 | % | 0.07493 to 0.09833 S | – | – | – | – | – |
-| pout_full_mismatch | ≥ 8 | dBm | – | 11.03 to 11.31 E | 11.05 to 11.28 E | – | – | – |
-| hd3_full_mismatch | ≤ -25 | dBc | – | -34.53 to -32.62 E | -33.85 to -33.21 E | – | – | – |
-| efficiency_full_mismatch | ≥ 20 | % | – | 22.24 to 23.29 E | 23.32 to 24.36 E | – | – | – |
-| pout_full_crossings | ≥ 8 | dBm | 11.58 to 14.16 E | – | – | 11.61 to 14.02 E | – | – |
-| hd3_full_crossings | ≤ -25 | dBc | -42.77 to -42.56 E | – | – | -29.99 to -29.77 E | – | – |
-| efficiency_full_crossings | ≥ 20 | % | 23.37 to 27.3 E | – | – | 22.77 to 26.46 E | – | – |
-| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.949 E | 6.127 E | 5.988 E | 5.881 E | 5.99 E | 5.833 E |
+| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps | -1.557 to 8.478 E | -2.932 to 12.46 E | -14.68 to 6.411 E | 6.171 to 12.81 E | – | – |
+| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps | -2.973 to 5.547 E | 2.371 to 15.17 E | 0.6676 to 12.88 E | -2.879 to 2.606 E | – | – |
+| cell_on_time | ≥ 0.45 and ≤ 0.55 | T | 0.5025 to 0.5307 E | 0.4646 to 0.5116 E | 0.4569 to 0.5238 E | 0.4976 to 0.5193 E | – | – |
+| cell_gate_swing | ≤ 0.05 | vdd | -0.01787 to -0.01636 E | -0.01789 to -0.01476 E | -0.03184 to -0.02187 E | -0.01602 to -0.01541 E | – | – |
+| cell_hold_margin | ≥ 20 | ps | 124.1 to 127.1 E | -202.3 to 156.2 E | -206.9 to -165.3 E | 89.46 to 91.74 E | – | – |
+| cell_phase_width | ≥ 0.45 and ≤ 0.56 | T | 0.5091 to 0.5255 E | 0.4725 to 0.5128 E | 0.4709 to 0.5103 E | 0.5041 to 0.5159 E | – | – |
+| cell_line_swing | ≥ 0.9 | vdd | 1.012 to 1.013 E | 0.7929 to 0.8368 E | 0.9157 to 0.9222 E | 1.03 E | – | – |
+| cell_crowbar | ≤ 5 | fC | 0.7195 to 0.8749 E | 1.543 to 2.158 E | 0.2973 to 0.6508 E | 1.373 to 1.575 E | – | – |
+| cell_gate_edge | ≤ 100 | ps | 67.47 to 68 E | 88.32 to 90.21 E | 87.26 to 90.32 E | 53.96 to 54.27 E | – | – |
+| unit_cap_mismatch (stretch) | ≤ 1 | % | 0.08203 to 0.1077 S | – | – | – | – | – |
+| pout_full_mismatch | ≥ 8 | dBm | – | 10.91 to 11.16 E | 10.99 to 11.18 E | – | – | – |
+| hd3_full_mismatch | ≤ -25 | dBc | – | -32.22 to -30.55 E | -32.04 to -31.27 E | – | – | – |
+| efficiency_full_mismatch | ≥ 20 | % | – | 21.56 to 22.5 E | 22.9 to 23.76 E | – | – | – |
+| pout_full_crossings | ≥ 8 | dBm | 11.3 to 13.82 E | – | – | 11.14 to 13.49 E | – | – |
+| hd3_full_crossings | ≤ -25 | dBc | -40.37 to -40.25 E | – | – | -27.5 to -27.22 E | – | – |
+| efficiency_full_crossings | ≥ 20 | % | 22.04 to 25.59 E | – | – | 20.78 to 24.04 E | – | – |
+| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.898 E | 6.025 E | 5.877 E | 5.877 E | 5.949 E | 5.807 E |
 
 `signoff run signoff/array_side.toml`, verdict PASS:
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| array_unit_cap | ≥ 0.8 and ≤ 1.2 |  | 1.065 E | 1.042 E | 1.081 E |
+| array_unit_cap | ≥ 0.8 and ≤ 1.2 |  | 1.071 E | 1.049 E | 1.087 E |
 
 CPU seconds of each bench in the coilpa run, summed over its mismatch samples (the top bench runs two whole-circuit transients):
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc | ss_cold_lowrc |
 |---|---|---|---|---|---|---|
-| agree | 254 | 251 | 247 | 291 | 254 | 261 |
-| amam | 325 | 287 | 246 | 261 |  |  |
-| cell | 449 | 411 | 415 | 438 |  |  |
-| cellwalk | 197 | 186 | 202 | 212 | 190 | 205 |
-| codestep | 268 |  | 263 |  |  |  |
+| agree | 331 | 311 | 313 | 339 | 302 | 304 |
+| amam | 310 | 274 | 289 | 341 |  |  |
+| cell | 470 | 475 | 489 | 532 |  |  |
+| cellwalk | 230 | 216 | 220 | 248 | 212 | 210 |
+| codestep | 288 |  | 282 |  |  |  |
 | decoder | 0 |  |  |  |  |  |
-| flow | 125 |  |  |  |  |  |
-| rxsweep | 898 |  |  |  |  |  |
-| startup | 187 | 178 | 152 | 214 | 156 | 166 |
-| top | 487 | 1472 | 1548 | 523 | 454 | 471 |
+| flow | 142 |  |  |  |  |  |
+| rxsweep | 922 |  |  |  |  |  |
+| startup | 204 | 204 | 209 | 278 | 194 | 193 |
+| top | 457 | 1692 | 1648 | 492 | 439 | 450 |
 
 <!-- results end -->
 The runs above are the whole `signoff run` of each configuration that `bash .ci/run` made on a clean clone of
-this revision's design, with nothing beside it and an empty HOME (coilpa verdict OPEN, array_side PASS; 52
-minutes of wall time in all on 8 cores: coilpa spec stage 36.7 minutes and fault stage 15.1 minutes, with the
+this revision's design, with nothing beside it and an empty HOME (coilpa verdict OPEN, array_side PASS; 57
+minutes of wall time in all on 8 cores: coilpa spec stage 39.9 minutes and fault stage 17.1 minutes, with the
 532 unit tests beside the sign-off). Every transistor figure of the
 coilpa run is simulated with array_side extracted from its layout in the same run (E); the other blocks are
 schematics with junction areas and the floorplan's wire estimates. The model's figures (M) use parameters from
@@ -116,21 +116,21 @@ run: at the six corners with nominal devices (the lock's four, and ss at 1.62 V 
 capacitor corner at 125 C and -40 C), at the eight crossings of 1.62 and 1.98 V with -40 and 125 C for tt and ff
 devices with their passives, and in three mismatch samples at ss_hot and ss_cold. Slow devices at 1.98 V, and
 the top bench with mismatch at tt, ff_cold and the low-passive corners, were not run. Over those runs the output
-is 11.03 dBm or more, HD3 -29.77 dBc or lower (ff_cold), and efficiency 22.17% (ss_hot_lowrc) to 27.30%, with
-77.7 mW at tt. At tt the supply splits into 1.74 mW for the LO buffer, 10.10 mW for the phase generator and its
-four lines, 14.42 mW for the 64 gating cells and 51.40 mW for both arrays with their final drivers, of which
-20.0 mW reach the load. The code step from 16 to 32 is 5.83 to 6.13 dB at the six corners. rx_peak is missed
-(51.4%, a bound).
+is 10.66 dBm or more, HD3 -27.22 dBc or lower (ff_cold), and efficiency 20.38% (ss_hot_lowrc) to 25.59%, with
+76.9 mW at tt. At tt the supply splits into 1.74 mW for the LO buffer, 10.10 mW for the phase generator and its
+four lines, 14.42 mW for the 64 gating cells and 50.63 mW for both arrays with their final drivers, of which
+18.6 mW reach the load. The code step from 16 to 32 is 5.81 to 6.03 dB at the six corners. rx_peak is missed
+(63.4%, a bound).
 
-The model agrees with the transistors within 0.11 dB (ss_hot). Its AM-AM meets the DNL row (at most 0.12 LSB)
-and the INL row (at most 0.55 LSB, ss_cold) in all 20 runs.
+The model agrees with the transistors within 0.08 dB (ss_hot). Its AM-AM meets the DNL row (at most 0.11 LSB)
+and the INL row (at most 0.59 LSB, ss_cold) in all 20 runs.
 
 The cell rows give a figure in all twelve runs (cells 0 and 16 of each side, 3 mismatch samples at each of the
-lock's four corners). The pulse line is 0.471 to 0.526 T, the PMOS gate's time below half supply 0.451 to
-0.527 T, and the crowbar charge at most 2.0 fC. Missed: both dead times by up to 13.7 ps (rising edge at
+lock's four corners). The pulse line is 0.471 to 0.526 T, the PMOS gate's time below half supply 0.457 to
+0.531 T, and the crowbar charge at most 2.2 fC. Missed: both dead times by up to 14.7 ps (rising edge at
 ss_cold sample 3) while the crowbar stays that small, the hold margin at ss_hot and ss_cold, and the line
 swing at ss_hot (0.79 to 0.84 of vdd). At the slow corners the registered enable changes after the next pulse
-has started (hold margin down to -207 ps), which also gives the enable walk a partial pulse at ss_cold. All are
+has started (hold margin down to -207 ps), which also shortens a walked pulse at ss_cold to 0.271 T. All are
 open in signoff/pending, with the attempts in runs/.
 
 The decoder meets its bench (410 checks, no failure) and its reset test (no unknown output), and routes in the
@@ -139,7 +139,7 @@ the slow and fast libraries (flow bench of the run above).
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
-| reversed break-before-make skew in cell_gating | tests/faults/cell_skew_reversed.patch | aimed at cell_crowbar; not credited, because with the patch the cell bench finds no NMOS turn-off in 5 of 12 runs (signoff/pending); dead times of -79 / -130 ps and 325 fC a period at tt in schematic block runs |
+| reversed break-before-make skew in cell_gating | tests/faults/cell_skew_reversed.patch | aimed at cell_crowbar; not credited, because with the patch the cell bench finds no NMOS turn-off in 4 of 12 runs of the fault stage of the run above (signoff/pending); the other 8 read rising dead times of -22 to -142 ps and 72 to 221 fC a period |
 | one unit capacitor drawn three units wide in array_side | tests/faults/unit_cap_wrong_size.patch | dnl, fault stage of the run above |
 | off-by-one in the decoder's thermometer compare | tests/faults/decoder_off_by_one.patch | decoder_bench, fault stage of the run above |
 | open bottom plate in the array's layout | tests/faults/layout_open_plate.patch | lvs of array_side, fault stage of the array_side run |
@@ -148,13 +148,13 @@ the slow and fast libraries (flow bench of the run above).
 
 | Quantity | Value | Source |
 |---|---|---|
-| Cells per side, unit capacitor | N = 32, C = 51.2 fF (cap_mim_m3_1, 4.91 um square) | design, revision 2 scaled by s = 0.80; the extracted array's effective unit is EFFUNIT fF at tt (rxsweep block runs, extracted) |
+| Cells per side, unit capacitor | N = 32, C = 51.2 fF (cap_mim_m3_1, 4.91 um square) | design, revision 2 scaled by s = 0.80; the extracted array's effective unit is 54.4 fF at tt (rxsweep block runs, extracted) |
 | Switches | PMOS pfet_01v8 11.52/0.15 um in four fingers, NMOS two single-finger nfet_01v8_lvt of 2.04/0.15 um | design; small-signal on-resistance 285.6 and 176.7 ohm at tt (rxsweep block runs, extracted) |
 | Final drivers | PMOS gate 4.2/2.4 um, NMOS gate 2.24/1.2 um (P/N) | design |
 | Large-signal on-resistance | PMOS 569 and NMOS 449 ohm at tt, at peaks of 1.20 and 1.18 mA | agree block runs of the whole sign-off run (integral of v i over integral of i squared, so the plate transitions are included) |
 | Shunt coil | L1 = 4.41 nH, Q = 10 | 1.7 times equation (1) for 32 x 51.2 fF (2.60 nH), from a sweep of L1 on the whole circuit (runs/25) |
 | Termination and match | rx = 44 ohm, Cm = 0.482 pF, L2 = 0.942 nH (8/9 of equation (3)), C3 = 0.502 pF | rx at most 44 ohm for HD3 at ff_cold (design review, finding 23), and at least 44 ohm for efficiency at ss_hot_lowrc (runs/33) |
-| A, B, rx,opt at tt | 97.6, 12.4, 100.9 ohm | equations (4) and (10) from the block runs above with L1 of equation (1) at the measured unit, as the method takes it (the installed L1 is 2.2 times that), rxsweep bench of the whole sign-off run (extracted) |
+| A, B, rx,opt at tt | 130.8, 11.8, 133.8 ohm | equations (4) and (10) from the block runs above with L1 of equation (1) at the measured unit, as the method takes it (the installed L1 is 1.7 times that), rxsweep bench of the whole sign-off run (extracted) |
 | Pulse line at the cells | 0.471 to 0.526 T over the corners and mismatch samples | cell bench of the whole sign-off run (extracted) |
 | Gating power | 14.42 mW for the 64 cells at full code at tt | top bench of the whole sign-off run, from the gating cells' supply monitor (extracted array) |
 | Transistors | 33 a cell (26 in cell_gating, 7 in array_side), 2,112 in the 64 cells, and the LO path | circuits/ |
