@@ -6,9 +6,10 @@ microcontroller, on SKY130 1.8 V devices. In simulation (transistors, array extr
 at least +8 dBm at 2.44 GHz into a 100 ohm differential antenna port at six corners with nominal devices (the
 four below and slow devices at 1.62 V with the low resistor and capacitor corner at -40 and 125 C), at the
 eight crossings of 1.62 and 1.98 V with -40 and 125 C for typical and fast devices, and in three mismatch
-samples at ss_hot and ss_cold; slow devices at 1.98 V and the top bench with mismatch at the other corners
-were not run. A 6-bit amplitude code, registered on a 16 MHz amplitude clock, sets the output power in
-32 equal capacitor steps.
+samples at ss_hot, ss_cold and the two low-passive corners. Efficiency at full code is at least 20% in all
+of these runs but one: mismatch sample 2 at ss_hot_lowrc gives 19.61%. Slow devices at 1.98 V and the top
+bench with mismatch at tt and ff_cold were not run. A 6-bit amplitude code, registered on a 16 MHz amplitude
+clock, sets the output power in 32 equal capacitor steps.
 
 Description
 -----------

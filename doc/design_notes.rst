@@ -550,6 +550,23 @@ Efficiency at the low capacitor corner with slow devices (runs/30 to runs/33)
    The walk and the cell bench's open rows move by under a tenth of their figures. The larger unit stays the
    lever with margin once the enable register changes between pulses at the slow corners.
 
+Efficiency with LO-path mismatch at the low capacitor corner (runs/34 to runs/37)
+   The mismatch rows, run at ss_hot_lowrc and ss_cold_lowrc with the same three seeds as at ss_hot and ss_cold,
+   gave 19.61% in sample 2 at ss_hot_lowrc against 20.38% with nominal devices. Its pulse lines are high for
+   0.539 and 0.451 T, and the loss grows with the square of that difference (about 100 points per T squared),
+   so the 0.38 points of nominal margin cover only about 0.06 T. A block deck with a gate source on each of
+   the LO path's 54 transistors put 0.023 of the 0.024 T spread of the difference in the LO buffer, most of
+   it in the pull-downs of clk and clk_b, the a1 and b1 inverters and the second gain stage. Doubling the
+   whole clk chains matched better but cost 0.65 mW, worth more than the matching at that corner. Wider
+   pull-downs and a wider second stage (0.017 T for 0.12 mW) met the row in every sample (20.11% worst) but
+   moved every pulse edge 15 to 30 ps earlier against the LO. At the slow corners the registered enable
+   already changes close to the next pulse (cell_hold_margin), so the first pulse after a code step came out
+   short at ss_hot and cut off at ss_cold_lowrc. A larger squaring stage held the phase but missed the row
+   again (19.89%) and left the register of cell 31 without its enable in two cell-bench samples at ss_hot,
+   where the register line's swing is low (cell_line_swing). The LO buffer is unchanged and the row is open.
+   The register's margins at the slow corners come first; the matched buffers of runs/36 and runs/37 are
+   ready for them.
+
 Whole circuit
 -------------
 

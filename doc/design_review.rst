@@ -292,6 +292,11 @@ and scales the power stage as a whole.
      - rx 44 ohm. A larger unit (56.4 or 61.4 fF) met the row with more margin but put a partial pulse into
        the enable walk at ss_cold, and was left out.
      - efficiency_full at ss_hot_lowrc.
+   * - 29
+     - LO-path mismatch with slow devices and low passives: 19.6% at full code.
+     - serious
+     - None installed: better-matched LO buffers moved the pulse edges and lost met code-step or register rows.
+     - pout, hd3 and efficiency_full_mismatch at both low-passive corners (open).
 
 Changes in revision 3
 ~~~~~~~~~~~~~~~~~~~~~

@@ -114,10 +114,12 @@ block runs of the same run at the same corner, and for amam at the same mismatch
 Every binding row of the top bench (pout_full, hd3_full, efficiency_full, supply_power_full) is met where it was
 run: at the six corners with nominal devices (the lock's four, and ss at 1.62 V with the kit's low resistor and
 capacitor corner at 125 C and -40 C), at the eight crossings of 1.62 and 1.98 V with -40 and 125 C for tt and ff
-devices with their passives, and in three mismatch samples at ss_hot and ss_cold. Slow devices at 1.98 V, and
-the top bench with mismatch at tt, ff_cold and the low-passive corners, were not run. Over those runs the output
-is 10.66 dBm or more, HD3 -27.22 dBc or lower (ff_cold), and efficiency 20.38% (ss_hot_lowrc) to 25.59%, with
-76.9 mW at tt. At tt the supply splits into 1.74 mW for the LO buffer, 10.10 mW for the phase generator and its
+devices with their passives, and in three mismatch samples at ss_hot and ss_cold. Over those runs the output
+is 10.66 dBm or more, HD3 -27.22 dBc or lower (ff_cold), and efficiency 20.38% (ss_hot_lowrc) to 25.59%. With
+mismatch at the two low-passive corners the output is 10.44 dBm or more and HD3 -27.49 dBc or lower, and
+efficiency is met at ss_cold_lowrc (20.80% or more) and missed at ss_hot_lowrc, where sample 2 gives 19.61%
+against 20% (signoff/pending). Slow devices at 1.98 V, and the top bench with mismatch at tt and ff_cold, were
+not run. At tt the supply is 76.9 mW: 1.74 mW for the LO buffer, 10.10 mW for the phase generator and its
 four lines, 14.42 mW for the 64 gating cells and 50.63 mW for both arrays with their final drivers, of which
 18.6 mW reach the load. The code step from 16 to 32 is 5.81 to 6.03 dB at the six corners. rx_peak is missed
 (63.4%, a bound).
