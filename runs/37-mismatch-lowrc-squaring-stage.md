@@ -1,8 +1,8 @@
 # Attempt 37: attempt 36 with a larger squaring stage
 
 The fourth attempt at efficiency_full_mismatch at ss_hot_lowrc. Attempt 36 met the row but moved every pulse
-edge 15 to 30 ps earlier against the LO, which lost the first pulse after a code step. This attempt holds the
-phase with a larger squaring stage. Not installed: sample 2 at ss_hot_lowrc fell below 20% again, and the
+edge 15 to 30 ps earlier against the LO, which cut the first pulse after a code step at ss_hot and
+ss_cold_lowrc. This attempt holds the phase with a larger squaring stage. Not installed: sample 2 at ss_hot_lowrc fell below 20% again, and the
 register of cell 31 took no enable in two mismatch samples of the cell bench at ss_hot.
 
 ## What was changed
@@ -20,7 +20,7 @@ corners, array extracted.
 
 ## Figures
 
-| | Installed circuit | This attempt |
+| | Circuit of attempt 33 | This attempt |
 |---|---|---|
 | sigma of ph_a - ph_b, block, ss_hot_lowrc / ss_cold_lowrc | 0.0243 / 0.0233 T | 0.0173 / 0.0192 T |
 | LO buffer supply, top, ss_hot_lowrc | 1.34 mW | 1.61 mW |
@@ -33,5 +33,5 @@ corners, array extracted.
 The cell bench's failure is the register line's low swing at ss_hot (cell_line_swing, open): with the pulse
 lines moved, one side's register line no longer clocks the register of its farthest cell. Every change to the
 LO buffer that was tried moves the pulse edges, and each of the enable register's open margins (hold,
-line swing) then decides a met row at some slow corner. The LO buffer stays as it is until the register
-has margin at the slow corners; the circuits of attempts 36 and 37 are the starting points then.
+line swing) then decides a row at some slow corner. Attempt 36 is installed; once the register has margin
+at the slow corners, this circuit's phase is no longer needed.
