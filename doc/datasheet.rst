@@ -6,9 +6,9 @@ microcontroller, on SKY130 1.8 V devices. In simulation (transistors, array extr
 at least +8 dBm at 2.44 GHz into a 100 ohm differential antenna port at six corners with nominal devices (the
 four below and slow devices at 1.62 V with the low resistor and capacitor corner at -40 and 125 C), at the
 eight crossings of 1.62 and 1.98 V with -40 and 125 C for typical and fast devices, and in three mismatch
-samples at ss_hot, ss_cold and the two low-passive corners. Efficiency at full code is at least 20% in all
-of these runs but one: mismatch sample 2 at ss_hot_lowrc gives 19.61%. Slow devices at 1.98 V and the top
-bench with mismatch at tt and ff_cold were not run. A 6-bit amplitude code, registered on a 16 MHz amplitude
+samples at ss_hot, ss_cold and the two low-passive corners, with at least 20% efficiency at full code in
+every one of these runs. Slow devices at 1.98 V and the top bench with mismatch at tt and ff_cold were not
+run. A 6-bit amplitude code, registered on a 16 MHz amplitude
 clock, sets the output power in 32 equal capacitor steps.
 
 Description
@@ -165,16 +165,16 @@ figure where some gave none, and "open" a row with no figure in that run (see Kn
    :header: Row, Limit, Unit, tt, ss_hot, ss_cold, ff_cold, ss_hot_lowrc, ss_cold_lowrc
 
    "function_typical", "≥ 5 and ≤ 7", "dB", "5.898 E", "–", "–", "–", "–", "–"
-   "function", "≥ 5 and ≤ 7", "dB", "5.898 E", "6.025 E", "5.877 E", "5.877 E", "5.949 E", "5.807 E"
-   "pout_full", "≥ 8", "dBm", "12.69 E", "11.18 E", "11.27 E", "13.49 E", "10.66 E", "10.79 E"
-   "hd3_full", "≤ -25", "dBc", "-40.17 E", "-30.44 E", "-30.91 E", "-27.22 E", "-27.46 E", "-27.85 E"
-   "efficiency_full", "≥ 20", "%", "24.18 E", "22.59 E", "24.15 E", "24.04 E", "20.38 E", "21.98 E"
-   "supply_power_full", "≤ 90", "mW", "76.9 E", "–", "–", "–", "–", "–"
+   "function", "≥ 5 and ≤ 7", "dB", "5.898 E", "6.022 E", "5.886 E", "5.877 E", "5.947 E", "5.827 E"
+   "pout_full", "≥ 8", "dBm", "12.69 E", "11.17 E", "11.26 E", "13.49 E", "10.65 E", "10.81 E"
+   "hd3_full", "≤ -25", "dBc", "-40.12 E", "-30.48 E", "-30.89 E", "-27.22 E", "-27.48 E", "-27.71 E"
+   "efficiency_full", "≥ 20", "%", "24.13 E", "22.5 E", "24.06 E", "23.99 E", "20.32 E", "22.01 E"
+   "supply_power_full", "≤ 90", "mW", "77.05 E", "–", "–", "–", "–", "–"
    "rx_peak", "≤ 30", "%", "63.39 E", "–", "–", "–", "–", "–"
-   "dnl", "≤ 0.5", "LSB", "0.04156 to 0.04608 M", "0.04368 to 0.06058 M", "0.09544 to 0.1098 M", "0.03537 to 0.03795 M", "–", "–"
-   "inl", "≤ 1", "LSB", "0.2238 to 0.2487 M", "0.1535 to 0.2456 M", "0.4913 to 0.5878 M", "0.2336 to 0.249 M", "–", "–"
-   "model_agreement", "≤ 0.5", "dB", "0.02085 M/E", "0.07866 M/E", "0.07255 M/E", "0.01808 M/E", "0.03646 M/E", "0.04624 M/E"
-   "startup", "≤ 1000", "ns", "158.8 E", "183 E", "189.1 E", "137.4 E", "185.4 E", "191.1 E"
+   "dnl", "≤ 0.5", "LSB", "0.0416 to 0.04598 M", "0.04291 to 0.05572 M", "0.09005 to 0.1079 M", "0.03535 to 0.03794 M", "–", "–"
+   "inl", "≤ 1", "LSB", "0.2243 to 0.2481 M", "0.1506 to 0.2175 M", "0.4555 to 0.5748 M", "0.2336 to 0.2487 M", "–", "–"
+   "model_agreement", "≤ 0.5", "dB", "0.02771 M/E", "0.07819 M/E", "0.06233 M/E", "0.01784 M/E", "0.03529 M/E", "0.05223 M/E"
+   "startup", "≤ 1000", "ns", "157.9 E", "183.8 E", "187.5 E", "137.4 E", "184.6 E", "189.1 E"
    "decoder_bench", "≤ 0", "codes", "0 RTL", "–", "–", "–", "–", "–"
    "decoder_reset", "≤ 0", "outputs", "0 RTL", "–", "–", "–", "–", "–"
    "flow_routing", "≤ 0", "violations", "0 flow", "–", "–", "–", "–", "–"
@@ -182,30 +182,30 @@ figure where some gave none, and "open" a row with no figure in that run (see Kn
    "flow_hold_slow", "≥ 0", "ns", "0.2849 flow", "–", "–", "–", "–", "–"
    "flow_setup_fast", "≥ 0", "ns", "49.04 flow", "–", "–", "–", "–", "–"
    "flow_hold_fast", "≥ 0", "ns", "0.1548 flow", "–", "–", "–", "–", "–"
-   "pout_stretch (stretch)", "≥ 10", "dBm", "12.69 E", "11.18 E", "11.27 E", "13.49 E", "10.66 E", "10.79 E"
-   "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.59 E", "9.344 E", "10.43 E", "10.71 E", "8.766 E", "9.813 E"
-   "cell_walk_pulse", "≥ 0.4", "T", "0.4986 E", "0.4549 E", "0.2709 E", "0.4907 E", "0.45 E", "0.4425 E"
-   "cell_walk_crowbar", "≤ 5", "fC", "1.207 E", "0.8085 E", "0.3341 E", "1.557 E", "1.084 E", "0.3666 E"
-   "codestep_pulse", "≥ 0.4", "T", "0.4991 E", "–", "0.4416 E", "–", "–", "–"
-   "codestep_crowbar", "≤ 5", "fC", "1.845 E", "–", "0.4183 E", "–", "–", "–"
+   "pout_stretch (stretch)", "≥ 10", "dBm", "12.69 E", "11.17 E", "11.26 E", "13.49 E", "10.65 E", "10.81 E"
+   "efficiency_half_stretch (stretch)", "≥ 15", "%", "10.55 E", "9.307 E", "10.37 E", "10.67 E", "8.733 E", "9.776 E"
+   "cell_walk_pulse", "≥ 0.4", "T", "0.4966 E", "0.387 E", "0.4572 E", "0.4884 E", "0.4429 E", "0.3616 E"
+   "cell_walk_crowbar", "≤ 5", "fC", "1.149 E", "0.8008 E", "0.3545 E", "1.358 E", "1.1 E", "0.3765 E"
+   "codestep_pulse", "≥ 0.4", "T", "0.4946 E", "–", "0.447 E", "–", "–", "–"
+   "codestep_crowbar", "≤ 5", "fC", "1.677 E", "–", "0.3085 E", "–", "–", "–"
    "codestep_settle", "≤ 12", "periods", "3 E", "–", "6 E", "–", "–", "–"
-   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "-1.557 to 8.478 E", "-2.932 to 12.46 E", "-14.68 to 6.411 E", "6.171 to 12.81 E", "–", "–"
-   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "-2.973 to 5.547 E", "2.371 to 15.17 E", "0.6676 to 12.88 E", "-2.879 to 2.606 E", "–", "–"
-   "cell_on_time", "≥ 0.45 and ≤ 0.55", "T", "0.5025 to 0.5307 E", "0.4646 to 0.5116 E", "0.4569 to 0.5238 E", "0.4976 to 0.5193 E", "–", "–"
-   "cell_gate_swing", "≤ 0.05", "vdd", "-0.01787 to -0.01636 E", "-0.01789 to -0.01476 E", "-0.03184 to -0.02187 E", "-0.01602 to -0.01541 E", "–", "–"
-   "cell_hold_margin", "≥ 20", "ps", "124.1 to 127.1 E", "-202.3 to 156.2 E", "-206.9 to -165.3 E", "89.46 to 91.74 E", "–", "–"
-   "cell_phase_width", "≥ 0.45 and ≤ 0.56", "T", "0.5091 to 0.5255 E", "0.4725 to 0.5128 E", "0.4709 to 0.5103 E", "0.5041 to 0.5159 E", "–", "–"
-   "cell_line_swing", "≥ 0.9", "vdd", "1.012 to 1.013 E", "0.7929 to 0.8368 E", "0.9157 to 0.9222 E", "1.03 E", "–", "–"
-   "cell_crowbar", "≤ 5", "fC", "0.7195 to 0.8749 E", "1.543 to 2.158 E", "0.2973 to 0.6508 E", "1.373 to 1.575 E", "–", "–"
-   "cell_gate_edge", "≤ 100", "ps", "67.47 to 68 E", "88.32 to 90.21 E", "87.26 to 90.32 E", "53.96 to 54.27 E", "–", "–"
+   "cell_dead_time_rise", "≥ 0 and ≤ 20", "ps", "-1.575 to 8.437 E", "-3.665 to 12.36 E", "-15.05 to 6.404 E", "6.165 to 12.8 E", "–", "–"
+   "cell_dead_time_fall", "≥ 0 and ≤ 20", "ps", "-2.941 to 5.499 E", "2.416 to 15.11 E", "0.8355 to 12.61 E", "-2.815 to 2.661 E", "–", "–"
+   "cell_on_time", "≥ 0.45 and ≤ 0.55", "T", "0.4996 to 0.5306 E", "0.4504 to 0.503 E", "0.4633 to 0.5137 E", "0.4942 to 0.5207 E", "–", "–"
+   "cell_gate_swing", "≤ 0.05", "vdd", "-0.01767 to -0.01632 E", "-0.01682 to -0.01441 E", "-0.02653 to -0.0194 E", "-0.01649 to -0.01582 E", "–", "–"
+   "cell_hold_margin", "≥ 20", "ps", "124.9 to 127.7 E", "-199 to -189.4 E", "-172.8 to -164.4 E", "89.57 to 91.74 E", "–", "–"
+   "cell_phase_width", "≥ 0.45 and ≤ 0.56", "T", "0.5097 to 0.5245 E", "0.4672 to 0.5064 E", "0.4664 to 0.5066 E", "0.5023 to 0.517 E", "–", "–"
+   "cell_line_swing", "≥ 0.9", "vdd", "1.013 E", "0.7814 to 0.8291 E", "0.912 to 0.9175 E", "1.03 E", "–", "–"
+   "cell_crowbar", "≤ 5", "fC", "0.6969 to 0.8441 E", "1.619 to 2.192 E", "0.3265 to 0.6996 E", "1.424 to 1.719 E", "–", "–"
+   "cell_gate_edge", "≤ 100", "ps", "67.47 to 68.01 E", "88.74 to 90.72 E", "87.8 to 90.63 E", "53.95 to 54.29 E", "–", "–"
    "unit_cap_mismatch (stretch)", "≤ 1", "%", "0.08203 to 0.1077 S", "–", "–", "–", "–", "–"
-   "pout_full_mismatch", "≥ 8", "dBm", "–", "10.91 to 11.16 E", "10.99 to 11.18 E", "–", "–", "–"
-   "hd3_full_mismatch", "≤ -25", "dBc", "–", "-32.22 to -30.55 E", "-32.04 to -31.27 E", "–", "–", "–"
-   "efficiency_full_mismatch", "≥ 20", "%", "–", "21.56 to 22.5 E", "22.9 to 23.76 E", "–", "–", "–"
-   "pout_full_crossings", "≥ 8", "dBm", "11.3 to 13.82 E", "–", "–", "11.14 to 13.49 E", "–", "–"
-   "hd3_full_crossings", "≤ -25", "dBc", "-40.37 to -40.25 E", "–", "–", "-27.5 to -27.22 E", "–", "–"
-   "efficiency_full_crossings", "≥ 20", "%", "22.04 to 25.59 E", "–", "–", "20.78 to 24.04 E", "–", "–"
-   "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.898 E", "6.025 E", "5.877 E", "5.877 E", "5.949 E", "5.807 E"
+   "pout_full_mismatch", "≥ 8", "dBm", "–", "11.06 to 11.14 E", "11.07 to 11.17 E", "–", "10.59 to 10.63 E", "10.68 to 10.73 E"
+   "hd3_full_mismatch", "≤ -25", "dBc", "–", "-31.12 to -30.62 E", "-31.86 to -31.26 E", "–", "-27.88 to -27.56 E", "-28.46 to -28.15 E"
+   "efficiency_full_mismatch", "≥ 20", "%", "–", "22.1 to 22.4 E", "23.26 to 23.67 E", "–", "20.08 to 20.24 E", "21.46 to 21.67 E"
+   "pout_full_crossings", "≥ 8", "dBm", "11.29 to 13.82 E", "–", "–", "11.14 to 13.49 E", "–", "–"
+   "hd3_full_crossings", "≤ -25", "dBc", "-40.4 to -40.27 E", "–", "–", "-27.47 to -27.22 E", "–", "–"
+   "efficiency_full_crossings", "≥ 20", "%", "21.96 to 25.54 E", "–", "–", "20.71 to 23.99 E", "–", "–"
+   "step_linear", "≥ 5.8 and ≤ 6.2", "dB", "5.898 E", "6.022 E", "5.886 E", "5.877 E", "5.947 E", "5.827 E"
 
 .. figures end
 
@@ -238,9 +238,9 @@ LO level
    lo_in is AC coupled through 200 fF into a self-biased inverter, so no bias is applied from outside. The
    figures are taken with the drive of every bench: a 600 mV peak-to-peak trapezoid with 41 ps edges (10 to
    90%) from 50 ohm. A 600 mV peak-to-peak sine from 50 ohm was also run at code 32 at the six corners with
-   nominal devices and met pout_full, hd3_full and efficiency_full: 12.69 dBm and 24.2% at tt, 11.17 dBm and
-   22.6% at ss_hot, 11.17 dBm and 23.7% at ss_cold, 13.49 dBm, -27.2 dBc and 24.0% at ff_cold, 10.65 dBm and
-   20.3% at ss_hot_lowrc, 10.63 dBm and 21.4% at ss_cold_lowrc (transistors, array extracted: the top bench's
+   nominal devices and met pout_full, hd3_full and efficiency_full: 12.69 dBm and 24.1% at tt, 11.14 dBm and
+   22.4% at ss_hot, 11.21 dBm and 23.9% at ss_cold, 13.49 dBm, -27.2 dBc and 24.0% at ff_cold, 10.64 dBm and
+   20.3% at ss_hot_lowrc, 10.76 dBm and 21.8% at ss_cold_lowrc (transistors, array extracted: the top bench's
    decks of the whole sign-off run with the LO source made a sine, FFT of the last 7 of the 8 saved periods).
    No other level or edge, and no sine at the crossings or with mismatch, was run.
 
@@ -248,11 +248,13 @@ Code timing
    The decoder registers the code on the rising edge of clk_amp and then registers the thermometer, so the
    enables follow a code two clk_amp edges after it is applied. Each cell takes its new enable at the end of
    its own LO pulse, so that an enable change is meant to land between that cell's pulses. At ss_hot and
-   ss_cold the registered enable still changes after the next pulse has started (hold margin of -207 to
-   -165 ps, cell bench), so the first pulse after a change can be shortened or partial there: 0.442 T at
-   ss_cold after a step from code 16 to 32, and a pulse of 0.271 T in the enable walk at ss_cold. The
-   output settles within 3 LO periods at tt and 6 at ss_cold after that step (codestep bench of the whole
-   sign-off run, transistors, array extracted), inside one 62.5 ns clk_amp period.
+   ss_cold the registered enable still changes after the next pulse has started (hold margin of -199 to
+   -164 ps, cell bench), so the first pulse after a change can be shortened or partial at the slow corners:
+   0.447 T at ss_cold after a step from code 16 to 32 (codestep bench of the whole sign-off run), 0.390 T at
+   ss_hot and a partial pulse at ss_cold_lowrc (the same bench run alone at those corners), and pulses of
+   0.387 T at ss_hot and 0.362 T at ss_cold_lowrc in the enable walk. The output settles within 3 LO periods
+   at tt and 6 at ss_cold after that step (codestep bench of the whole sign-off run, transistors, array
+   extracted), inside one 62.5 ns clk_amp period.
 
 Reset
    rst_n low clears every enable within one flip-flop delay and with no clock. All plates are then held at
@@ -261,7 +263,7 @@ Reset
 
 Start-up
    The LO buffer is the only self-biased block. From the start of a 200 ns supply ramp with the LO running,
-   the buffer output is rail to rail with 45 to 55% duty and every phase line toggles after 137 to 191 ns
+   the buffer output is rail to rail with 45 to 55% duty and every phase line toggles after 137 to 189 ns
    over the six corners (startup bench of the whole sign-off run, transistors), against 1 µs in the
    specification. A code change before that time was not simulated.
 
@@ -282,16 +284,16 @@ best figure and the recorded attempts in runs/.
    * - rx_peak
      - 63.4% at tt, a bound at the 49 ohm end of the sweep (E): rx,opt is near 134 ohm at s = 0.80, outside (0, RL/2); 51.4%, a bound, with the 61.4 fF unit of runs/31 (left out for the enable walk at ss_cold); best 36.3%, a bound, at a larger unit C with rx = 28 ohm (runs/13, E), which takes 106.9 mW at tt against the 90 mW row; 4 recorded attempts (runs/04, runs/05, runs/07, runs/13)
    * - cell_walk_pulse
-     - met at tt (0.499 T), ss_hot (0.455 T), ff_cold (0.491 T), ss_hot_lowrc (0.450 T) and ss_cold_lowrc (0.443 T); missed at ss_cold (0.271 T; 0.412 T before the LO buffer's low-resistor-corner changes, and a partial pulse with the larger units of runs/31 and runs/32, which were left out) against 0.4 T (E): the registered enable changes after the next pulse has started at the slow corners (see cell_hold_margin), and the walk's enable edges reach one cell inside that window; crowbar met everywhere (at most 1.56 fC); 2 recorded attempts (runs/15, runs/16)
+     - met at tt (0.497 T), ss_cold (0.457 T), ff_cold (0.488 T) and ss_hot_lowrc (0.443 T); missed at ss_hot (0.387 T) and ss_cold_lowrc (0.362 T) against 0.4 T (E): the registered enable changes after the next pulse has started at the slow corners (see cell_hold_margin), and the walk's enable edges reach one cell inside that window; the better-matched LO buffer of runs/36 moves the pulse edges 15 to 30 ps earlier, which moved the miss from ss_cold (0.271 T before) to ss_hot (0.455 T before) and ss_cold_lowrc (0.443 T before); crowbar met everywhere (at most 1.36 fC); 2 recorded attempts (runs/15, runs/16)
    * - cell_hold_margin
-     - met at tt (124.1 to 127.1 ps) and ff_cold (89.5 to 91.7 ps); missed at ss_hot (-202.3 to 156.2 ps) and ss_cold (-206.9 to -165.3 ps) against 20 ps (E): the register line rises after the pulse line falls and the register's delay adds to it, so the enable changes early in the next pulse; 2 recorded attempts (runs/15, runs/16)
+     - met at tt (124.9 to 127.7 ps) and ff_cold (89.6 to 91.7 ps); missed at ss_hot (-199.0 to -189.4 ps) and ss_cold (-172.8 to -164.4 ps) against 20 ps (E): the register line rises after the pulse line falls and the register's delay adds to it, so the enable changes early in the next pulse; 2 recorded attempts (runs/15, runs/16)
    * - cell_dead_time_rise
-     - met at ff_cold (6.2 to 12.8 ps); missed at tt (-1.6 to 8.5 ps), ss_hot (-2.9 to 12.5 ps) and ss_cold (-14.7 to 6.4 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.2 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
+     - met at ff_cold (6.2 to 12.8 ps); missed at tt (-1.6 to 8.4 ps), ss_hot (-3.7 to 12.4 ps) and ss_cold (-15.1 to 6.4 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.2 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
    * - cell_dead_time_fall
-     - met at ss_hot (2.4 to 15.2 ps) and ss_cold (0.7 to 12.9 ps); missed at tt (-3.0 to 5.5 ps) and ff_cold (-2.9 to 2.6 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.2 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
+     - met at ss_hot (2.4 to 15.1 ps) and ss_cold (0.8 to 12.6 ps); missed at tt (-2.9 to 5.5 ps) and ff_cold (-2.8 to 2.7 ps) against 0 to 20 ps (E), while the crowbar charge stays at most 2.2 fC; 2 recorded attempts at revision 2 (runs/08, runs/09)
    * - cell_line_swing
-     - met at tt (1.01), ss_cold (0.916 to 0.922) and ff_cold (1.03); missed at ss_hot (0.793 to 0.837 of vdd) against 0.9 (E); 1 recorded attempt (runs/11 second pass)
+     - met at tt (1.01), ss_cold (0.912 to 0.918) and ff_cold (1.03); missed at ss_hot (0.781 to 0.829 of vdd) against 0.9 (E); 1 recorded attempt (runs/11 second pass)
    * - cell_skew_reversed
-     - the fault is aimed at cell_crowbar; with the patch the cell bench finds no NMOS turn-off in a measured period in some runs (4 of 12 in the fault stage of the whole sign-off run: the three at ss_cold and one at ss_hot), so the row gives no figure there and signoff cannot count a catch; in that stage the runs that gave figures read rising dead times of -22 to -142 ps and 72 to 221 fC a period, against 5 fC
+     - the fault is aimed at cell_crowbar; with the patch the cell bench finds no NMOS turn-off in a measured period in some runs (6 of 12 in the fault stage of the whole sign-off run: the three at ss_cold and the three at ss_hot), so the row gives no figure there and signoff cannot count a catch; in that stage the runs that gave figures (tt and ff_cold) read rising dead times of -22 to -68 ps and 72 to 125 fC a period, against 5 fC
 
 .. pending end

@@ -327,7 +327,7 @@ A sine LO lost a side at ss_cold
    Driven by a 600 mV peak-to-peak sine from 50 ohm in place of the trapezoid, revision 3 lost its positive
    side at ss_cold (5.09 dBm, 10.3%, nominal devices): the sine's slower edges moved the clk duty, and the
    pulse lines of that revision amplified it (previous entry). With the rebuilt LO path alone the same sine
-   gave 10.35 dBm but 18.9%; the present circuit gives 22.1 to 26.4% at the six corners (copies of the top
+   gave 10.35 dBm but 18.9%; the present circuit gives 20.3 to 24.1% at the six corners (copies of the top
    bench's decks of the whole sign-off run at code 32, array extracted).
 
 First pulse after a code step, and pulses lost in the enable walk
@@ -552,20 +552,21 @@ Efficiency at the low capacitor corner with slow devices (runs/30 to runs/33)
 
 Efficiency with LO-path mismatch at the low capacitor corner (runs/34 to runs/37)
    The mismatch rows, run at ss_hot_lowrc and ss_cold_lowrc with the same three seeds as at ss_hot and ss_cold,
-   gave 19.61% in sample 2 at ss_hot_lowrc against 20.38% with nominal devices. Its pulse lines are high for
+   gave 19.61% in sample 2 at ss_hot_lowrc against 20.38% with nominal devices. Its pulse lines were high for
    0.539 and 0.451 T, and the loss grows with the square of that difference (about 100 points per T squared),
    so the 0.38 points of nominal margin cover only about 0.06 T. A block deck with a gate source on each of
    the LO path's 54 transistors put 0.023 of the 0.024 T spread of the difference in the LO buffer, most of
    it in the pull-downs of clk and clk_b, the a1 and b1 inverters and the second gain stage. Doubling the
-   whole clk chains matched better but cost 0.65 mW, worth more than the matching at that corner. Wider
-   pull-downs and a wider second stage (0.017 T for 0.12 mW) met the row in every sample (20.11% worst) but
-   moved every pulse edge 15 to 30 ps earlier against the LO. At the slow corners the registered enable
-   already changes close to the next pulse (cell_hold_margin), so the first pulse after a code step came out
-   short at ss_hot and cut off at ss_cold_lowrc. A larger squaring stage held the phase but missed the row
-   again (19.89%) and left the register of cell 31 without its enable in two cell-bench samples at ss_hot,
-   where the register line's swing is low (cell_line_swing). The LO buffer is unchanged and the row is open.
-   The register's margins at the slow corners come first; the matched buffers of runs/36 and runs/37 are
-   ready for them.
+   whole clk chains matched better but cost 0.65 mW, worth more than the matching at that corner. The fix
+   widens only those devices: the clk and clk_b pull-downs to 4 um, those of a1 and b1 to 1.8 um and the
+   second stage to 1.5 times its width with its coupling capacitor, with XMP4 at 4.2 um to balance the lines
+   again. The spread falls to 0.017 T for 0.12 mW and every sample meets 20%. The faster chains move every
+   pulse edge 15 to 30 ps earlier against the LO, and at the slow corners the registered enable already
+   changes close to the next pulse (cell_hold_margin). The first pulse after a code step is now cut at ss_hot
+   and ss_cold_lowrc, corners that codestep_pulse does not judge, and the enable walk's miss moves from
+   ss_cold to ss_hot and ss_cold_lowrc (signoff/pending). A larger squaring stage that held the old phase
+   missed the efficiency row again and left the farthest register without its enable at ss_hot. Both wait on
+   the register's margin at the slow corners.
 
 Whole circuit
 -------------

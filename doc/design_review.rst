@@ -295,8 +295,8 @@ and scales the power stage as a whole.
    * - 29
      - LO-path mismatch with slow devices and low passives: 19.6% at full code.
      - serious
-     - None installed: better-matched LO buffers moved the pulse edges and lost met code-step or register rows.
-     - pout, hd3 and efficiency_full_mismatch at both low-passive corners (open).
+     - Wider clk pull-downs and second LO stage; earlier edges cut code-step pulses at two slow corners.
+     - pout, hd3 and efficiency_full_mismatch at both low-passive corners.
 
 Changes in revision 3
 ~~~~~~~~~~~~~~~~~~~~~

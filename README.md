@@ -39,16 +39,16 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc | ss_cold_lowrc |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | ≥ 5 and ≤ 7 | dB | 5.898 E | – | – | – | – | – |
-| function | ≥ 5 and ≤ 7 | dB | 5.898 E | 6.025 E | 5.877 E | 5.877 E | 5.949 E | 5.807 E |
-| pout_full | ≥ 8 | dBm | 12.69 E | 11.18 E | 11.27 E | 13.49 E | 10.66 E | 10.79 E |
-| hd3_full | ≤ -25 | dBc | -40.17 E | -30.44 E | -30.91 E | -27.22 E | -27.46 E | -27.85 E |
-| efficiency_full | ≥ 20 | % | 24.18 E | 22.59 E | 24.15 E | 24.04 E | 20.38 E | 21.98 E |
-| supply_power_full | ≤ 90 | mW | 76.9 E | – | – | – | – | – |
+| function | ≥ 5 and ≤ 7 | dB | 5.898 E | 6.022 E | 5.886 E | 5.877 E | 5.947 E | 5.827 E |
+| pout_full | ≥ 8 | dBm | 12.69 E | 11.17 E | 11.26 E | 13.49 E | 10.65 E | 10.81 E |
+| hd3_full | ≤ -25 | dBc | -40.12 E | -30.48 E | -30.89 E | -27.22 E | -27.48 E | -27.71 E |
+| efficiency_full | ≥ 20 | % | 24.13 E | 22.5 E | 24.06 E | 23.99 E | 20.32 E | 22.01 E |
+| supply_power_full | ≤ 90 | mW | 77.05 E | – | – | – | – | – |
 | rx_peak | ≤ 30 | % | 63.39 E | – | – | – | – | – |
-| dnl | ≤ 0.5 | LSB | 0.04156 to 0.04608 M | 0.04368 to 0.06058 M | 0.09544 to 0.1098 M | 0.03537 to 0.03795 M | – | – |
-| inl | ≤ 1 | LSB | 0.2238 to 0.2487 M | 0.1535 to 0.2456 M | 0.4913 to 0.5878 M | 0.2336 to 0.249 M | – | – |
-| model_agreement | ≤ 0.5 | dB | 0.02085 M/E | 0.07866 M/E | 0.07255 M/E | 0.01808 M/E | 0.03646 M/E | 0.04624 M/E |
-| startup | ≤ 1000 | ns | 158.8 E | 183 E | 189.1 E | 137.4 E | 185.4 E | 191.1 E |
+| dnl | ≤ 0.5 | LSB | 0.0416 to 0.04598 M | 0.04291 to 0.05572 M | 0.09005 to 0.1079 M | 0.03535 to 0.03794 M | – | – |
+| inl | ≤ 1 | LSB | 0.2243 to 0.2481 M | 0.1506 to 0.2175 M | 0.4555 to 0.5748 M | 0.2336 to 0.2487 M | – | – |
+| model_agreement | ≤ 0.5 | dB | 0.02771 M/E | 0.07819 M/E | 0.06233 M/E | 0.01784 M/E | 0.03529 M/E | 0.05223 M/E |
+| startup | ≤ 1000 | ns | 157.9 E | 183.8 E | 187.5 E | 137.4 E | 184.6 E | 189.1 E |
 | decoder_bench | ≤ 0 | codes | 0 RTL | – | – | – | – | – |
 | decoder_reset | ≤ 0 | outputs | 0 RTL | – | – | – | – | – |
 | flow_routing | ≤ 0 | violations | 0 flow | – | – | – | – | – |
@@ -56,30 +56,30 @@ Written by `python3 -m coilpa.results` from the last whole `signoff run` of each
 | flow_hold_slow | ≥ 0 | ns | 0.2849 flow | – | – | – | – | – |
 | flow_setup_fast | ≥ 0 | ns | 49.04 flow | – | – | – | – | – |
 | flow_hold_fast | ≥ 0 | ns | 0.1548 flow | – | – | – | – | – |
-| pout_stretch (stretch) | ≥ 10 | dBm | 12.69 E | 11.18 E | 11.27 E | 13.49 E | 10.66 E | 10.79 E |
-| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.59 E | 9.344 E | 10.43 E | 10.71 E | 8.766 E | 9.813 E |
-| cell_walk_pulse | ≥ 0.4 | T | 0.4986 E | 0.4549 E | 0.2709 E | 0.4907 E | 0.45 E | 0.4425 E |
-| cell_walk_crowbar | ≤ 5 | fC | 1.207 E | 0.8085 E | 0.3341 E | 1.557 E | 1.084 E | 0.3666 E |
-| codestep_pulse | ≥ 0.4 | T | 0.4991 E | – | 0.4416 E | – | – | – |
-| codestep_crowbar | ≤ 5 | fC | 1.845 E | – | 0.4183 E | – | – | – |
+| pout_stretch (stretch) | ≥ 10 | dBm | 12.69 E | 11.17 E | 11.26 E | 13.49 E | 10.65 E | 10.81 E |
+| efficiency_half_stretch (stretch) | ≥ 15 | % | 10.55 E | 9.307 E | 10.37 E | 10.67 E | 8.733 E | 9.776 E |
+| cell_walk_pulse | ≥ 0.4 | T | 0.4966 E | 0.387 E | 0.4572 E | 0.4884 E | 0.4429 E | 0.3616 E |
+| cell_walk_crowbar | ≤ 5 | fC | 1.149 E | 0.8008 E | 0.3545 E | 1.358 E | 1.1 E | 0.3765 E |
+| codestep_pulse | ≥ 0.4 | T | 0.4946 E | – | 0.447 E | – | – | – |
+| codestep_crowbar | ≤ 5 | fC | 1.677 E | – | 0.3085 E | – | – | – |
 | codestep_settle | ≤ 12 | periods | 3 E | – | 6 E | – | – | – |
-| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps | -1.557 to 8.478 E | -2.932 to 12.46 E | -14.68 to 6.411 E | 6.171 to 12.81 E | – | – |
-| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps | -2.973 to 5.547 E | 2.371 to 15.17 E | 0.6676 to 12.88 E | -2.879 to 2.606 E | – | – |
-| cell_on_time | ≥ 0.45 and ≤ 0.55 | T | 0.5025 to 0.5307 E | 0.4646 to 0.5116 E | 0.4569 to 0.5238 E | 0.4976 to 0.5193 E | – | – |
-| cell_gate_swing | ≤ 0.05 | vdd | -0.01787 to -0.01636 E | -0.01789 to -0.01476 E | -0.03184 to -0.02187 E | -0.01602 to -0.01541 E | – | – |
-| cell_hold_margin | ≥ 20 | ps | 124.1 to 127.1 E | -202.3 to 156.2 E | -206.9 to -165.3 E | 89.46 to 91.74 E | – | – |
-| cell_phase_width | ≥ 0.45 and ≤ 0.56 | T | 0.5091 to 0.5255 E | 0.4725 to 0.5128 E | 0.4709 to 0.5103 E | 0.5041 to 0.5159 E | – | – |
-| cell_line_swing | ≥ 0.9 | vdd | 1.012 to 1.013 E | 0.7929 to 0.8368 E | 0.9157 to 0.9222 E | 1.03 E | – | – |
-| cell_crowbar | ≤ 5 | fC | 0.7195 to 0.8749 E | 1.543 to 2.158 E | 0.2973 to 0.6508 E | 1.373 to 1.575 E | – | – |
-| cell_gate_edge | ≤ 100 | ps | 67.47 to 68 E | 88.32 to 90.21 E | 87.26 to 90.32 E | 53.96 to 54.27 E | – | – |
+| cell_dead_time_rise | ≥ 0 and ≤ 20 | ps | -1.575 to 8.437 E | -3.665 to 12.36 E | -15.05 to 6.404 E | 6.165 to 12.8 E | – | – |
+| cell_dead_time_fall | ≥ 0 and ≤ 20 | ps | -2.941 to 5.499 E | 2.416 to 15.11 E | 0.8355 to 12.61 E | -2.815 to 2.661 E | – | – |
+| cell_on_time | ≥ 0.45 and ≤ 0.55 | T | 0.4996 to 0.5306 E | 0.4504 to 0.503 E | 0.4633 to 0.5137 E | 0.4942 to 0.5207 E | – | – |
+| cell_gate_swing | ≤ 0.05 | vdd | -0.01767 to -0.01632 E | -0.01682 to -0.01441 E | -0.02653 to -0.0194 E | -0.01649 to -0.01582 E | – | – |
+| cell_hold_margin | ≥ 20 | ps | 124.9 to 127.7 E | -199 to -189.4 E | -172.8 to -164.4 E | 89.57 to 91.74 E | – | – |
+| cell_phase_width | ≥ 0.45 and ≤ 0.56 | T | 0.5097 to 0.5245 E | 0.4672 to 0.5064 E | 0.4664 to 0.5066 E | 0.5023 to 0.517 E | – | – |
+| cell_line_swing | ≥ 0.9 | vdd | 1.013 E | 0.7814 to 0.8291 E | 0.912 to 0.9175 E | 1.03 E | – | – |
+| cell_crowbar | ≤ 5 | fC | 0.6969 to 0.8441 E | 1.619 to 2.192 E | 0.3265 to 0.6996 E | 1.424 to 1.719 E | – | – |
+| cell_gate_edge | ≤ 100 | ps | 67.47 to 68.01 E | 88.74 to 90.72 E | 87.8 to 90.63 E | 53.95 to 54.29 E | – | – |
 | unit_cap_mismatch (stretch) | ≤ 1 | % | 0.08203 to 0.1077 S | – | – | – | – | – |
-| pout_full_mismatch | ≥ 8 | dBm | – | 10.91 to 11.16 E | 10.99 to 11.18 E | – | – | – |
-| hd3_full_mismatch | ≤ -25 | dBc | – | -32.22 to -30.55 E | -32.04 to -31.27 E | – | – | – |
-| efficiency_full_mismatch | ≥ 20 | % | – | 21.56 to 22.5 E | 22.9 to 23.76 E | – | – | – |
-| pout_full_crossings | ≥ 8 | dBm | 11.3 to 13.82 E | – | – | 11.14 to 13.49 E | – | – |
-| hd3_full_crossings | ≤ -25 | dBc | -40.37 to -40.25 E | – | – | -27.5 to -27.22 E | – | – |
-| efficiency_full_crossings | ≥ 20 | % | 22.04 to 25.59 E | – | – | 20.78 to 24.04 E | – | – |
-| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.898 E | 6.025 E | 5.877 E | 5.877 E | 5.949 E | 5.807 E |
+| pout_full_mismatch | ≥ 8 | dBm | – | 11.06 to 11.14 E | 11.07 to 11.17 E | – | 10.59 to 10.63 E | 10.68 to 10.73 E |
+| hd3_full_mismatch | ≤ -25 | dBc | – | -31.12 to -30.62 E | -31.86 to -31.26 E | – | -27.88 to -27.56 E | -28.46 to -28.15 E |
+| efficiency_full_mismatch | ≥ 20 | % | – | 22.1 to 22.4 E | 23.26 to 23.67 E | – | 20.08 to 20.24 E | 21.46 to 21.67 E |
+| pout_full_crossings | ≥ 8 | dBm | 11.29 to 13.82 E | – | – | 11.14 to 13.49 E | – | – |
+| hd3_full_crossings | ≤ -25 | dBc | -40.4 to -40.27 E | – | – | -27.47 to -27.22 E | – | – |
+| efficiency_full_crossings | ≥ 20 | % | 21.96 to 25.54 E | – | – | 20.71 to 23.99 E | – | – |
+| step_linear | ≥ 5.8 and ≤ 6.2 | dB | 5.898 E | 6.022 E | 5.886 E | 5.877 E | 5.947 E | 5.827 E |
 
 `signoff run signoff/array_side.toml`, verdict PASS:
 
@@ -91,21 +91,21 @@ CPU seconds of each bench in the coilpa run, summed over its mismatch samples (t
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc | ss_cold_lowrc |
 |---|---|---|---|---|---|---|
-| agree | 331 | 311 | 313 | 339 | 302 | 304 |
-| amam | 310 | 274 | 289 | 341 |  |  |
-| cell | 470 | 475 | 489 | 532 |  |  |
-| cellwalk | 230 | 216 | 220 | 248 | 212 | 210 |
-| codestep | 288 |  | 282 |  |  |  |
+| agree | 250 | 230 | 240 | 266 | 231 | 237 |
+| amam | 220 | 198 | 211 | 227 |  |  |
+| cell | 373 | 302 | 338 | 356 |  |  |
+| cellwalk | 182 | 179 | 184 | 200 | 178 | 175 |
+| codestep | 216 |  | 207 |  |  |  |
 | decoder | 0 |  |  |  |  |  |
-| flow | 142 |  |  |  |  |  |
-| rxsweep | 922 |  |  |  |  |  |
-| startup | 204 | 204 | 209 | 278 | 194 | 193 |
-| top | 457 | 1692 | 1648 | 492 | 439 | 450 |
+| flow | 94 |  |  |  |  |  |
+| rxsweep | 705 |  |  |  |  |  |
+| startup | 145 | 130 | 132 | 195 | 128 | 128 |
+| top | 336 | 1127 | 1197 | 364 | 1183 | 1245 |
 
 <!-- results end -->
 The runs above are the whole `signoff run` of each configuration that `bash .ci/run` made on a clean clone of
-this revision's design, with nothing beside it and an empty HOME (coilpa verdict OPEN, array_side PASS; 57
-minutes of wall time in all on 8 cores: coilpa spec stage 39.9 minutes and fault stage 17.1 minutes, with the
+this revision's design, with nothing beside it and an empty HOME (coilpa verdict OPEN, array_side PASS; 47
+minutes of wall time in all on 8 cores: coilpa spec stage 33.9 minutes and fault stage 12.6 minutes, with the
 532 unit tests beside the sign-off). Every transistor figure of the
 coilpa run is simulated with array_side extracted from its layout in the same run (E); the other blocks are
 schematics with junction areas and the floorplan's wire estimates. The model's figures (M) use parameters from
@@ -114,26 +114,25 @@ block runs of the same run at the same corner, and for amam at the same mismatch
 Every binding row of the top bench (pout_full, hd3_full, efficiency_full, supply_power_full) is met where it was
 run: at the six corners with nominal devices (the lock's four, and ss at 1.62 V with the kit's low resistor and
 capacitor corner at 125 C and -40 C), at the eight crossings of 1.62 and 1.98 V with -40 and 125 C for tt and ff
-devices with their passives, and in three mismatch samples at ss_hot and ss_cold. Over those runs the output
-is 10.66 dBm or more, HD3 -27.22 dBc or lower (ff_cold), and efficiency 20.38% (ss_hot_lowrc) to 25.59%. With
-mismatch at the two low-passive corners the output is 10.44 dBm or more and HD3 -27.49 dBc or lower, and
-efficiency is met at ss_cold_lowrc (20.80% or more) and missed at ss_hot_lowrc, where sample 2 gives 19.61%
-against 20% (signoff/pending). Slow devices at 1.98 V, and the top bench with mismatch at tt and ff_cold, were
-not run. At tt the supply is 76.9 mW: 1.74 mW for the LO buffer, 10.10 mW for the phase generator and its
-four lines, 14.42 mW for the 64 gating cells and 50.63 mW for both arrays with their final drivers, of which
-18.6 mW reach the load. The code step from 16 to 32 is 5.81 to 6.03 dB at the six corners. rx_peak is missed
+devices with their passives, and in three mismatch samples at ss_hot, ss_cold and the two low-passive corners.
+Slow devices at 1.98 V, and the top bench with mismatch at tt and ff_cold, were not run. Over those runs the
+output is 10.59 dBm or more, HD3 -27.22 dBc or lower (ff_cold), and efficiency 20.08% (ss_hot_lowrc, mismatch
+sample 2) to 25.54%. At tt the supply is 77.1 mW: 1.89 mW for the LO buffer, 10.11 mW for the phase generator
+and its four lines, 14.42 mW for the 64 gating cells and 50.63 mW for both arrays with their final drivers, of
+which 18.6 mW reach the load. The code step from 16 to 32 is 5.83 to 6.02 dB at the six corners. rx_peak is missed
 (63.4%, a bound).
 
 The model agrees with the transistors within 0.08 dB (ss_hot). Its AM-AM meets the DNL row (at most 0.11 LSB)
-and the INL row (at most 0.59 LSB, ss_cold) in all 20 runs.
+and the INL row (at most 0.57 LSB, ss_cold) in all 20 runs.
 
 The cell rows give a figure in all twelve runs (cells 0 and 16 of each side, 3 mismatch samples at each of the
-lock's four corners). The pulse line is 0.471 to 0.526 T, the PMOS gate's time below half supply 0.457 to
-0.531 T, and the crowbar charge at most 2.2 fC. Missed: both dead times by up to 14.7 ps (rising edge at
+lock's four corners). The pulse line is 0.466 to 0.525 T, the PMOS gate's time below half supply 0.450 to
+0.531 T, and the crowbar charge at most 2.2 fC. Missed: both dead times by up to 15.1 ps (rising edge at
 ss_cold sample 3) while the crowbar stays that small, the hold margin at ss_hot and ss_cold, and the line
-swing at ss_hot (0.79 to 0.84 of vdd). At the slow corners the registered enable changes after the next pulse
-has started (hold margin down to -207 ps), which also shortens a walked pulse at ss_cold to 0.271 T. All are
-open in signoff/pending, with the attempts in runs/.
+swing at ss_hot (0.78 to 0.83 of vdd). At the slow corners the registered enable changes after the next pulse
+has started (hold margin down to -199 ps), which also shortens a walked pulse to 0.387 T at ss_hot and
+0.362 T at ss_cold_lowrc, and the first pulse after a code step at ss_hot and ss_cold_lowrc (a corner that the
+codestep rows do not judge). All are open in signoff/pending, with the attempts in runs/.
 
 The decoder meets its bench (410 checks, no failure) and its reset test (no unknown output), and routes in the
 stock OpenROAD flow with no violation, with setup slack of 47.5 and 49.0 ns and hold slack of 0.28 and 0.15 ns at

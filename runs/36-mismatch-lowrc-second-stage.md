@@ -21,12 +21,17 @@ tt, ss_hot, ss_cold, ss_hot_lowrc and ss_cold_lowrc; `startup` at the six corner
 
 ## Figures
 
+Top-bench figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of the installed
+circuit (array extracted, the rows' own samples); the scratch copies of the sign-off decks had given 20.36%,
+and 20.28%, 20.11% and 20.19%, at ss_hot_lowrc. The walk, cell and code-step figures are from `signoff sim` in
+the copy of the project, and the whole run repeats those of its benches that it runs.
+
 | | Before | This attempt |
 |---|---|---|
 | sigma of ph_a - ph_b, block, ss_hot_lowrc / ss_cold_lowrc | 0.0243 / 0.0233 T | 0.0172 / 0.0190 T |
 | LO buffer supply, block, ss_hot_lowrc | 1.34 mW | 1.46 mW |
-| top, ss_hot_lowrc: nominal; samples 1 to 3 | 20.38%; 20.33%, 19.61%, 20.03% | 20.36%; 20.28%, 20.11%, 20.19% |
-| top, ss_cold_lowrc: nominal; samples 1 to 3 | 21.98%; 21.68%, 21.63%, 20.80% | 22.04%; 21.71%, 21.49%, 21.54% |
+| top, ss_hot_lowrc: nominal; samples 1 to 3 | 20.38%; 20.33%, 19.61%, 20.03% | 20.32%; 20.24%, 20.08%, 20.15% |
+| top, ss_cold_lowrc: nominal; samples 1 to 3 | 21.98%; 21.68%, 21.63%, 20.80% | 22.01%; 21.67%, 21.46%, 21.50% |
 | top, ss_hot / ss_cold, samples 1 to 3 | 21.56 to 23.76% | 22.10 to 22.40% / 23.26 to 23.67% |
 | top, tt / ff_cold / worst crossing | 24.18% / 24.04% / 20.78% | 24.13% / 23.99% / 20.71% |
 | codestep_pulse, worst | 0.442 T (ss_cold) | 0.390 T at ss_hot, a partial pulse (0 T) at ss_cold_lowrc |
