@@ -10,11 +10,11 @@ XMP1 x1 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6
 
 * second gain stage
 * it is ac coupled and self biased like the first, so its input sits at its own trip point and the threshold
-* offset between the two stages does not move the clk duty. Its devices are 1.5 times the first stage's,
-* because their threshold offset against the squaring stage is a large term of the clk duty's mismatch.
+* offset between the two stages does not move the clk duty. XMN2 and XMP2 are wider than the stage's gain
+* needs, because their threshold offset against the squaring stage is a large term of the clk duty's mismatch.
 XC2 x1 in2 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35                                             ; 108 fF, several times the stage input
 XR2 in2 x2 vss sky130_fd_pr__res_high_po w=0.35 l=24                                            ; about 22 kohm
-XMN2 x2 in2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     ; low vt, 1.5 times XMN1 for matching
+XMN2 x2 in2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     ; low vt
 XMP2 x2 in2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.95 l=0.35 ad=2.3055 as=2.3055 pd=16.48 ps=16.48 ; balance of the two phase lines over the corners
 
 * squaring
